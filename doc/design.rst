@@ -1,0 +1,92 @@
+Design notes
+============
+
+numsense senses the SRAM cell current with a positive-feedback current
+conveyor. P1 and P2 take the column bitlines (cbl, cblb) on their sources and
+have their gates cross-coupled to the opposite drain node (B and A). Triode
+NMOS gating devices hold A and B near ground while the conveyor senses, so the
+cell current appears as a small voltage difference between A and B. When sae
+rises the gating devices turn off, the footer of the cross-coupled NMOS pair
+N1 and N2 turns on, and the four devices regenerate as a latch.
+
+Net names
+---------
+
+SPICE has no buses, so a bus bit is written as the bus name and the bit
+number with no brackets (``bl0`` ... ``bl15``, ``trim3``). Ports are listed
+in the order of the tables below, lowest bit first within a bus.
+
+.. list-table:: Block ports
+   :header-rows: 1
+
+   * - Block
+     - Ports
+   * - halfcell
+     - bl wl in out vdd vss
+   * - bitcell
+     - bl blb wl vdd vss
+   * - array
+     - bl0..bl15 blb0..blb15 wl0..wl15 vdd vssa
+   * - blload
+     - bl blb pcb vdd vss
+   * - colmux
+     - bl0..bl3 blb0..blb3 csb0..csb3 wcs0..wcs3 cbl cblb wbl wblb vdd vss
+   * - wdriver
+     - din wbl wblb vdd vss
+   * - conveyor
+     - cbl cblb a b sae eq vdd vss
+   * - trim
+     - a b trim0..trim3 sae vdd vss
+   * - chain
+     - sense sae eq vdd vss
+   * - outbuf
+     - a b dl vdd vss
+   * - readpath
+     - cbl cblb sense trim0..trim3 dl vdd vss
+   * - rowdec
+     - a2..a5 wlen wloff wl0..wl15 vdd vss
+   * - coldec
+     - a0 a1 clk re we csb0..csb3 wcs0..wcs3 pcb sense vdd vss
+   * - trimsel
+     - cal0..cal3 ovr0..ovr3 ovr_en trim0..trim3 vdd vss
+   * - numsense
+     - a0..a5 clk re we din0..din3 dl0..dl3 wloff ovr_en ovr_code0..ovr_code15
+       cal_code0..cal_code15 vdd vss
+
+Read path j takes bits 4j to 4j+3 of ovr_code and cal_code, with bit 4j+3
+as its trim3.
+
+Data polarity
+-------------
+
+The cell stores 1 when its node on the bl side is high. A stored 0 sinks the
+cell current from bl, so less current reaches node A through P1, B wins the
+latch and dl goes low. A stored 1 sinks it from blb, A wins and dl goes high.
+The data line holds its value between reads.
+
+Trim code
+---------
+
+Each trim unit is a triode NMOS from A or B to ground. Loading a node lowers
+its share of the conveyor current, which works like cell current on the
+bitline of that side.
+
+.. list-table:: Trim code against the decision
+   :header-rows: 1
+
+   * - trim3
+     - Node loaded by trim2..trim0
+     - Pushes the decision toward
+     - Chosen when dl at code 0 is
+   * - 0
+     - A
+     - dl = 0
+     - 1
+   * - 1
+     - B
+     - dl = 1
+     - 0
+
+trim2, trim1 and trim0 switch 4, 2 and 1 unit devices. The search sets trim3
+from the decision at code 0. It then sets trim2, trim1 and trim0 in turn and
+keeps each one unless the decision flips from the decision at code 0.
