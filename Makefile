@@ -1,0 +1,31 @@
+PYTHON ?= python3
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all netlists array test pytest signoff clean
+
+all: netlists
+
+netlists: spice/array.spice spice/numsense.spice
+
+spice/array.spice: scripts/gen_array.py
+	$(PYTHON) scripts/gen_array.py $@
+
+spice/numsense.spice: scripts/gen_top.py
+	$(PYTHON) scripts/gen_top.py $@
+
+# Main job: the whole macro at the typical corner
+array: netlists
+	signoff sim signoff/numsense.toml array --corner tt
+
+test: pytest signoff
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff: netlists
+	@status=0; for config in $(CONFIGS); do \
+	  signoff run $$config || status=1; \
+	done; exit $$status
+
+clean:
+	rm -rf build

@@ -1,0 +1,169 @@
+import os
+import sys
+import time
+from pathlib import Path
+
+from numsense.biterrors import count_errors
+from numsense.edges import access_times
+from numsense.ngspice import Session, SimulationError
+from numsense.search import trim_search
+
+ROOT = Path(__file__).resolve().parent.parent
+ROWS = (0, 7, 8, 15)
+PATHS = 4
+READ_NS, WRITE_NS, IDLE_NS = 5.0, 3.0, 5.0
+EDGE_NS = 0.05
+START_NS = 2.0
+INPUTS = ["clk", "re", "we", "wloff", "ovr_en"] + [f"a{bit}" for bit in range(6)] + [f"din{bit}" for bit in range(PATHS)]
+
+
+class Schedule:
+    """Cycles of the bench, each starting on the rising clock edge. Inputs for a cycle change on the falling
+    edge before it, as the macro's input timing asks."""
+
+    def __init__(self):
+        self.cycles = []
+
+    def add(self, kind, row=0, column=0, value=0, wloff=0, override=0):
+        length = {"read": READ_NS, "write": WRITE_NS, "idle": IDLE_NS}[kind]
+        start = self.cycles[-1]["end"] if self.cycles else START_NS
+        self.cycles.append(dict(kind=kind, row=row, column=column, value=value, wloff=wloff, override=override,
+                                start=start, end=start + length))
+
+    def levels(self, cycle):
+        address = cycle["column"] | cycle["row"] << 2
+        level = {"re": int(cycle["kind"] == "read"), "we": int(cycle["kind"] == "write"),
+                 "wloff": cycle["wloff"], "ovr_en": cycle["override"]}
+        level |= {f"a{bit}": address >> bit & 1 for bit in range(6)}
+        level |= {f"din{bit}": cycle["value"] for bit in range(PATHS)}
+        return level
+
+    def waveforms(self, vdd):
+        """PWL points (ns, V) of every input."""
+        points = {name: [] for name in INPUTS}
+        for index, cycle in enumerate(self.cycles):
+            fall = cycle["start"] + (cycle["end"] - cycle["start"]) / 2
+            points["clk"] += [(cycle["start"], 0), (cycle["start"] + EDGE_NS, vdd), (fall, vdd), (fall + EDGE_NS, 0)]
+            previous = self.levels(self.cycles[index - 1]) if index else None
+            change = self.cycles[index - 1]["start"] + (self.cycles[index - 1]["end"] - self.cycles[index - 1]["start"]) / 2 if index else 0
+            for name, level in self.levels(cycle).items():
+                if previous is None:
+                    points[name].append((0, level * vdd))
+                elif previous[name] != level:
+                    points[name] += [(change, previous[name] * vdd), (change + EDGE_NS, level * vdd)]
+        points["clk"].insert(0, (0, 0))
+        return points
+
+
+def build_schedule():
+    schedule = Schedule()
+    for _ in range(4):
+        schedule.add("read", wloff=1)
+        schedule.add("idle", wloff=1)
+    expected = []
+    for pattern in (0, 1):
+        for column in range(4):
+            for row in ROWS:
+                schedule.add("write", row, column, (row + column + pattern) % 2, override=1)
+            for row in ROWS:
+                value = (row + column + pattern) % 2
+                schedule.add("read", row, column, value, override=1)
+                expected.append(value)
+    return schedule, expected
+
+
+def deck(schedule, vdd):
+    lines = ["* array", f'.include "{os.environ["SIGNOFF_HEADER"]}"', f'.include "{os.environ["SIGNOFF_NETLIST"]}"']
+    lines += [f'.include "{ROOT}/spice/{name}.spice"' for name in ("numsense", "array", "bitcell", "readpath")]
+    lines += [f'.include "{ROOT}/benches/drivers.spice"', "", f"vdd vdd 0 {vdd}", ""]
+
+    lines += ["* INPUTS"]
+    for name, points in schedule.waveforms(vdd).items():
+        pwl = " ".join(f"{t:.3f}n {v:.4g}" for t, v in points)
+        lines += [f"v{name} {name}_in 0 pwl({pwl})", f"xd{name} {name}_in {name} vdd 0 benchdrive"]
+    for bus in ("cal_code", "ovr_code"):
+        for bit in range(16):
+            lines += [f"v{bus}{bit} {bus}{bit}_in 0 dc 0", f"xd{bus}{bit} {bus}{bit}_in {bus}{bit} vdd 0 benchdrive"]
+    lines += [""]
+
+    lines += ["* MACRO AND LOADS"]
+    ports = ["a0 a1 a2 a3 a4 a5 clk re we", " ".join(f"din{j}" for j in range(PATHS)), " ".join(f"dl{j}" for j in range(PATHS)),
+             "wloff ovr_en", " ".join(f"ovr_code{bit}" for bit in range(16)), " ".join(f"cal_code{bit}" for bit in range(16)), "vdd 0 0"]
+    lines += [f"xtop {' '.join(ports)} numsense cbl=0.2p"]
+    lines += [f"xdl{j} dl{j} 0 cparasitic c=1p" for j in range(PATHS)]
+    saved = [f"v(dl{j})" for j in range(PATHS)] + [f"v(xtop.csb{k})" for k in range(4)] + ["v(clk)"]
+    lines += [f".save {' '.join(saved)}", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def sample(session, at_ns):
+    times = session.vector("time")
+    index = next((n for n, t in enumerate(times) if t >= at_ns * 1e-9), None)
+    if index is None:
+        raise SimulationError(f"the run ended before {at_ns} ns")
+    return [session.vector(f"v(dl{j})")[index] for j in range(PATHS)]
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    started = time.process_time()
+    schedule, expected = build_schedule()
+    path = folder / "array.sp"
+    path.write_text(deck(schedule, vdd))
+
+    session = Session()
+    session.load(path)
+    stop_ns = schedule.cycles[-1]["end"] + 0.2
+
+    # SEARCH
+    # Each read's decision is sampled as the following idle cycle starts, and the next code is applied on that
+    # idle cycle's falling edge, so a code never changes while a read uses it.
+    decisions = [[] for _ in range(PATHS)]
+    codes = [0] * PATHS
+    first = True
+    for trial in range(4):
+        idle = schedule.cycles[2 * trial + 1]
+        change_ns = (idle["start"] + idle["end"]) / 2
+        session.command(f"stop when time > {change_ns}n")
+        session.command(f"tran 10p {stop_ns}n" if first else "resume")
+        first = False
+        session.command("delete all")
+        levels = sample(session, idle["start"])
+        for j, level in enumerate(levels):
+            if 0.3 * vdd < level < 0.7 * vdd:
+                raise SimulationError(f"read path {j} is undecided in search trial {trial} ({level:.3f} V)")
+            decisions[j].append(int(level > vdd / 2))
+            codes[j] = trim_search(decisions[j])
+        bus = "cal_code" if trial < 3 else "ovr_code"
+        for j, code in enumerate(codes):
+            for bit in range(4):
+                session.command(f"alter v{bus}{4 * j + bit} dc = {vdd if code >> bit & 1 else 0}")
+    session.command("resume")
+
+    # READS
+    reads = [cycle for cycle in schedule.cycles if cycle["kind"] == "read" and cycle["override"]]
+    samples = [sample(session, cycle["end"] - 0.02) for cycle in reads]
+    bits = [level for levels in samples for level in levels]
+    wanted = [value for value in expected for _ in range(PATHS)]
+    errors = count_errors(bits, wanted, vdd)
+
+    time_axis = session.vector("time")
+    worst = 0.0
+    for j in range(PATHS):
+        windows = [(cycle["start"] * 1e-9, cycle["end"] * 1e-9, cycle["column"], value) for cycle, value in zip(reads, expected)]
+        selects = {k: session.vector(f"v(xtop.csb{k})") for k in range(4)}
+        worst = max(worst, access_times(time_axis, selects, session.vector(f"v(dl{j})"), windows, vdd))
+
+    print(f"bit_errors = {errors}")
+    for j, code in enumerate(codes):
+        print(f"code{j} = {code}")
+    print(f"worst_access_ns = {worst * 1e9:.4f}")
+    print(f"cpu_s = {time.process_time() - started:.1f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except SimulationError as error:
+        sys.exit(f"array: {error}")

@@ -1,0 +1,133 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it.
+They worked concrete cases by hand, and each finding below was checked against
+the plan and fixed in it. A second review of the plan added the cases R1 to
+R5. The last column names the bench or test that covers each case, and the
+figures it gives are in the README's results table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 36 8 28 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR1
+     - Selecting a column steps its bitlines down from vdd by 0.3 V (ss) to
+       0.7 V (ff, sf, fs). P1 and P2 start with a large Vsg and lift A and B
+       toward the NMOS threshold, while a fast chain may already fire sae.
+     - serious
+     - The chain holds eq through the common-mode settling, and the sources
+       of N1 and N2 are switched by sae.
+     - access bench, figure ab_margin_v, project row ab_margin (at least
+       0.1 V below the threshold of the corner)
+   * - DR2
+     - gm Rg of the input pair rises with temperature and passes 1 at sf and
+       105 C, so the conveyor latches by itself while it senses.
+     - serious
+     - Design target gm Rg at most 0.8 at every corner.
+     - stability bench, row sense_stability at every corner
+   * - DR3
+     - After a write only the clamp restores the bitline, which takes about
+       3 ns on 0.2 pF, so the next read of another row in that column sees
+       the written value.
+     - serious
+     - Precharge pair and equalizer in every bitline load, on while the
+       clock is low.
+     - access bench (each timed read follows a write of the opposite value
+       into another row of the column), array bench sequence
+   * - DR4
+     - A data line that returned to idle made only one edge, so one value
+       could not be timed, and the data was gone at the falling clock.
+     - serious
+     - The output stage holds its decision in a set-reset latch until the
+       next read.
+     - access bench times both values, array bench samples dl at the end of
+       each read
+   * - DR5
+     - The code found on column 0 serves columns 1 to 3. Clamp threshold
+       error turns into input current through the clamp conductance, about
+       30% of a cell at three sigma with small clamps.
+     - serious
+     - Each clamp has at least 1 um2 of gate area.
+     - offset bench, residual after trim on all four columns, worst column
+   * - DR6
+     - The offset bench as first planned took 3 to 7 minutes a sample.
+     - serious
+     - One ngspice session a sample on the read path without cells, trim
+       steps from DC balance points, transient bisection only at code 0 and
+       at the best code.
+     - offset bench, CPU time a sample in the README
+   * - DR7
+     - Read cycles of 3.4 ns left a 1.7 ns read phase, and a fault aimed at
+       the whole-circuit bench reran it at every corner.
+     - serious
+     - 5 ns read and 3 ns write cycles, faults aimed at short benches.
+     - array bench, CPU time and CI wall time in the README
+   * - DR8
+     - The noise margin row takes mean minus 3 sigma over 30 samples, whose
+       own spread is about 0.43 sigma, so a cell designed to exactly 90 mV
+       passes or fails on the seeds.
+     - serious
+     - Design target 110 mV at fs, 1.08 V, 105 C.
+     - snm bench, row read_snm, margin in the results table
+   * - DR9
+     - Array supply current misses the bitline leakage path through the
+       access device.
+     - minor
+     - The figure is the current into the array ground with the word lines
+       off.
+     - leakage bench
+   * - DR10
+     - The middle rows of 16 are 7 and 8, not 5 and 10.
+     - minor
+     - Rows 0, 7, 8 and 15.
+     - array bench
+   * - DR11
+     - With a data line that returned to idle, a run of equal values was the
+       worst power pattern.
+     - minor
+     - Resolved by DR4, so alternating data is the worst pattern.
+     - power bench uses alternating data
+   * - R1
+     - A current sweep of the conveyor has one solution for any gm Rg, so it
+       shows no hysteresis even when the conveyor is unstable. Feeding
+       through the clamps hides it as well.
+     - serious
+     - The stability bench sweeps the input difference as a voltage on cbl
+       and cblb from a low source impedance, and converts the hysteresis to
+       current with the gm of P1.
+     - stability bench
+   * - R2
+     - A calibration controller clocked on the rising edge changes the trim
+       code during the read that uses it, and cuts sense and word line
+       pulses short.
+     - serious
+     - cal_code, cal_re and wloff change only on the falling edge, and dl is
+       sampled on the rising edge after each read, with no read in that
+       cycle.
+     - array bench follows this timing; the controller is not built yet
+   * - R3
+     - A trim sign reversed in the controller and its model passes every row,
+       because the offset row picks its own best code and nominal devices
+       leave no bit errors.
+     - serious
+     - The trim code table in the design notes fixes trim3 against dl.
+     - not covered yet; listed as open
+   * - R4
+     - No row compares the trim range with the three-sigma untrimmed offset,
+       so a range that covers only two sigma passes at 20 samples.
+     - serious
+     - Project rows for the trim range less and plus the signed untrimmed
+       offset, each at least 0 at three sigma.
+     - offset bench, rows trim_cover_positive and trim_cover_negative
+   * - R5
+     - The own measurement of LU.b and the wide-metal spacing that the
+       specification asks for beside the kit's DRC was dropped from the plan.
+     - serious
+     - A short klayout.db script measures both rules on the drawn read path.
+     - not built yet, because the read path is not drawn; listed as open
