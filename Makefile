@@ -5,10 +5,13 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 all: netlists
 
-netlists: spice/array.spice spice/numsense.spice
+netlists: spice/array.spice benches/group.spice spice/numsense.spice
 
 spice/array.spice: scripts/gen_array.py
 	$(PYTHON) scripts/gen_array.py $@
+
+benches/group.spice: scripts/gen_array.py
+	$(PYTHON) scripts/gen_array.py --group $@
 
 spice/numsense.spice: scripts/gen_top.py
 	$(PYTHON) scripts/gen_top.py $@
