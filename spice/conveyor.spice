@@ -1,0 +1,33 @@
+.subckt conveyor cbl cblb a b sae eq vdd vss
+
+* INPUT PAIR
+xp1 a b cbl vdd sg13_lv_pmos w=4u l=0.13u ng=2  ; most current for the load it puts on A and B
+xp2 b a cblb vdd sg13_lv_pmos w=4u l=0.13u ng=2  ; as xp1
+
+* GATING
+xga a saeb vss vss sg13_lv_nmos w=0.8u l=0.13u  ; gm Rg near 0.6, and short, so Rg tracks gm over temperature
+xgb b saeb vss vss sg13_lv_nmos w=0.8u l=0.13u  ; as xga
+
+* REGENERATION
+xn1 a b tail vss sg13_lv_nmos w=2u l=0.3u ng=2  ; 0.6 um2 keeps the latch offset near the trim step range
+xn2 b a tail vss sg13_lv_nmos w=2u l=0.3u ng=2  ; as xn1
+xft tail sae vss vss sg13_lv_nmos w=4u l=0.13u ng=2  ; keeps N1 and N2 off until sae
+
+* EQUALIZERS
+xeab a eq b vss sg13_lv_nmos w=1u l=0.13u  ; A and B sit near 0.1 V, so an NMOS is enough
+xebn cbl eq cblb vss sg13_lv_nmos w=1u l=0.13u  ; low bitline level at ff and hot corners
+xebp cbl eqb cblb vdd sg13_lv_pmos w=2u l=0.13u  ; bitlines near 0.8 V at ss
+
+* LOCAL INVERTERS
+xisn saeb sae vss vss sg13_lv_nmos w=0.6u l=0.13u  ; drives two gating gates
+xisp saeb sae vdd vdd sg13_lv_pmos w=1.2u l=0.13u
+xien eqb eq vss vss sg13_lv_nmos w=0.3u l=0.13u  ; drives one PMOS gate
+xiep eqb eq vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+
+* WIRES
+xwa a vss cparasitic c=2f
+xwb b vss cparasitic c=2f
+xwt tail vss cparasitic c=1f
+xwsb saeb vss cparasitic c=2f
+xweb eqb vss cparasitic c=1f
+.ends conveyor
