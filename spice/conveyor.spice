@@ -20,9 +20,9 @@ xebp cbl eqb cblb vdd sg13_lv_pmos w=2u l=0.13u  ; bitlines near 0.8 V at ss
 
 * LOCAL INVERTERS
 xisn saeb sae vss vss sg13_lv_nmos w=0.6u l=0.13u  ; drives two gating gates
-xisp saeb sae vdd vdd sg13_lv_pmos w=1.2u l=0.13u
+xisp saeb sae vdd vdd sg13_lv_pmos w=1.2u l=0.13u  ; as xisn
 xien eqb eq vss vss sg13_lv_nmos w=0.3u l=0.13u  ; drives one PMOS gate
-xiep eqb eq vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+xiep eqb eq vdd vdd sg13_lv_pmos w=0.6u l=0.13u  ; as xien
 
 * WIRES
 xwa a vss cparasitic c=2f
