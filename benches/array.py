@@ -3,10 +3,10 @@ import sys
 import time
 from pathlib import Path
 
-from numsense.biterrors import count_errors
-from numsense.edges import access_times
+from numsense.biterrors import bit_errors
+from numsense.edges import Read, access_time
 from numsense.ngspice import Session, SimulationError
-from numsense.search import trim_search
+from numsense.search import final_code, next_code
 
 ROOT = Path(__file__).resolve().parent.parent
 ROWS = (0, 7, 8, 15)
@@ -134,7 +134,8 @@ def main():
             if 0.3 * vdd < level < 0.7 * vdd:
                 raise SimulationError(f"read path {j} is undecided in search trial {trial} ({level:.3f} V)")
             decisions[j].append(int(level > vdd / 2))
-            codes[j] = trim_search(decisions[j])
+            first, trials = decisions[j][0], decisions[j][1:]
+            codes[j] = next_code(first, trials) if trial < 3 else final_code(first, trials)
         bus = "cal_code" if trial < 3 else "ovr_code"
         for j, code in enumerate(codes):
             for bit in range(4):
@@ -146,14 +147,16 @@ def main():
     samples = [sample(session, cycle["end"] - 0.02) for cycle in reads]
     bits = [level for levels in samples for level in levels]
     wanted = [value for value in expected for _ in range(PATHS)]
-    errors = count_errors(bits, wanted, vdd)
+    errors = bit_errors(bits, wanted, vdd)
 
     time_axis = session.vector("time")
+    selects = [session.vector(f"v(xtop.csb{k})") for k in range(4)]
     worst = 0.0
     for j in range(PATHS):
-        windows = [(cycle["start"] * 1e-9, cycle["end"] * 1e-9, cycle["column"], value) for cycle, value in zip(reads, expected)]
-        selects = {k: session.vector(f"v(xtop.csb{k})") for k in range(4)}
-        worst = max(worst, access_times(time_axis, selects, session.vector(f"v(dl{j})"), windows, vdd))
+        data = session.vector(f"v(dl{j})")
+        for cycle, value in zip(reads, expected):
+            read = Read(cycle["start"] * 1e-9, cycle["end"] * 1e-9, value)
+            worst = max(worst, access_time(time_axis, selects[cycle["column"]], data, vdd, read))
 
     print(f"bit_errors = {errors}")
     for j, code in enumerate(codes):

@@ -102,15 +102,15 @@ class Bench:
         self.use("sense")
         self.setup(code, column, 0)
         self.session.command(f"alter @vcsb{column}[pulse] = [ 0 0 0 50p 50p 10n 20n ]")
-        self.session.command("alter @vpcb[pulse] = [ {0} {0} 0 50p 50p 10n 20n ]".format(self.vdd))
+        self.session.command(f"alter @vpcb[pulse] = [ {self.vdd} {self.vdd} 0 50p 50p 10n 20n ]")
 
         def decide(current):
             self.session.command(f"alter isink{column} dc = {max(current, 0)}")
             self.session.command(f"alter isinkb{column} dc = {max(-current, 0)}")
             self.session.command("op")
-            return self.session.value("v(xread.a)") < self.session.value("v(xread.b)")
+            return int(self.session.value("v(xread.a)") < self.session.value("v(xread.b)"))
 
-        return bisect(decide, -span, span, self.resolution, steps=40)
+        return bisect(decide, -span, span, self.resolution, max_steps=12).point
 
     def read(self, code, column, current):
         """dl after one read with the given code and injected current: True for dl = 1."""
@@ -128,7 +128,7 @@ class Bench:
 
     def switching(self, code, column, low, high):
         """Injected current at which the decision changes from dl = 1 to dl = 0, by bisection in transients."""
-        return bisect(lambda current: not self.read(code, column, current), low, high, self.resolution, steps=12)
+        return bisect(lambda current: int(not self.read(code, column, current)), low, high, self.resolution, max_steps=12).point
 
     def run(self):
         started = time.process_time()
@@ -145,7 +145,7 @@ class Bench:
         self.session.load(path)
         self.loaded = None
         self.session.command("op")
-        currents = [-self.session.value(f"i(vside{n})") for n in range(2 * 64)]
+        currents = [self.session.value(f"i(vside{n})") for n in range(2 * 64)]
         minimum = min(currents)
         if minimum <= 0:
             raise SimulationError(f"a half cell sinks no read current ({minimum:.3e} A)")

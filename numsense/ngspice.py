@@ -34,6 +34,15 @@ class Session:
         self.library.ngGet_Vec_Info.restype = ctypes.POINTER(_VectorInfo)
         self.library.ngSpice_CurPlot.restype = ctypes.c_char_p
 
+        # The shared library does not read the start-up file that SPICE_USERINIT_DIR points to, as the
+        # ngspice program does, so its commands (device models, one thread) are given here.
+        start = os.path.join(os.environ.get("SPICE_USERINIT_DIR", "."), ".spiceinit")
+        if os.path.isfile(start):
+            with open(start) as file:
+                for line in file:
+                    if line.strip() and not line.lstrip().startswith("*"):
+                        self.command(line.strip())
+
     def _print(self, text, _ident, _user):
         self.output.append(text.decode(errors="replace").removeprefix("stdout ").removeprefix("stderr "))
         return 0
@@ -47,8 +56,8 @@ class Session:
         if self.library.ngSpice_Command(text.encode()) != 0 or self.exited:
             raise SimulationError(f"ngspice refused '{text}'")
         said = self.output[start:]
-        if failed := [line for line in said if _FAILURE.search(line)]:
-            raise SimulationError(f"ngspice, after '{text}': {failed[0].strip()}")
+        if failed := [number for number, line in enumerate(said) if _FAILURE.search(line)]:
+            raise SimulationError(f"ngspice, after '{text}': " + " ".join(line.strip() for line in said[failed[0]:failed[0] + 3]))
         return "\n".join(said)
 
     def load(self, path):
