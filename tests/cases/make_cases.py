@@ -1,4 +1,3 @@
-# Types out the butterfly and waveform cases beside this script.
 from pathlib import Path
 
 import numpy as np
