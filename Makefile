@@ -5,7 +5,8 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 all: netlists
 
-netlists: spice/array.spice benches/group.spice spice/numsense.spice
+netlists: spice/array.spice benches/group.spice spice/numsense.spice \
+  spice/rowdec.spice spice/coldec.spice spice/trimsel.spice benches/decoders.sp
 
 spice/array.spice: scripts/gen_array.py
 	$(PYTHON) scripts/gen_array.py $@
@@ -15,6 +16,9 @@ benches/group.spice: scripts/gen_array.py
 
 spice/numsense.spice: scripts/gen_top.py
 	$(PYTHON) scripts/gen_top.py $@
+
+spice/rowdec.spice spice/coldec.spice spice/trimsel.spice benches/decoders.sp &: scripts/gen_decoders.py
+	$(PYTHON) scripts/gen_decoders.py
 
 # Main job: the whole macro at the typical corner
 array: netlists
