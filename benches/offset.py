@@ -4,7 +4,9 @@ import time
 from pathlib import Path
 
 from numsense.ngspice import Session, SimulationError
-from numsense.search import bisect
+from numsense import MeasureError
+from numsense.edges import crossings
+from numsense.search import bisect, final_code, next_code
 
 ROOT = Path(__file__).resolve().parent.parent
 COLUMNS = 4
@@ -13,11 +15,11 @@ CODES_A = list(range(8))                   # trim3 = 0, units on A
 CODES_B = [8 | units for units in range(1, 8)]  # trim3 = 1, units on B
 
 # TIMING OF ONE DECISION
-PRECHARGE_END = 1.0e-9
-SELECT = 1.1e-9
-SENSE_END = 3.6e-9
-SAMPLE = 5.9e-9
-STOP = 6.0e-9
+PRECHARGE_END = 0.4e-9
+SELECT = 0.5e-9
+SENSE_END = 3.0e-9
+SAMPLE = 2.95e-9
+BRACKETS = (0.3, 1.0, 3.0)  # half widths tried in turn, in minimum cell currents
 
 
 def deck(mode):
@@ -43,7 +45,7 @@ def deck(mode):
               "xdl dl 0 cparasitic c=1p", ""]
 
     lines += ["* CELL CURRENT STAND-INS"]
-    lines += [f"isink{k} bl{k} 0 dc 0\nisinkb{k} blb{k} 0 dc 0" for k in range(COLUMNS)]
+    lines += [f"isink{k} bl{k} 0 dc 0" for k in range(COLUMNS)]
     lines += [""]
 
     lines += ["* CONTROLS"]
@@ -69,6 +71,9 @@ def cell_deck(level):
 
 
 class Bench:
+    """Offset of one read path. Positive injected currents are sunk from bl (as a stored 0 does), negative
+    ones are sourced into it."""
+
     def __init__(self, folder):
         self.folder = folder
         self.vdd = float(os.environ["SIGNOFF_VDD"])
@@ -94,93 +99,128 @@ class Bench:
         for k in range(COLUMNS):
             low = 0 if k == column else self.vdd
             self.session.command(f"alter @vcsb{k}[pulse] = [ {self.vdd} {low} {SELECT} 50p 50p 10n 20n ]")
-            self.session.command(f"alter isink{k} dc = {max(current, 0) if k == column else 0}")
-            self.session.command(f"alter isinkb{k} dc = {max(-current, 0) if k == column else 0}")
+            self.session.command(f"alter isink{k} dc = {current if k == column else 0}")
 
-    def balance(self, code, column, span):
-        """Injected current at which V(A) = V(B) in sensing mode, at DC. Positive currents are sunk from bl."""
+    def sensing(self, code, column):
+        """Sensing mode at DC: precharge off, the column selected, gating on and equalizers off."""
         self.use("sense")
         self.setup(code, column, 0)
         self.session.command(f"alter @vcsb{column}[pulse] = [ 0 0 0 50p 50p 10n 20n ]")
         self.session.command(f"alter @vpcb[pulse] = [ {self.vdd} {self.vdd} 0 50p 50p 10n 20n ]")
 
-        def decide(current):
-            self.session.command(f"alter isink{column} dc = {max(current, 0)}")
-            self.session.command(f"alter isinkb{column} dc = {max(-current, 0)}")
-            self.session.command("op")
-            return int(self.session.value("v(xread.a)") < self.session.value("v(xread.b)"))
+    def balance(self, code, column):
+        """Injected current at which V(A) = V(B) in sensing mode, from a coarse DC sweep with interpolation."""
+        self.sensing(code, column)
+        step = 0.1 * self.minimum
+        for width in BRACKETS[1:]:
+            span = width * self.minimum
+            self.session.command(f"dc isink{column} {-span} {span + step / 2} {step}")
+            difference = [a - b for a, b in zip(self.session.vector("v(xread.a)"), self.session.vector("v(xread.b)"))]
+            found = crossings(self.session.vector("i-sweep"), difference, 0.0, "fall")
+            if len(found) == 1:
+                return float(found[0])
+            if len(found) > 1:
+                break
+        raise MeasureError(f"code {code}, column {column}: {len(found)} balance points in the sweep")
 
-        return bisect(decide, -span, span, self.resolution, max_steps=12).point
-
-    def read(self, code, column, current):
-        """dl after one read with the given code and injected current: True for dl = 1."""
+    def decide(self, code, column, current):
+        """The latch decision of one read: 1 where A wins (dl = 1)."""
         self.use("read")
         self.setup(code, column, current)
-        self.session.command(f"tran 10p {STOP}")
+        self.session.command(f"tran 10p {SENSE_END}")
         self.transients += 1
-        times, levels = self.session.vector("time"), self.session.vector("v(dl)")
-        sample = next((level for t, level in zip(times, levels) if t >= SAMPLE), None)
-        if sample is None:
+        times = self.session.vector("time")
+        index = next((n for n, t in enumerate(times) if t >= SAMPLE), None)
+        if index is None:
             raise SimulationError("the read ended before its sample time")
-        if 0.3 * self.vdd < sample < 0.7 * self.vdd:
-            raise SimulationError(f"dl is undecided at {sample:.3f} V")
-        return sample > self.vdd / 2
+        return int(self.session.vector("v(xread.a)")[index] > self.session.vector("v(xread.b)")[index])
 
-    def switching(self, code, column, low, high):
-        """Injected current at which the decision changes from dl = 1 to dl = 0, by bisection in transients."""
-        return bisect(lambda current: int(not self.read(code, column, current)), low, high, self.resolution, max_steps=12).point
+    def switching(self, code, column, centre):
+        """Injected current at which the decision goes from A to B, by bisection in transients around centre."""
+        for width in BRACKETS:
+            low, high = centre - width * self.minimum, centre + width * self.minimum
+            try:
+                return bisect(lambda current: 1 - self.decide(code, column, current), low, high, self.resolution,
+                              max_steps=12).point
+            except MeasureError:
+                continue
+        raise MeasureError(f"code {code}: no switching point within {BRACKETS[-1]} cell currents")
 
-    def run(self):
-        started = time.process_time()
-
-        self.use("sense")
-        self.setup(0, 0, 0)
-        self.session.command(f"alter @vcsb0[pulse] = [ 0 0 0 50p 50p 10n 20n ]")
-        self.session.command(f"alter @vpcb[pulse] = [ {self.vdd} {self.vdd} 0 50p 50p 10n 20n ]")
+    def prepare(self):
+        """Conveyor input level, then the minimum read current of 128 half cells at that level."""
+        self.sensing(0, 0)
         self.session.command("op")
-        level = self.session.value("v(bl0)")
+        self.level = self.session.value("v(bl0)")
 
         path = self.folder / "cells.sp"
-        path.write_text(cell_deck(level))
+        path.write_text(cell_deck(self.level))
         self.session.load(path)
         self.loaded = None
         self.session.command("op")
         currents = [self.session.value(f"i(vside{n})") for n in range(2 * 64)]
-        minimum = min(currents)
-        if minimum <= 0:
-            raise SimulationError(f"a half cell sinks no read current ({minimum:.3e} A)")
-        self.resolution = RESOLUTION * minimum
+        self.minimum = min(currents)
+        if self.minimum <= 0:
+            raise SimulationError(f"a half cell sinks no read current ({self.minimum:.3e} A)")
+        self.resolution = RESOLUTION * self.minimum
 
-        span = 3 * minimum
-        balance = {code: self.balance(code, 0, span) for code in CODES_A + CODES_B}
+    def offset(self):
+        started = time.process_time()
+        self.prepare()
+        balance = {code: self.balance(code, 0) for code in CODES_A + CODES_B}
         shift = {code: balance[code] - balance[0] for code in balance}
 
-        untrimmed = self.switching(0, 0, -span, span)
+        untrimmed = self.switching(0, 0, balance[0])
         best = min(shift, key=lambda code: abs(untrimmed + shift[code]))
-        window = max(abs(shift[1]), abs(shift[9]), 4 * self.resolution) * 3
-        expected = untrimmed + shift[best]
-        residuals = [self.switching(best, column, expected - window, expected + window) for column in range(COLUMNS)]
+        trimmed = self.switching(best, 0, untrimmed + shift[best])
+
+        # Columns 1 to 3 differ from column 0 by the static currents of their clamps and select devices,
+        # so their residual is column 0's plus the shift of their balance point.
+        residuals = [trimmed] + [trimmed + self.balance(best, column) - balance[best] for column in range(1, COLUMNS)]
 
         step = (shift[15] - shift[7]) / 14
-        print(f"cell_min_ua = {minimum * 1e6:.4f}")
-        print(f"conveyor_input_v = {level:.4f}")
+        print(f"cell_min_ua = {self.minimum * 1e6:.4f}")
+        print(f"conveyor_input_v = {self.level:.4f}")
         print(f"offset_untrimmed_ua = {untrimmed * 1e6:.4f}")
+        print(f"offset_untrimmed_ratio = {untrimmed / self.minimum:.4f}")
         print(f"trim_step_ua = {step * 1e6:.4f}")
+        print(f"trim_step_ratio = {step / self.minimum:.4f}")
         print(f"trim_range_a_ua = {-shift[7] * 1e6:.4f}")
         print(f"trim_range_b_ua = {shift[15] * 1e6:.4f}")
-        print(f"trim_cover_positive_ratio = {(-shift[7] - untrimmed) / minimum:.4f}")
-        print(f"trim_cover_negative_ratio = {(shift[15] + untrimmed) / minimum:.4f}")
+        print(f"trim_cover_positive_ratio = {(-shift[7] - untrimmed) / self.minimum:.4f}")
+        print(f"trim_cover_negative_ratio = {(shift[15] + untrimmed) / self.minimum:.4f}")
         print(f"best_code = {best}")
         for column, residual in enumerate(residuals):
             print(f"offset_column{column}_ua = {residual * 1e6:.4f}")
-        print(f"offset_trimmed_ratio = {max(abs(residual) for residual in residuals) / minimum:.4f}")
+        print(f"offset_trimmed_ratio = {max(abs(residual) for residual in residuals) / self.minimum:.4f}")
         print(f"transients = {self.transients}")
+        print(f"cpu_s = {time.process_time() - started:.1f}")
+
+    def search(self):
+        """The calibration search run on the read path with a known offset of each sign injected on column 0.
+        A code that leaves the read path further from balance than code 0 counts as a wrong code."""
+        started = time.process_time()
+        self.prepare()
+        wrong = 0
+        for sign, name in ((1, "positive"), (-1, "negative")):
+            injected = sign * 0.5 * self.minimum
+            first = self.decide(0, 0, injected)
+            trials = []
+            for _ in range(3):
+                trials.append(self.decide(next_code(first, trials), 0, injected))
+            code = final_code(first, trials)
+            before = abs(self.balance(0, 0) - injected)
+            after = abs(self.balance(code, 0) - injected)
+            wrong += after >= before
+            print(f"search_{name}_code = {code}")
+            print(f"search_{name}_residual_ratio = {after / self.minimum:.4f}")
+        print(f"search_wrong_codes = {wrong}")
         print(f"cpu_s = {time.process_time() - started:.1f}")
 
 
 if __name__ == "__main__":
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
-        Bench(folder).run()
-    except SimulationError as error:
+        bench = Bench(folder)
+        bench.search() if sys.argv[1:] == ["search"] else bench.offset()
+    except (SimulationError, MeasureError) as error:
         sys.exit(f"offset: {error}")
