@@ -73,19 +73,32 @@ xrest0 wl0 0 cparasitic c=7f
 xrest15 wl15 0 cparasitic c=7f
 
 * THRESHOLD OF THE CORNER
-* A diode-connected device of the latch pair's size at 100 nA per square gives the NMOS threshold.
-ivth vdd nvth dc {100n*3/0.3}
-xvth nvth nvth 0 0 sg13_lv_nmos w=3u l=0.3u ng=2
+* A device of the latch pair's size at 50 mV drain bias, swept before the reads.
+vgth gth 0 0
+vdth dth 0 0.05
+xvth dth gth 0 0 sg13_lv_nmos w=2u l=0.3u ng=2
 
-.save v(csb0) v(dl) v(xread.a) v(xread.b) v(xread.sae) v(nvth)
+.csparam vsweep={vdd}
+.save v(csb0) v(dl) v(xread.a) v(xread.b) v(xread.sae) i(vdth)
 
 .control
-foreach load 0.1p 0.2p 0.4p
-  alterparam cbl = $load
-  reset
-  tran 10p 29.5n
-  wrdata access_$load.txt v(csb0) v(dl) v(xread.a) v(xread.b) v(xread.sae) v(nvth)
-end
+dc vgth 0 $&vsweep 5m
+wrdata threshold.txt i(vdth)
+
+alterparam cbl = 0.1p
+reset
+tran 10p 29.5n
+wrdata access_0.1p.txt v(csb0) v(dl) v(xread.a) v(xread.b) v(xread.sae)
+
+alterparam cbl = 0.2p
+reset
+tran 10p 29.5n
+wrdata access_0.2p.txt v(csb0) v(dl) v(xread.a) v(xread.b) v(xread.sae)
+
+alterparam cbl = 0.4p
+reset
+tran 10p 29.5n
+wrdata access_0.4p.txt v(csb0) v(dl) v(xread.a) v(xread.b) v(xread.sae)
 .endc
 
 .end

@@ -4,16 +4,21 @@ from pathlib import Path
 import numpy as np
 
 from numsense import InputError, MeasureError
+from numsense import read_columns
 from numsense.edges import Read, access_time, read_waveforms
+from numsense.threshold import linear_threshold
 
 LOADS = ("0.1p", "0.2p", "0.4p")
 READS = (Read(16e-9, 21e-9, 1), Read(24e-9, 29e-9, 0))
 
 
 def measure(folder, vdd):
-    access, peak, threshold = {}, 0.0, None
+    sweep = read_columns(folder / "threshold.txt", columns=2, min_rows=5)
+    threshold = linear_threshold(sweep[:, 0], -sweep[:, 1], 0.05)
+
+    access, peak = {}, 0.0
     for load in LOADS:
-        time, (select, data, node_a, node_b, sae, vth) = read_waveforms(folder / f"access_{load}.txt")
+        time, (select, data, node_a, node_b, sae) = read_waveforms(folder / f"access_{load}.txt")
         access[load] = [access_time(time, select, data, vdd, read) for read in READS]
 
         # Highest A or B from column select until sae rises, in every read of the run
@@ -23,7 +28,6 @@ def measure(folder, vdd):
             if sae[fire] <= vdd / 2:
                 raise MeasureError(f"sae never rises in the read at {read.start * 1e9:g} ns with {load} bitlines")
             peak = max(peak, float(np.max(np.maximum(node_a[start:fire], node_b[start:fire]))))
-        threshold = float(vth[0])
 
     middle = access["0.2p"]
     change = max(abs(heavy - light) / light for light, heavy in zip(access["0.1p"], access["0.4p"]))

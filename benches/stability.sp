@@ -6,10 +6,8 @@ vdd vdd 0 {vdd}
 * Clamps, selected mux devices and a second conveyor set the input level of the
 * corner, which the operating point below reads before the sweeps. Its
 * equalizers stay on, so the replica cannot latch even when the conveyor would.
-xrcl rbl 0 vdd vdd sg13_lv_pmos w=2u l=0.5u
-xrclb rblb 0 vdd vdd sg13_lv_pmos w=2u l=0.5u
-xrmx rbl 0 rcbl vdd sg13_lv_pmos w=2u l=0.13u
-xrmxb rblb 0 rcblb vdd sg13_lv_pmos w=2u l=0.13u
+xrload rbl rblb vdd vdd 0 blload cbl=0.2p
+xrmux rbl vdd vdd vdd rblb vdd vdd vdd 0 vdd vdd vdd 0 0 0 0 rcbl rcblb rwbl rwblb vdd 0 colmux
 xrconv rcbl rcblb ra rb 0 vdd vdd 0 conveyor
 xrtrim ra rb 0 0 0 0 0 vdd 0 trim
 xrout ra rb rdl vdd 0 outbuf
@@ -28,8 +26,7 @@ xcdl dl 0 cparasitic c=1p
 
 * CELL AT THE INPUT LEVEL
 vcl cellbl 0 dc 0.75
-xca cellbl vdd cellm 0 sg13_lv_nmos w=0.15u l=0.13u
-xcd cellm vdd 0 0 sg13_lv_nmos w=0.30u l=0.13u
+xcell cellbl vdd vdd cellout vdd 0 halfcell
 
 
 
@@ -60,7 +57,6 @@ set ibal = $&ibal
 dc vdif 0.3 -0.3 -0.00025
 let vab = v(a) - v(b)
 meas dc vdown when vab=0 cross=1
-meas dc vab_end find vab at=-0.3
 set vdown = $&vdown
 
 * COMMON-MODE CONDUCTANCE AT BALANCE

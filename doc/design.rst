@@ -90,3 +90,32 @@ bitline of that side.
 trim2, trim1 and trim0 switch 4, 2 and 1 unit devices. The search sets trim3
 from the decision at code 0. It then sets trim2, trim1 and trim0 in turn and
 keeps each one unless the decision flips from the decision at code 0.
+
+Input timing
+------------
+
+Every cycle starts on the rising clock edge. The macro samples a0 to a5,
+re, we and din0 to din3 while the clock is high, so they must change on the
+falling edge of the cycle before. The data line is valid at the end of the
+read cycle, so it is sampled on the next rising edge. A read that takes
+3.0 ns does not fit in the 2.5 ns high phase of a 5 ns cycle, which is why
+the decision is held in the output latch and not sampled on the falling edge.
+
+During calibration the trim code that the read path uses (cal_code, or
+ovr_code with ovr_en high) and wloff must also change only on a falling edge,
+and the read that follows a code change must leave one idle cycle before
+it in which dl of the last decision is sampled. The array testbench drives
+its codes this way.
+
+Changes to the block ports
+--------------------------
+
+- The top brings the array ground out as its own port vssa, after vss. The
+  leakage figure is the current into that net, and on the chip it is joined
+  to vss at the macro edge.
+- The top and blload have a parameter cbl (default 0.2 pF), the bitline load
+  that the specification gives for a full-size tag macro bitline. It stands
+  in blload as the PDK's wire capacitor on bl and blb, so the benches can run
+  0.1 and 0.4 pF as well.
+- rowdec's wlen is the clock at the top, so a word line is up only while the
+  clock is high.

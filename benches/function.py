@@ -126,9 +126,10 @@ def main():
         idle = schedule.cycles[2 * trial + 1]
         change_ns = (idle["start"] + idle["end"]) / 2
         session.command(f"stop when time > {change_ns}n")
-        session.command(f"tran 10p {stop_ns}n" if first else "resume")
+        session.command(f"tran 50p {stop_ns}n" if first else "resume")
         first = False
         session.command("delete all")
+        print(f"search trial {trial} done at {change_ns:.1f} ns, {time.process_time() - started:.0f} s", file=sys.stderr)
         levels = sample(session, idle["start"])
         for j, level in enumerate(levels):
             if 0.3 * vdd < level < 0.7 * vdd:
