@@ -91,6 +91,9 @@ def deck(schedule, vdd):
              "wloff ovr_en", " ".join(f"ovr_code{bit}" for bit in range(16)), " ".join(f"cal_code{bit}" for bit in range(16)), "vdd 0 0"]
     lines += [f"xtop {' '.join(ports)} numsense cbl=0.2p"]
     lines += [f"xdl{j} dl{j} 0 cparasitic c=1p" for j in range(PATHS)]
+    # Every cell starts holding 0, since the operating point of 256 free latches does not converge at ss.
+    lines += [f".ic v(xtop.xarray.xr{row}c{column}.q)=0 v(xtop.xarray.xr{row}c{column}.qb)={vdd}"
+              for row in range(16) for column in range(16)]
     saved = [f"v(dl{j})" for j in range(PATHS)] + [f"v(xtop.csb{k})" for k in range(4)] + ["v(clk)"]
     lines += [f".save {' '.join(saved)}", ".end"]
     return "\n".join(lines) + "\n"

@@ -119,3 +119,11 @@ Changes to the block ports
   0.1 and 0.4 pF as well.
 - rowdec's wlen is the clock at the top, so a word line is up only while the
   clock is high.
+
+Junction areas
+--------------
+
+Schematics leave as, ad, ps and pd at zero, so the PDK's device subcircuits
+compute them from the finger geometry. A run of the offset testbench at tt
+shows them on P1 of the read path (as = 1.36 um2, ad = 0.76 um2, source
+junction capacitance 1.12 fF).

@@ -1,11 +1,11 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it.
-They worked concrete cases by hand, and each finding below was checked against
-the plan and fixed in it. A second review of the plan added the cases R1 to
-R5. The last column names the bench or test that covers each case, and the
-figures it gives are in the README's results table.
+The plan was reviewed before design work. Each finding is a concrete case
+worked through the plan by hand, without simulation, and the plan was fixed
+for each. A second review of the plan added the cases R1 to R5. The last
+column names the testbench or test that covers each case, and the figures it
+gives are in the README's results table.
 
 .. list-table::
    :header-rows: 1
@@ -116,8 +116,12 @@ figures it gives are in the README's results table.
        because the offset row picks its own best code and nominal devices
        leave no bit errors.
      - serious
-     - The trim code table in the design notes fixes trim3 against dl.
-     - not covered yet; listed as open
+     - The trim code table in the design notes fixes trim3 against dl. A
+       search testbench runs the successive approximation on the transistor
+       read path with a known offset of each sign injected, and counts a
+       final code that adds to the offset.
+     - search testbench, project row search_sign; the controller and model
+       are not built yet, so their side is listed as open
    * - R4
      - No row compares the trim range with the three-sigma untrimmed offset,
        so a range that covers only two sigma passes at 20 samples.
