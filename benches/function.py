@@ -3,7 +3,8 @@ import sys
 import time
 from pathlib import Path
 
-from numsense.biterrors import bit_errors
+from numsense import MeasureError
+from numsense.biterrors import bit_errors, classify
 from numsense.edges import Read, access_time
 from numsense.ngspice import Session, SimulationError
 from numsense.search import final_code, next_code
@@ -91,7 +92,8 @@ def deck(schedule, vdd):
              "wloff ovr_en", " ".join(f"ovr_code{bit}" for bit in range(16)), " ".join(f"cal_code{bit}" for bit in range(16)), "vdd 0 0"]
     lines += [f"xtop {' '.join(ports)} numsense cbl=0.2p"]
     lines += [f"xdl{j} dl{j} 0 cparasitic c=1p" for j in range(PATHS)]
-    # Every cell starts holding 0, since the operating point of 256 free latches does not converge at ss.
+    # Every cell starts holding 0 and the run starts from these values alone (uic), because the operating
+    # point of 256 free latches does not converge at ss and takes minutes at ff with the cells held.
     lines += [f".ic v(xtop.xarray.xr{row}c{column}.q)=0 v(xtop.xarray.xr{row}c{column}.qb)={vdd}"
               for row in range(16) for column in range(16)]
     saved = [f"v(dl{j})" for j in range(PATHS)] + [f"v(xtop.csb{k})" for k in range(4)] + ["v(clk)"]
@@ -129,7 +131,7 @@ def main():
         idle = schedule.cycles[2 * trial + 1]
         change_ns = (idle["start"] + idle["end"]) / 2
         session.command(f"stop when time > {change_ns}n")
-        session.command(f"tran 50p {stop_ns}n" if first else "resume")
+        session.command(f"tran 50p {stop_ns}n uic" if first else "resume")
         first = False
         session.command("delete all")
         print(f"search trial {trial} done at {change_ns:.1f} ns, {time.process_time() - started:.0f} s", file=sys.stderr)
@@ -147,30 +149,51 @@ def main():
     session.command("resume")
 
     # READS
-    reads = [cycle for cycle in schedule.cycles if cycle["kind"] == "read" and cycle["override"]]
-    samples = [sample(session, cycle["end"] - 0.02) for cycle in reads]
-    bits = [level for levels in samples for level in levels]
-    wanted = [value for value in expected for _ in range(PATHS)]
-    errors = bit_errors(bits, wanted, vdd)
-
     time_axis = session.vector("time")
-    selects = [session.vector(f"v(xtop.csb{k})") for k in range(4)]
-    worst = 0.0
+    waves = {name: session.vector(name) for name in [f"v(dl{j})" for j in range(PATHS)] + [f"v(xtop.csb{k})" for k in range(4)]}
+    with open(folder / "function_waves.txt", "w") as file:
+        file.write(" ".join(["time", *waves]) + "\n")
+        for row in zip(time_axis, *waves.values()):
+            file.write(" ".join(f"{value:.6e}" for value in row) + "\n")
+    judge(schedule, expected, codes, time_axis, waves, vdd)
+    print(f"cpu_s = {time.process_time() - started:.1f}")
+
+
+def judge(schedule, expected, codes, time_axis, waves, vdd):
+    """Bit errors from dl at the end of each read, and the worst access over the reads that make an edge."""
+    reads = [cycle for cycle in schedule.cycles if cycle["kind"] == "read" and cycle["override"]]
+
+    def level(name, at_ns):
+        index = next((n for n, t in enumerate(time_axis) if t >= at_ns * 1e-9), None)
+        if index is None:
+            raise SimulationError(f"the run ended before {at_ns} ns")
+        return waves[name][index]
+
+    samples = [[level(f"v(dl{j})", cycle["end"] - 0.02) for j in range(PATHS)] for cycle in reads]
+    errors = bit_errors([value for levels in samples for value in levels], [value for value in expected for _ in range(PATHS)], vdd)
+
+    # A read of the value that dl already holds makes no edge, and a wrong read is a bit error, so neither is timed.
+    worst, timed = 0.0, 0
     for j in range(PATHS):
-        data = session.vector(f"v(dl{j})")
-        for cycle, value in zip(reads, expected):
+        for cycle, value, levels in zip(reads, expected, samples):
+            before = classify(level(f"v(dl{j})", cycle["start"]), vdd)
+            if classify(levels[j], vdd) != value or before != 1 - value:
+                continue
             read = Read(cycle["start"] * 1e-9, cycle["end"] * 1e-9, value)
-            worst = max(worst, access_time(time_axis, selects[cycle["column"]], data, vdd, read))
+            worst = max(worst, access_time(time_axis, waves[f"v(xtop.csb{cycle['column']})"], waves[f"v(dl{j})"], vdd, read))
+            timed += 1
+    if not timed:
+        raise MeasureError("no read made an edge on its data line, so no access was timed")
 
     print(f"bit_errors = {errors}")
     for j, code in enumerate(codes):
         print(f"code{j} = {code}")
+    print(f"timed_reads = {timed}")
     print(f"worst_access_ns = {worst * 1e9:.4f}")
-    print(f"cpu_s = {time.process_time() - started:.1f}")
 
 
 if __name__ == "__main__":
     try:
         main()
-    except SimulationError as error:
+    except (SimulationError, MeasureError) as error:
         sys.exit(f"array: {error}")

@@ -50,3 +50,37 @@ def test_inputs_change_only_while_the_clock_is_low():
         for (start, level), (end, next_level) in zip(points, points[1:]):
             if level != next_level:
                 assert not any(low < start < high or low < end < high for low, high in highs), name
+
+
+def synthetic(delay_ns, wrong=None):
+    """Waveforms of the macro at the bench's schedule: csb falls 0.3 ns into each read and dl follows after delay_ns."""
+    import numpy as np
+    schedule, expected = bench.build_schedule()
+    time = np.arange(0, schedule.cycles[-1]["end"] * 1e-9, 10e-12)
+    selects = {k: np.full_like(time, VDD) for k in range(4)}
+    data = np.zeros_like(time)
+    reads = [cycle for cycle in schedule.cycles if cycle["kind"] == "read" and cycle["override"]]
+    for index, (cycle, value) in enumerate(zip(reads, expected)):
+        fall = cycle["start"] * 1e-9 + 0.3e-9
+        selects[cycle["column"]][(time > fall) & (time < fall + 2e-9)] = 0
+        data[time > fall + delay_ns * 1e-9] = VDD * (1 - value if index == wrong else value)
+    waves = {f"v(dl{j})": data for j in range(4)} | {f"v(xtop.csb{k})": selects[k] for k in range(4)}
+    return schedule, expected, time, waves
+
+
+def figures(text):
+    return {name.strip(): float(value) for name, value in (line.split("=") for line in text.strip().splitlines())}
+
+
+def test_judge_known_answer(capsys):
+    schedule, expected, time, waves = synthetic(1.5)
+    bench.judge(schedule, expected, [0] * 4, time, waves, VDD)
+    found = figures(capsys.readouterr().out)
+    assert found["bit_errors"] == 0
+    assert abs(found["worst_access_ns"] - 1.5) < 0.02
+
+
+def test_judge_counts_a_wrong_read_on_every_path(capsys):
+    schedule, expected, time, waves = synthetic(1.5, wrong=5)
+    bench.judge(schedule, expected, [0] * 4, time, waves, VDD)
+    assert figures(capsys.readouterr().out)["bit_errors"] == 4
