@@ -53,6 +53,17 @@ def read_columns(path, columns=None, min_rows=1):
     return np.array(rows, dtype=float)
 
 
+def sweep_vectors(axis, value, minimum, names=("time", "value")):
+    """Two float vectors of one sweep, checked: equal length of at least minimum, and an axis that increases."""
+    axis = np.asarray(axis, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if axis.shape != value.shape or axis.ndim != 1 or len(axis) < minimum:
+        raise InputError(f"{names[0]} and {names[1]} must be vectors of equal length, at least {minimum}")
+    if np.any(np.diff(axis) <= 0):
+        raise InputError(f"{names[0]} does not increase")
+    return axis, value
+
+
 def _is_name(field):
     try:
         float(field)

@@ -4,7 +4,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from numsense import InputError, MeasureError, parse_bit, parse_number, read_columns, run_command
+from numsense import InputError, MeasureError, parse_bit, parse_number, read_columns, run_command, sweep_vectors
 
 EDGES = ("rise", "fall")
 
@@ -35,12 +35,7 @@ def crossings(time, value, level, edge, after=None, before=None):
     """
     if edge not in EDGES:
         raise InputError(f"edge must be rise or fall, not {edge!r}")
-    time = np.asarray(time, dtype=float)
-    value = np.asarray(value, dtype=float)
-    if time.shape != value.shape or time.ndim != 1 or len(time) < 2:
-        raise InputError("time and value must be vectors of equal length, at least 2")
-    if np.any(np.diff(time) <= 0):
-        raise InputError("time does not increase")
+    time, value = sweep_vectors(time, value, 2)
 
     shifted = value - level
     if edge == "rise":

@@ -1,6 +1,6 @@
 import numpy as np
 
-from numsense import InputError, MeasureError
+from numsense import InputError, MeasureError, sweep_vectors
 
 
 def linear_threshold(gate, drain_current, drain_voltage):
@@ -9,12 +9,7 @@ def linear_threshold(gate, drain_current, drain_voltage):
     gate and drain_current come from a sweep of the gate at a small drain voltage. The tangent at the
     highest gm meets zero current at gate - Id/gm, and half the drain voltage is taken off that.
     """
-    gate = np.asarray(gate, dtype=float)
-    current = np.asarray(drain_current, dtype=float)
-    if gate.shape != current.shape or gate.ndim != 1 or len(gate) < 5:
-        raise InputError("gate and current must be vectors of equal length, at least 5")
-    if np.any(np.diff(gate) <= 0):
-        raise InputError("the gate sweep does not increase")
+    gate, current = sweep_vectors(gate, drain_current, 5, ("gate", "current"))
     if not np.all(np.isfinite(current)):
         raise InputError("a current is not finite")
     if not 0 < drain_voltage < 0.2:

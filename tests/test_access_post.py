@@ -86,18 +86,12 @@ def test_wrong_edge_fails(tmp_path):
     assert done.stdout == ""
 
 
-def test_missing_run_fails(tmp_path):
+@pytest.mark.parametrize("garbled", [False, True])
+def test_missing_or_garbled_run_fails(tmp_path, garbled):
     write(tmp_path, "0.1p", waves(1.4, 1.7))
     write(tmp_path, "0.2p", waves(1.5, 1.8))
-    done = run(tmp_path)
-    assert done.returncode != 0
-    assert done.stdout == ""
-
-
-def test_garbled_output_fails(tmp_path):
-    write(tmp_path, "0.1p", waves(1.4, 1.7))
-    write(tmp_path, "0.2p", waves(1.5, 1.8))
-    shutil.copy(CASES / "garbled_line.txt", tmp_path / "access_0.4p.txt")
+    if garbled:
+        shutil.copy(CASES / "garbled_line.txt", tmp_path / "access_0.4p.txt")
     done = run(tmp_path)
     assert done.returncode != 0
     assert done.stdout == ""
