@@ -39,6 +39,17 @@ Read path
   The losing node stays under 0.06 V, so both sides never switch together.
 - A three-stage output buffer with a taper near 7 took 0.31 ns at tt. It is
   now four stages with a taper near 4.5.
+- The first access run (tt) lifted A and B to 0.20 V before sae, against an
+  NMOS threshold of 0.28 V, because the bitline step at column select drives
+  P1 and P2 hard while only the gating devices hold A and B. Two 2 um NMOS
+  now pull A and B to ground while eq is high, and tt gives 0.145 V.
+- At ff (1.32 V, 105 C) with 0.4 pF bitlines, A and B still reach 0.22 V at
+  sae against a threshold of 0.26 V. The bitline step is 0.7 V there and its
+  time constant through P1 near 0.5 ns, so eq is released long before the
+  bitline settles. An eq hold two inverters longer gave 0.20 V, which is not
+  enough, and the hold that this case needs would cost about 0.8 ns at ss.
+  The row stays open, and a hold that tracks the bitline (the replica-bitline
+  timing path) is the planned fix.
 - In the stability bench a sweep of plus or minus 40 mV found no balance
   point for an unstable conveyor, because its hysteresis was wider than the
   sweep. The sweep now spans plus or minus 0.3 V in 0.25 mV steps, and the
@@ -58,6 +69,13 @@ Measurements and benches
   interpolation, the transient bisection is bracketed around the DC balance
   point, columns 1 to 3 take their static shift from DC, and a read stops
   when sense falls. That gives 14 transient reads and about 50 s a sample.
+- The whole-macro bench hung in its operating point at ss (256 free latches)
+  and took six minutes for it at ff with the cells held by .ic. It now sets
+  every cell to 0 and starts the transient from those values (uic).
+- The whole-macro bench first timed every read, but a read of the value that
+  dl already holds makes no edge, so the measurement stopped with no figure
+  after 40 minutes of simulation. Only reads that change dl are timed now,
+  and the bench writes its waveforms before it measures.
 - ngspice read ``access_$load.txt`` as a variable named ``load.txt``, so the
   access bench wrote no waveforms. The three loads are now written out one
   after the other.
