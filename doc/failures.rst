@@ -46,10 +46,11 @@ Read path
 - At ff (1.32 V, 105 C) with 0.4 pF bitlines, A and B still reach 0.22 V at
   sae against a threshold of 0.26 V. The bitline step is 0.7 V there and its
   time constant through P1 near 0.5 ns, so eq is released long before the
-  bitline settles. An eq hold two inverters longer gave 0.20 V, which is not
-  enough, and the hold that this case needs would cost about 0.8 ns at ss.
-  The row stays open, and a hold that tracks the bitline (the replica-bitline
-  timing path) is the planned fix.
+  bitline settles. An eq hold two inverters longer gave 0.20 V at ff and
+  cost 0.07 ns at ss (access runs at ff and ss). About four times that delay
+  would be needed, so the row stays open until the corners are closed, and a
+  hold that tracks the bitline (the replica-bitline timing path) is the
+  planned fix.
 - In the stability bench a sweep of plus or minus 40 mV found no balance
   point for an unstable conveyor, because its hysteresis was wider than the
   sweep. The sweep now spans plus or minus 0.3 V in 0.25 mV steps, and the
