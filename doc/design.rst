@@ -127,3 +127,14 @@ Schematics leave as, ad, ps and pd at zero, so the PDK's device subcircuits
 compute them from the finger geometry. A run of the offset testbench at tt
 shows them on P1 of the read path (as = 1.36 um2, ad = 0.76 um2, source
 junction capacitance 1.12 fF).
+
+Threshold for the A and B margin
+--------------------------------
+
+The access testbench takes the NMOS threshold of each corner from a device of
+the N1 size (2 um / 0.3 um, two fingers) at 50 mV drain bias. The tangent of
+its drain current at the highest transconductance meets zero current at
+Vgs0, and the threshold is Vgs0 less half the drain bias. The CI run of
+commit 2f2cbdd gave 0.38 V (tt), 0.49 V (ss), 0.26 V (ff), 0.35 V (sf) and 0.29 V
+(fs). A constant-current threshold at 100 nA per square reads 0.1 V lower,
+which would tighten the margin further.

@@ -5,7 +5,7 @@ The plan was reviewed before design work. Each finding is a concrete case
 worked through the plan by hand, without simulation, and the plan was fixed
 for each. A second review of the plan added the cases R1 to R5. The last
 column names the testbench or test that covers each case, and the figures it
-gives are in the README's results table.
+gives are in the results table of the numsense front page.
 
 .. list-table::
    :header-rows: 1
@@ -61,13 +61,13 @@ gives are in the README's results table.
      - One ngspice session a sample on the read path without cells, trim
        steps from DC balance points, transient bisection only at code 0 and
        at the best code.
-     - offset bench, CPU time a sample in the README
+     - offset bench, CPU time a sample on the front page
    * - DR7
      - Read cycles of 3.4 ns left a 1.7 ns read phase, and a fault aimed at
        the whole-circuit bench reran it at every corner.
      - serious
      - 5 ns read and 3 ns write cycles, faults aimed at short benches.
-     - array bench, CPU time and CI wall time in the README
+     - array bench, CPU time and CI wall time on the front page
    * - DR8
      - The noise margin row takes mean minus 3 sigma over 30 samples, whose
        own spread is about 0.43 sigma, so a cell designed to exactly 90 mV

@@ -1,0 +1,107 @@
+# numsense
+
+numsense is a current-mode SRAM read path for IHP SG13G2 (sg13_lv devices, 1.08 to 1.32 V, -40 to 105 C). It senses the cell current with a positive-feedback current conveyor that needs one PMOS source-gate drop above node A or B, so it fits in 1.08 V where the two-drop Seevinck conveyor does not. A gate-cross-coupled PMOS pair (P1, P2) takes the column bitlines on its sources. Triode NMOS gating devices hold nodes A and B low while the cell current builds a difference between them, and then a cross-coupled NMOS pair (N1, N2) with a switched footer turns the four devices into a latch. A signed 4-bit current trim on A and B cancels the latch offset, and the code is found by a successive-approximation search with every word line off.
+
+The first macro built on it is a 16 x 16 6T array with a 4:1 column mux and four read paths, so a word is 4 bits and there are 64 words. Every block is a hand-written SPICE subcircuit in `spice/`, except the array, the decoders and the macro top, which are regular netlists typed out by the scripts in `scripts/` (each generated file says so on its first line).
+
+```
+ a[5:2] --> rowdec --> wl[15:0] -----------------------------+
+ wloff -->                                                    v
+                                  +------- array 16 x 16 bitcell -------+
+   blload x16 (clamps; precharge  | bl[c], blb[c]   c = 4j + k          |
+   and equalizer while clk low) ->| j = read path, k = a[1:0]           |
+                                  +-----------------+-------------------+
+ a[1:0], clk, re, we --> coldec --> csb[3:0], wcs[3:0], pcb, sense
+                                                    v
+                      colmux j (PMOS read select, NMOS write select) <-- wdriver j <-- din[j]
+                                                    | cbl, cblb
+ cal_code, ovr_code, ovr_en --> trimsel j --> trim[3:0]
+                                                    v
+                readpath j: conveyor + trim + chain + outbuf --> dl[j] (1 pF, held)
+```
+
+Three engineering notes sit in doc/. Design notes gives the net names, the port order of every block, the data polarity, the trim code table and the input timing. Design review keeps the cases found in the plan, with the fix and the testbench that covers each one. Design failures lists every failure met so far, with its cause and fix.
+
+## Results
+
+Every figure below comes from one run of `.ci/run` on a clean clone of commit 2f2cbdd (2026-12-24, 8 cores), and every one is simulated from the schematics with estimated wire loads, since nothing is drawn yet. The CI wall time of that run was 2,954 s (49 minutes). Worst means the worst corner, or mean minus three sigma where a row takes mismatch samples.
+
+| Row | Limit | Worst | Where | Status |
+|---|---|---|---|---|
+| access (read access, 1 pF dl, 0.2 pF bitlines) | at most 3.0 ns | 2.071 ns | ss | met |
+| access_slow_stretch | at most 2.0 ns | 2.071 ns | ss | missed (stretch) |
+| bitline_sensitivity (0.1 to 0.4 pF) | at most 10 % | 2.02 % | ss | met |
+| function_tt (checkerboard and inverse, rows 0, 7, 8, 15) | 0 bit errors | 0 | tt | met |
+| function | 0 bit errors | 0 | all five corners | met |
+| offset (after trim, share of minimum cell current) | at most 0.25 | 0.130 | ss, sample 18 of 20 | met |
+| read_snm | at least 90 mV | 125 mV | fs, 3 sigma of 30 | met (design target 110 mV) |
+| read_power (200 MHz) | at most 0.6 mW | 0.436 mW | tt | met |
+| leakage_stretch | at most 1 nA a bit | 3.68 nA | ff | missed (stretch) |
+| sense_stability (hysteresis, share of cell current) | at most 0.05 | 1.6e-8 | ss | met |
+| model_access, logic_bench, logic_reset, flow_violations, flow_setup, flow_hold | | | | not built yet |
+| ab_margin (project) | at least 0.1 V | 0.036 V | ff | missed, listed |
+| trim_cover_positive (project) | at least 0 | 0.248 | ff, 3 sigma of 20 | met |
+| trim_cover_negative (project) | at least 0 | 0.200 | ff, 3 sigma of 20 | met |
+| search_sign (project) | 0 | 0 | all five corners | met |
+| decoders (project) | 0 | 0 | all five corners | met |
+| column_write, column_hold (project) | 1 | 1 | all five corners | met |
+
+Access time at each corner, from the access testbench of that run, at 0.2 pF bitlines:
+
+| Corner | tt | ss | ff | sf | fs |
+|---|---|---|---|---|---|
+| t_access_ns | 1.30 | 2.07 | 0.94 | 1.67 | 1.65 |
+| ab_peak_v | 0.145 | 0.081 | 0.223 | 0.156 | 0.105 |
+| NMOS threshold (V) | 0.380 | 0.486 | 0.259 | 0.348 | 0.288 |
+
+The whole-macro testbench of that run found trim code 8 on all four read paths at tt, ss, ff and sf, and code 15 at fs (an open finding, listed). Its worst access over the 104 timed reads was 1.31 ns at tt and 2.09 ns at ss.
+
+CPU time of each testbench in that run, one thread a simulation:
+
+| Testbench | Runs | CPU time a run |
+|---|---|---|
+| array (whole macro, about 300 ns) | 5 corners | 42 to 48 min |
+| access (three bitline loads) | 5 corners | 6 to 14 min |
+| offset | 100 samples | 41 to 72 s |
+| power | tt | 5.5 min |
+| decoders | 5 corners | 108 to 137 s |
+| stability | 5 corners | 21 to 31 s |
+| search | 5 corners | 25 to 29 s |
+| leakage | ff | 19 s |
+| column | 5 corners | 5 to 6 s |
+| snm | 150 samples | 1 to 2 s |
+
+The plan budgeted about 12 minutes a corner for the whole-macro testbench and 20 s a sample for the offset testbench (DR6, DR7). Both take longer, because one PSP device evaluation costs about 8 us here. The run fits in CI's limit on 8 cores, but a 2-core machine would need about 3 hours.
+
+
+## Commands
+
+The main job runs the whole macro at the typical corner: the trim search with every word line off on all four read paths, then the checkerboard and its inverse written to rows 0, 7, 8 and 15 and read back through the override pins.
+
+    make array
+
+The tests run the pytest suite of the project's own measurement code and then `signoff run` on each configuration in signoff/, and they fail on SIGNOFF FAIL. CI (`.ci/run`) installs what it needs and runs this command.
+
+    make test
+
+## Sign-off
+
+The project needs the `signoff` command, which is installed on the design machines and in CI. It judges every figure against the specification's rows, and only a run whose last line is SIGNOFF PASS is signed off. While any row or part stands in signoff/pending the verdict is SIGNOFF OPEN, and no release is cut. CI prints that list before the tests.
+
+signoff/numsense.limits.toml is the locked copy of the specification's rows, and signoff/numsense.toml adds the blocks, the testbenches and the project's own rows:
+
+| Row | Figure | Limit | Why |
+|---|---|---|---|
+| ab_margin | access.ab_margin_v | at least 0.1 V | A and B stay below the NMOS threshold of the corner until sae (DR1) |
+| trim_cover_positive, trim_cover_negative | offset.trim_cover_*_ratio | at least 0 at three sigma | the trim range covers the untrimmed offset (R4) |
+| search_sign | search.search_wrong_codes | 0 | the search moves the code the right way for an offset of each sign (R3) |
+| decoders | decoders.decode_errors | 0 | decoders and trim select |
+| column_write, column_hold | column.write_ok, column.hold_ok | 1 | one column writes both values and the other cells hold |
+
+## Not built or not met
+
+signoff/pending lists every row that is not met yet and every part of the specification that is not built yet, each with its reason. In short:
+
+- The read path is not drawn yet, so every figure is from schematics with estimated wire loads, and the specification's extracted rows (access and read power) are judged on the schematic for now. The analog configuration, the own layout rule script and the layout fault come with the drawing.
+- The real-number model, the calibration controller RTL, its testbench and its OpenROAD flow are not built yet, so their rows (model_access, logic_bench, logic_reset, flow_violations, flow_setup, flow_hold) are pending.
+- No planted fault and no datasheet exist yet.
