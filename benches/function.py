@@ -126,13 +126,11 @@ def main():
     # idle cycle's falling edge, so a code never changes while a read uses it.
     decisions = [[] for _ in range(PATHS)]
     codes = [0] * PATHS
-    first = True
     for trial in range(4):
         idle = schedule.cycles[2 * trial + 1]
         change_ns = (idle["start"] + idle["end"]) / 2
         session.command(f"stop when time > {change_ns}n")
-        session.command(f"tran 50p {stop_ns}n uic" if first else "resume")
-        first = False
+        session.command(f"tran 50p {stop_ns}n uic" if trial == 0 else "resume")
         session.command("delete all")
         print(f"search trial {trial} done at {change_ns:.1f} ns, {time.process_time() - started:.0f} s", file=sys.stderr)
         levels = sample(session, idle["start"])
@@ -140,8 +138,8 @@ def main():
             if 0.3 * vdd < level < 0.7 * vdd:
                 raise SimulationError(f"read path {j} is undecided in search trial {trial} ({level:.3f} V)")
             decisions[j].append(int(level > vdd / 2))
-            first, trials = decisions[j][0], decisions[j][1:]
-            codes[j] = next_code(first, trials) if trial < 3 else final_code(first, trials)
+            at_zero, trials = decisions[j][0], decisions[j][1:]
+            codes[j] = next_code(at_zero, trials) if trial < 3 else final_code(at_zero, trials)
         bus = "cal_code" if trial < 3 else "ovr_code"
         for j, code in enumerate(codes):
             for bit in range(4):
