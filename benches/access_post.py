@@ -3,8 +3,7 @@ from pathlib import Path
 
 import numpy as np
 
-from numsense import InputError, MeasureError
-from numsense import read_columns
+from numsense import InputError, MeasureError, read_columns
 from numsense.edges import Read, access_time, read_waveforms
 from numsense.threshold import linear_threshold
 

@@ -5,7 +5,7 @@ from pathlib import Path
 
 from numsense import MeasureError
 from numsense.biterrors import bit_errors, classify
-from numsense.edges import Read, access_time
+from numsense.edges import Read, access_time, index_at
 from numsense.ngspice import Session, SimulationError
 from numsense.search import final_code, next_code
 
@@ -102,10 +102,7 @@ def deck(schedule, vdd):
 
 
 def sample(session, at_ns):
-    times = session.vector("time")
-    index = next((n for n, t in enumerate(times) if t >= at_ns * 1e-9), None)
-    if index is None:
-        raise SimulationError(f"the run ended before {at_ns} ns")
+    index = index_at(session.vector("time"), at_ns * 1e-9)
     return [session.vector(f"v(dl{j})")[index] for j in range(PATHS)]
 
 
@@ -162,10 +159,7 @@ def judge(schedule, expected, codes, time_axis, waves, vdd):
     reads = [cycle for cycle in schedule.cycles if cycle["kind"] == "read" and cycle["override"]]
 
     def level(name, at_ns):
-        index = next((n for n, t in enumerate(time_axis) if t >= at_ns * 1e-9), None)
-        if index is None:
-            raise SimulationError(f"the run ended before {at_ns} ns")
-        return waves[name][index]
+        return waves[name][index_at(time_axis, at_ns * 1e-9)]
 
     samples = [[level(f"v(dl{j})", cycle["end"] - 0.02) for j in range(PATHS)] for cycle in reads]
     errors = bit_errors([value for levels in samples for value in levels], [value for value in expected for _ in range(PATHS)], vdd)

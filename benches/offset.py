@@ -5,7 +5,7 @@ from pathlib import Path
 
 from numsense.ngspice import Session, SimulationError
 from numsense import MeasureError
-from numsense.edges import crossings
+from numsense.edges import crossings, index_at
 from numsense.search import bisect, final_code, next_code
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -129,10 +129,7 @@ class Bench:
         self.setup(code, column, current)
         self.session.command(f"tran 10p {SENSE_END}")
         self.transients += 1
-        times = self.session.vector("time")
-        index = next((n for n, t in enumerate(times) if t >= SAMPLE), None)
-        if index is None:
-            raise SimulationError("the read ended before its sample time")
+        index = index_at(self.session.vector("time"), SAMPLE)
         return int(self.session.vector("v(xread.a)")[index] > self.session.vector("v(xread.b)")[index])
 
     def switching(self, code, column, centre):

@@ -51,6 +51,14 @@ def crossings(time, value, level, edge, after=None, before=None):
     return times
 
 
+def index_at(time, at):
+    """Index of the first time point at or after at; MeasureError where the run ends before it."""
+    index = int(np.searchsorted(np.asarray(time, dtype=float), at, side="left"))
+    if index >= len(time):
+        raise MeasureError(f"the run ended before {at:g} s")
+    return index
+
+
 def first_crossing(time, value, level, edge, after=None, before=None, what="signal"):
     """The first crossing in the window, or MeasureError if there is none."""
     times = crossings(time, value, level, edge, after, before)

@@ -90,3 +90,13 @@ def test_command_no_crossing_fails(cases, command):
     assert result.returncode != 0
     assert result.stdout == ""
     assert "never crosses" in result.stderr
+
+
+def test_index_at():
+    from numsense.edges import index_at
+    time = [0.0, 1.0, 2.0, 3.0]
+    assert index_at(time, 1.0) == 1
+    assert index_at(time, 1.5) == 2
+    assert index_at(time, 0.0) == 0
+    with pytest.raises(MeasureError):
+        index_at(time, 3.5)
