@@ -3,7 +3,9 @@ Design review
 
 The plan was reviewed before design work. Each finding is a concrete case
 worked through the plan by hand, without simulation, and the plan was fixed
-for each. A second review of the plan added the cases R1 to R5. The last
+for each. A second review of the plan added the cases R1 to R5. A review of
+the first macro, which read every block and ran its testbenches again at
+single corners, added RV1 to RV4. The last
 column names the testbench or test that covers each case, and the figures it
 gives are in the results table of the numsense front page.
 
