@@ -1,36 +1,38 @@
+import math
 import os
 import sys
 import time
 from pathlib import Path
 
-from numsense.ngspice import Session, SimulationError
 from numsense import MeasureError
-from numsense.edges import crossings, index_at
-from numsense.search import bisect, final_code, next_code
+from numsense.ngspice import Session, SimulationError
+from numsense.search import Trial, best_code, final_code, next_code, offset_figures, predicted_point, switching_point
 
 ROOT = Path(__file__).resolve().parent.parent
 COLUMNS = 4
-RESOLUTION = 0.02  # of the minimum cell current
-CODES_A = list(range(8))                   # trim3 = 0, units on A
-CODES_B = [8 | units for units in range(1, 8)]  # trim3 = 1, units on B
+RESOLUTION = 0.02       # bracket of a switching point, of the minimum cell current
+UNIT_GUESS = 0.1        # unit step on A expected from the design, of the minimum cell current
+B_TO_A = 0.75           # unit step on B against A expected from the design
+FULL_SCALE_RESOLUTION = 0.04  # coarser, since the range only needs to be known to a few percent
+MAX_READS = 12          # new reads for one switching point
+SATURATION = 0.3        # V, margins above this are not used for estimates
+A_CODES = list(range(8))                      # trim3 = 0, units on A
+B_CODES = [8 | units for units in range(1, 8)]  # trim3 = 1, units on B
 
-# TIMING OF ONE DECISION
-PRECHARGE_END = 0.4e-9
-SELECT = 0.5e-9
-SENSE_END = 3.0e-9
-SAMPLE = 2.95e-9
-BRACKETS = (0.3, 1.0, 3.0)  # half widths tried in turn, in minimum cell currents
+# TIMING OF ONE READ
+SELECT = 0.05e-9
+SENSE_WIDTH = 6.0e-9
+STOP = 6.0e-9           # a read that has not decided by then fails
+TIME_STEP = "10p"
+MARGIN_STEP = 20e-12    # margin grid after sae
+MARGIN_POINTS = 46
 
 
-def deck(mode):
-    """The read path with the bitline loads and column mux of one group, and no cells.
-
-    In mode sense the timing chain's outputs are held by bench sources at sensing
-    mode (gating on, equalizers off), which the chain itself only passes through.
-    """
+def deck():
+    """The read path with the bitline loads and column mux of one group, and no cells."""
     vdd = float(os.environ["SIGNOFF_VDD"])
     edge = "50p"
-    lines = [f"* offset {mode}", f'.include "{os.environ["SIGNOFF_HEADER"]}"', f'.include "{os.environ["SIGNOFF_NETLIST"]}"',
+    lines = ["* offset read", f'.include "{os.environ["SIGNOFF_HEADER"]}"', f'.include "{os.environ["SIGNOFF_NETLIST"]}"',
              f'.include "{ROOT}/spice/readpath.spice"', f'.include "{ROOT}/benches/drivers.spice"', "",
              f"vdd vdd 0 {vdd}", ""]
 
@@ -49,13 +51,11 @@ def deck(mode):
     lines += [""]
 
     lines += ["* CONTROLS"]
-    lines += [f"vpcb pcb_in 0 pulse(0 {vdd} {PRECHARGE_END} {edge} {edge} 10n 20n)", "xdpcb pcb_in pcb vdd 0 benchdrive"]
+    lines += [f"vpcb pcb_in 0 dc {vdd}", "xdpcb pcb_in pcb vdd 0 benchdrive"]
     lines += [f"vcsb{k} csb{k}_in 0 pulse({vdd} {vdd} {SELECT} {edge} {edge} 10n 20n)\nxdcsb{k} csb{k}_in csb{k} vdd 0 benchdrive"
               for k in range(COLUMNS)]
-    lines += [f"vsense sense_in 0 pulse(0 {vdd} {SELECT} {edge} {edge} {SENSE_END - SELECT} 20n)", "xdsense sense_in sense vdd 0 benchdrive"]
+    lines += [f"vsense sense_in 0 pulse(0 {vdd} {SELECT} {edge} {edge} {SENSE_WIDTH} 20n)", "xdsense sense_in sense vdd 0 benchdrive"]
     lines += [f"vtrim{bit} trim{bit}_in 0 dc 0\nxdtrim{bit} trim{bit}_in trim{bit} vdd 0 benchdrive" for bit in range(4)]
-    if mode == "sense":
-        lines += ["vhold_sae xread.sae 0 dc 0", "vhold_eq xread.eq 0 dc 0"]
     lines += [".end"]
     return "\n".join(lines) + "\n"
 
@@ -70,147 +70,185 @@ def cell_deck(level):
     return "\n".join(lines) + "\n"
 
 
+def crossing(times, values, level):
+    for index in range(1, len(times)):
+        if values[index - 1] < level <= values[index]:
+            fraction = (level - values[index - 1]) / (values[index] - values[index - 1])
+            return times[index - 1] + fraction * (times[index] - times[index - 1])
+    return None
+
+
+def interpolate(times, values, at):
+    for index in range(1, len(times)):
+        if times[index] >= at:
+            fraction = (at - times[index - 1]) / (times[index] - times[index - 1])
+            return values[index - 1] + fraction * (values[index] - values[index - 1])
+    return math.nan
+
+
 class Bench:
-    """Offset of one read path. Positive injected currents are sunk from bl (as a stored 0 does), negative
-    ones are sourced into it."""
+    """Offset of one read path from transient reads. Positive injected currents are sunk from bl (as a stored 0
+    does), negative ones are sourced into it. A switching point is the injected current at which the latch
+    decision falls from A (dl = 1) to B."""
 
     def __init__(self, folder):
         self.folder = folder
         self.vdd = float(os.environ["SIGNOFF_VDD"])
         self.session = Session()
-        self.decks = {}
-        for mode in ("sense", "read"):
-            path = folder / f"offset_{mode}.sp"
-            path.write_text(deck(mode))
-            self.decks[mode] = path
-        self.loaded = None
+        self.read_deck = folder / "offset_read.sp"
+        self.read_deck.write_text(deck())
+        self.reads = {}
+        self.points = {}
         self.transients = 0
+        self.minimum = None
+        self.load()
 
-    def use(self, mode):
-        # Each load parses the same devices in the same order under the same seed,
-        # so both circuits carry one mismatch draw.
-        if self.loaded != mode:
-            self.session.load(self.decks[mode])
-            self.loaded = mode
+    def load(self):
+        self.session.load(self.read_deck)
+        self.session.command("save time v(xread.a) v(xread.b) v(xread.sae) v(xread.xout.an) v(xread.xout.bn) v(bl0)")
 
-    def setup(self, code, column, current):
+        # The direct Newton iteration of the operating point never converges on this circuit and ends in
+        # gmin stepping anyway, so it is skipped. The solution is the same, in half the time.
+        self.session.command("option noopiter")
+        self.session.command("delete all")
+        self.session.command(f"stop when v(xread.xout.an) < {self.vdd / 2}")
+        self.session.command(f"stop when v(xread.xout.bn) < {self.vdd / 2}")
+
+    def select_circuit(self, title):
+        for line in self.session.command("setcirc").splitlines():
+            words = line.replace("Current", "").split(None, 1)
+            if len(words) == 2 and words[0].isdigit() and words[1].strip() == title:
+                self.session.command(f"setcirc {words[0]}")
+                return
+        raise SimulationError(f"no circuit '{title}' is loaded")
+
+    def read(self, code, column, current):
+        """One read with the trim code and the current on one column. The run stops once an output inverter
+        has switched, which sets the output latch."""
+        # Code 8 sets trim3 with no unit on, which leaves the circuit of code 0.
+        code = 0 if code == 8 else code
+        key = (code, column, current)
+        if key in self.reads:
+            return self.reads[key]
         for bit in range(4):
             self.session.command(f"alter vtrim{bit} dc = {self.vdd if code >> bit & 1 else 0}")
         for k in range(COLUMNS):
             low = 0 if k == column else self.vdd
             self.session.command(f"alter @vcsb{k}[pulse] = [ {self.vdd} {low} {SELECT} 50p 50p 10n 20n ]")
             self.session.command(f"alter isink{k} dc = {current if k == column else 0}")
-
-    def sensing(self, code, column):
-        """Sensing mode at DC: precharge off, the column selected, gating on and equalizers off."""
-        self.use("sense")
-        self.setup(code, column, 0)
-        self.session.command(f"alter @vcsb{column}[pulse] = [ 0 0 0 50p 50p 10n 20n ]")
-        self.session.command(f"alter @vpcb[pulse] = [ {self.vdd} {self.vdd} 0 50p 50p 10n 20n ]")
-
-    def balance(self, code, column):
-        """Injected current at which V(A) = V(B) in sensing mode, from a coarse DC sweep with interpolation."""
-        self.sensing(code, column)
-        step = 0.1 * self.minimum
-        for width in BRACKETS[1:]:
-            span = width * self.minimum
-            self.session.command(f"dc isink{column} {-span} {span + step / 2} {step}")
-            difference = [a - b for a, b in zip(self.session.vector("v(xread.a)"), self.session.vector("v(xread.b)"))]
-            found = crossings(self.session.vector("i-sweep"), difference, 0.0, "fall")
-            if len(found) == 1:
-                return float(found[0])
-            if len(found) > 1:
-                break
-        raise MeasureError(f"code {code}, column {column}: {len(found)} balance points in the sweep")
-
-    def decide(self, code, column, current):
-        """The latch decision of one read: 1 where A wins (dl = 1)."""
-        self.use("read")
-        self.setup(code, column, current)
-        self.session.command(f"tran 10p {SENSE_END}")
+        self.session.command("destroy all")
+        self.session.command(f"tran {TIME_STEP} {STOP} 0 {TIME_STEP}")
         self.transients += 1
-        index = index_at(self.session.vector("time"), SAMPLE)
-        return int(self.session.vector("v(xread.a)")[index] > self.session.vector("v(xread.b)")[index])
 
-    def switching(self, code, column, centre):
-        """Injected current at which the decision goes from A to B, by bisection in transients around centre."""
-        for width in BRACKETS:
-            low, high = centre - width * self.minimum, centre + width * self.minimum
-            try:
-                return bisect(lambda current: 1 - self.decide(code, column, current), low, high, self.resolution,
-                              max_steps=12).point
-            except MeasureError:
-                continue
-        raise MeasureError(f"code {code}: no switching point within {BRACKETS[-1]} cell currents")
+        times = self.session.vector("time")
+        a, b = self.session.vector("v(xread.a)"), self.session.vector("v(xread.b)")
+        an, bn = self.session.vector("v(xread.xout.an)")[-1], self.session.vector("v(xread.xout.bn)")[-1]
+        if times[0] != 0 or times[-1] >= STOP * (1 - 1e-6):
+            raise MeasureError(f"code {code}, column {column}, {current:.4g} A: no decision by {STOP:g} s")
+        if (an < self.vdd / 2) == (bn < self.vdd / 2):
+            raise MeasureError(f"code {code}, column {column}, {current:.4g} A: both or neither output inverter switched")
+        sense = crossing(times, self.session.vector("v(xread.sae)"), self.vdd / 2)
+        if sense is None:
+            raise MeasureError(f"code {code}, column {column}: sae never rose")
+        if column == 0 and current == 0 and code == 0:
+            self.level = interpolate(times, self.session.vector("v(bl0)"), sense)
+
+        margins = tuple(interpolate(times, [x - y for x, y in zip(a, b)], sense + index * MARGIN_STEP)
+                        for index in range(MARGIN_POINTS))
+        trial = Trial(current, int(an < self.vdd / 2), margins)
+        self.reads[key] = trial
+        return trial
+
+    def point(self, code, column, guess, resolution=RESOLUTION):
+        """Switching point at one code and column, from the reads so far and new ones placed by the margins.
+        Where a read has no other of its decision yet, the next one goes one resolution further (then two,
+        four), so a guess within a resolution closes the bracket in two reads."""
+        code = 0 if code == 8 else code
+        key = (code, column, resolution)
+        if key not in self.points:
+            known = [trial for (c, k, _), trial in self.reads.items() if (c, k) == (code, column)]
+            result = switching_point(lambda current: self.read(code, column, current), guess, resolution * self.minimum,
+                                     resolution * self.minimum, known, MAX_READS, SATURATION)
+            self.points[key] = result.point
+        return self.points[key]
 
     def prepare(self):
-        """Conveyor input level, then the minimum read current of 128 half cells at that level."""
-        self.sensing(0, 0)
-        self.session.command("op")
-        self.level = self.session.value("v(bl0)")
-
+        """Conveyor input level from the first read, then the minimum read current of 128 half cells at it."""
+        self.read(0, 0, 0.0)
         path = self.folder / "cells.sp"
         path.write_text(cell_deck(self.level))
         self.session.load(path)
-        self.loaded = None
         self.session.command("op")
         currents = [self.session.value(f"i(vside{n})") for n in range(2 * 64)]
         self.minimum = min(currents)
         if self.minimum <= 0:
             raise SimulationError(f"a half cell sinks no read current ({self.minimum:.3e} A)")
-        self.resolution = RESOLUTION * self.minimum
+
+        # Back to the read circuit, which stayed loaded, so it keeps its mismatch draw.
+        self.select_circuit("* offset read")
+
+    def search(self, column, current):
+        """The calibration search: trim3 from the decision at code 0, then trim2, trim1 and trim0 in turn."""
+        first = self.read(0, column, current).decision
+        decisions = []
+        for _ in range(3):
+            decisions.append(self.read(next_code(first, decisions), column, current).decision)
+        return final_code(first, decisions)
 
     def offset(self):
         started = time.process_time()
         self.prepare()
-        balance = {code: self.balance(code, 0) for code in CODES_A + CODES_B}
-        shift = {code: balance[code] - balance[0] for code in balance}
+        untrimmed = self.point(0, 0, 0.0)
+        found = self.search(0, 0.0)
 
-        untrimmed = self.switching(0, 0, balance[0])
-        best = min(shift, key=lambda code: abs(untrimmed + shift[code]))
-        trimmed = self.switching(best, 0, untrimmed + shift[best])
+        # FULL SCALE ON EACH SIDE
+        full_a = self.point(7, 0, untrimmed - 7 * UNIT_GUESS * self.minimum, FULL_SCALE_RESOLUTION)
+        full_b = self.point(15, 0, untrimmed + B_TO_A * abs(untrimmed - full_a), FULL_SCALE_RESOLUTION)
 
-        # Columns 1 to 3 differ from column 0 by the static currents of their clamps and select devices,
-        # so their residual is column 0's plus the shift of their balance point.
-        residuals = [trimmed] + [trimmed + self.balance(best, column) - balance[best] for column in range(1, COLUMNS)]
+        # BEST CODE
+        # The code that the search found is measured first. Where it lands over half a step from zero, the
+        # two codes predicted nearest zero are measured as well.
+        step = abs(full_b - full_a) / 14
 
-        step = (shift[15] - shift[7]) / 14
+        def predicted(code):
+            return predicted_point(untrimmed, full_a, full_b, code)
+
+        searched = self.point(found, 0, predicted(found))
+        measured = {0: untrimmed, (found if found & 7 else 0): searched}
+        for code in sorted(A_CODES + B_CODES, key=lambda code: abs(predicted(code)))[:2]:
+            if min(abs(value) for value in measured.values()) <= 0.5 * step:
+                break
+            measured[code] = self.point(code, 0, predicted(code))
+        best = best_code(measured)
+        columns = [measured[best]] + [self.point(best, column, measured[best]) for column in range(1, COLUMNS)]
+
+        figures = offset_figures(self.minimum, untrimmed, full_a, full_b, columns, searched)
         print(f"cell_min_ua = {self.minimum * 1e6:.4f}")
         print(f"conveyor_input_v = {self.level:.4f}")
-        print(f"offset_untrimmed_ua = {untrimmed * 1e6:.4f}")
-        print(f"offset_untrimmed_ratio = {untrimmed / self.minimum:.4f}")
-        print(f"trim_step_ua = {step * 1e6:.4f}")
-        print(f"trim_step_ratio = {step / self.minimum:.4f}")
-        print(f"trim_range_a_ua = {-shift[7] * 1e6:.4f}")
-        print(f"trim_range_b_ua = {shift[15] * 1e6:.4f}")
-        print(f"trim_cover_positive_ratio = {(-shift[7] - untrimmed) / self.minimum:.4f}")
-        print(f"trim_cover_negative_ratio = {(shift[15] + untrimmed) / self.minimum:.4f}")
+        for name, value in figures.items():
+            print(f"{name} = {value:.4f}")
         print(f"best_code = {best}")
-        for column, residual in enumerate(residuals):
-            print(f"offset_column{column}_ua = {residual * 1e6:.4f}")
-        print(f"offset_trimmed_ratio = {max(abs(residual) for residual in residuals) / self.minimum:.4f}")
+        print(f"search_code = {found}")
         print(f"transients = {self.transients}")
         print(f"cpu_s = {time.process_time() - started:.1f}")
 
-    def search(self):
-        """The calibration search run on the read path with a known offset of each sign injected on column 0.
-        A code that leaves the read path further from balance than code 0 counts as a wrong code."""
+    def search_sign(self):
+        """The calibration search with a known offset of each sign injected on column 0. A code that leaves
+        the read path further from balance than code 0 counts as a wrong code."""
         started = time.process_time()
         self.prepare()
+        untrimmed = self.point(0, 0, 0.0)
         wrong = 0
         for sign, name in ((1, "positive"), (-1, "negative")):
             injected = sign * 0.5 * self.minimum
-            first = self.decide(0, 0, injected)
-            trials = []
-            for _ in range(3):
-                trials.append(self.decide(next_code(first, trials), 0, injected))
-            code = final_code(first, trials)
-            before = abs(self.balance(0, 0) - injected)
-            after = abs(self.balance(code, 0) - injected)
+            code = self.search(0, injected)
+            before = abs(untrimmed - injected)
+            after = abs(self.point(code, 0, injected) - injected)
             wrong += after >= before
             print(f"search_{name}_code = {code}")
             print(f"search_{name}_residual_ratio = {after / self.minimum:.4f}")
         print(f"search_wrong_codes = {wrong}")
+        print(f"transients = {self.transients}")
         print(f"cpu_s = {time.process_time() - started:.1f}")
 
 
@@ -218,6 +256,6 @@ if __name__ == "__main__":
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
         bench = Bench(folder)
-        bench.search() if sys.argv[1:] == ["search"] else bench.offset()
+        bench.search_sign() if sys.argv[1:] == ["search"] else bench.offset()
     except (SimulationError, MeasureError) as error:
         sys.exit(f"offset: {error}")

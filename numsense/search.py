@@ -57,6 +57,98 @@ def bisect(decide, low, high, resolution, max_steps):
     return Bisection(0.5 * (low + high), low, high, len(trials), trials)
 
 
+# SWITCHING POINT FROM DECISIONS AND MARGINS
+
+
+@dataclass(frozen=True)
+class Trial:
+    current: float               # injected current
+    decision: int                # 1 below the switching point, 0 above it
+    margins: tuple               # margin on a fixed time grid, falling with the current; nan where not simulated
+
+
+@dataclass
+class Switching:
+    point: float                 # midpoint of the final bracket
+    low: float                   # highest current that decided 1
+    high: float                  # lowest current that decided 0
+    runs: int                    # trials taken here, those passed in not counted
+    trials: list = field(default_factory=list)
+
+
+def regula_falsi(low, high, saturation):
+    """Zero of the margin between a trial that decided 1 and one that decided 0, from the latest grid time at
+    which both margins are below saturation and of the sign of their decisions; None where there is none."""
+    for index in range(min(len(low.margins), len(high.margins)) - 1, -1, -1):
+        m_low, m_high = low.margins[index], high.margins[index]
+        if all(math.isfinite(value) and abs(value) < saturation for value in (m_low, m_high)) and m_low > 0 > m_high:
+            return low.current + m_low / (m_low - m_high) * (high.current - low.current)
+    return None
+
+
+def switching_point(read, guess, resolution, step, trials=(), max_runs=8, saturation=0.3):
+    """Current at which a decision falls from 1 to 0, bracketed to within resolution.
+
+    read(current) returns a Trial. Until both decisions are seen, each trial moves away from the nearest one
+    by step, doubled for every trial of the same decision. Inside a bracket the margins give a regula falsi
+    estimate, and the next trial is placed beside it so that two decisions a resolution apart can close
+    the bracket. Where the margins give nothing, or the bracket fails to
+    halve in two trials, the midpoint is taken. Trials passed in are used first, and at most max_runs new
+    ones are taken.
+    """
+    if not resolution > 0 or not step > 0:
+        raise InputError("resolution and step must be positive")
+    known = list(trials)
+    runs = 0
+    widths = []
+
+    while True:
+        for trial in known:
+            parse_bit(trial.decision)
+        ones = [trial for trial in known if trial.decision == 1]
+        zeros = [trial for trial in known if trial.decision == 0]
+        low = max(ones, key=lambda trial: trial.current, default=None)
+        high = min(zeros, key=lambda trial: trial.current, default=None)
+        if low and high:
+            if low.current >= high.current:
+                raise MeasureError(f"decision is not monotonic: 1 at {low.current:g}, 0 at {high.current:g}")
+            width = high.current - low.current
+            if width <= resolution * (1 + 1e-9):
+                return Switching(0.5 * (low.current + high.current), low.current, high.current, runs, known)
+            widths.append(width)
+        if runs >= max_runs:
+            raise MeasureError(f"no bracket of {resolution:g} after {runs} trials")
+
+        if not known:
+            current = float(guess)
+        elif not (low and high):
+            near = low or high
+            tries = sum(trial.decision == near.decision for trial in known)
+            current = near.current + (1 if low else -1) * step * 2 ** (tries - 1)
+        else:
+            middle = 0.5 * (low.current + high.current)
+            estimate = regula_falsi(low, high, saturation)
+            stalled = len(widths) >= 3 and widths[-1] > 0.5 * widths[-3]
+            if estimate is None or stalled:
+                current = middle
+            elif estimate - low.current <= 0.75 * resolution:
+                current = low.current + resolution
+            elif high.current - estimate <= 0.75 * resolution:
+                current = high.current - resolution
+            else:
+                current = estimate - 0.5 * resolution
+            if not low.current < current < high.current:
+                current = middle
+        if any(trial.current == current for trial in known):
+            raise MeasureError(f"trial at {current:g} repeats")
+
+        trial = read(current)
+        if not isinstance(trial, Trial):
+            raise MeasureError(f"read at {current:g} gave no trial")
+        known.append(trial)
+        runs += 1
+
+
 # TRIM SEARCH
 
 TRIAL_BITS = (4, 2, 1)   # trim2, trim1, trim0 in the order they are tried
@@ -101,6 +193,57 @@ def final_code(first, decisions):
 def trial_codes(first, decisions):
     """Codes tried in turn: code 0, then each trial that the decisions lead to."""
     return [0] + [next_code(first, decisions[:count]) for count in range(len(decisions))]
+
+
+# OFFSET FIGURES
+
+UNITS = 7                # unit devices switched by trim2..trim0 at full scale
+
+
+def predicted_point(untrimmed, full_a, full_b, code):
+    """Switching point of a code, linear in its unit count between code 0 and the full scale of its side."""
+    if not 0 <= code <= 15:
+        raise InputError(f"no trim code {code}")
+    full = full_b if code & 8 else full_a
+    return untrimmed + (code & UNITS) / UNITS * (full - untrimmed)
+
+
+def best_code(points):
+    """Code whose switching point lies nearest zero, the lower code on a tie."""
+    if not points:
+        raise InputError("no switching points to choose from")
+    return min(sorted(points), key=lambda code: abs(points[code]))
+
+
+def offset_figures(minimum, untrimmed, full_a, full_b, columns, searched):
+    """Figures of the offset bench. Currents are in A: the switching points at code 0, at full scale on A
+    (code 7) and on B (code 15), of every column at the best code (column 0 first) and of column 0 at the
+    code that the search found. The step is signed along the trim code table, so a trim that moves the
+    decision the wrong way has a negative step."""
+    values = [minimum, untrimmed, full_a, full_b, searched, *columns]
+    if not columns or not all(isinstance(value, (int, float)) and math.isfinite(value) for value in values):
+        raise InputError("offset figures need finite switching points for every column")
+    if not minimum > 0:
+        raise InputError(f"minimum cell current must be positive, not {minimum}")
+    range_a, range_b = untrimmed - full_a, full_b - untrimmed
+    step = (range_a + range_b) / (2 * UNITS)
+    if step == 0:
+        raise MeasureError("the full scales of A and B switch at the same current, so the trim has no step")
+    return {
+        "offset_untrimmed_ua": untrimmed * 1e6,
+        "offset_untrimmed_ratio": untrimmed / minimum,
+        "trim_step_ua": step * 1e6,
+        "trim_step_ratio": step / minimum,
+        "trim_range_a_ua": range_a * 1e6,
+        "trim_range_b_ua": range_b * 1e6,
+        "trim_cover_positive_ratio": (range_a - untrimmed) / minimum,
+        "trim_cover_negative_ratio": (range_b + untrimmed) / minimum,
+        **{f"offset_column{column}_ua": point * 1e6 for column, point in enumerate(columns)},
+        "offset_trimmed_ratio": max(abs(point) for point in columns) / minimum,
+        "residual_steps": abs(columns[0]) / step,
+        "offset_search_ua": searched * 1e6,
+        "offset_search_ratio": abs(searched) / minimum,
+    }
 
 
 # COMMAND LINE

@@ -1,7 +1,10 @@
+import math
+
 import pytest
 
 from numsense import InputError, MeasureError
-from numsense.search import bisect, final_code, next_code, trial_codes
+from numsense.search import (Trial, best_code, bisect, final_code, next_code, offset_figures, predicted_point,
+                             regula_falsi, switching_point, trial_codes)
 
 
 def test_bisection_known_point():
@@ -87,3 +90,141 @@ def test_bisect_command(command):
                      "--resolution", "1m", decide)
     assert result.returncode != 0
     assert result.stdout == ""
+
+
+# SWITCHING POINT
+
+def reader(point, gain=2e3, grid=30, tau=6.0, stop=0.3):
+    """A latch with its switching point at point: the margin grows as exp(index / tau) from gain times the
+    distance, the decision is 1 below the point, and the run ends once the margin passes stop."""
+    reads = []
+
+    def read(current):
+        reads.append(current)
+        margins = []
+        for index in range(grid):
+            value = gain * (point - current) * math.exp(index / tau)
+            margins.append(value)
+            if abs(value) > stop:
+                break
+        margins += [math.nan] * (grid - len(margins))
+        return Trial(current, int(current < point), tuple(margins))
+
+    return read, reads
+
+
+@pytest.mark.parametrize("point, guess", [(7.31e-6, 0.0), (-4.13e-6, 0.0), (0.21e-6, 0.0), (-30.07e-6, -20e-6)])
+def test_switching_known_point(point, guess):
+    read, reads = reader(point)
+    result = switching_point(read, guess, 0.5e-6, 0.5e-6, max_runs=12)
+    assert result.low < point < result.high
+    assert result.high - result.low <= 0.5e-6 * (1 + 1e-9)
+    assert result.point == pytest.approx(point, abs=0.25e-6)
+    assert result.runs == len(reads)
+
+
+def test_switching_close_guess_takes_two_reads():
+    read, reads = reader(1.2e-6)
+    result = switching_point(read, 1.0e-6, 0.5e-6, 0.5e-6)
+    assert reads == [1.0e-6, 1.5e-6]
+    assert result.point == pytest.approx(1.25e-6)
+
+
+def test_switching_reuses_trials():
+    read, reads = reader(3.0e-6)
+    known = [read(2.8e-6), read(3.2e-6)]
+    result = switching_point(read, 0.0, 0.5e-6, 0.5e-6, trials=known)
+    assert result.runs == 0
+    assert result.point == pytest.approx(3.0e-6)
+
+
+def test_switching_rising_decision_fails():
+    def read(current):
+        return Trial(current, int(current > 1e-6), (0.0,))
+    with pytest.raises(MeasureError):
+        switching_point(read, 0.0, 0.5e-6, 0.5e-6)
+
+
+def test_switching_no_switch_fails():
+    with pytest.raises(MeasureError):
+        switching_point(lambda current: Trial(current, 1, (0.1,)), 0.0, 0.5e-6, 0.5e-6, max_runs=6)
+
+
+@pytest.mark.parametrize("decision", [2, "x", None])
+def test_switching_garbled_decision_fails(decision):
+    with pytest.raises(InputError):
+        switching_point(lambda current: Trial(current, decision, (0.0,)), 0.0, 0.5e-6, 0.5e-6)
+
+
+def test_switching_bad_read_and_resolution_fail():
+    with pytest.raises(MeasureError):
+        switching_point(lambda current: (current, 1), 0.0, 0.5e-6, 0.5e-6)
+    with pytest.raises(InputError):
+        switching_point(reader(1e-6)[0], 0.0, 0.0, 0.5e-6)
+
+
+def test_regula_falsi_uses_margins_of_the_right_sign():
+    low = Trial(1.0, 1, (0.02, 0.04, math.nan))
+    high = Trial(3.0, 0, (-0.06, -0.12, -0.24))
+    assert regula_falsi(low, high, 0.3) == pytest.approx(1.5)
+    assert regula_falsi(high, low, 0.3) is None
+    assert regula_falsi(Trial(1.0, 1, (-0.01,)), high, 0.3) is None
+
+
+# OFFSET FIGURES
+
+def test_offset_figures_known():
+    figures = offset_figures(40e-6, 1e-6, -27e-6, 29e-6, [0.5e-6, -1.5e-6, 2.5e-6, 0.0], -1e-6)
+    assert figures["trim_step_ua"] == pytest.approx(4.0)
+    assert figures["trim_range_a_ua"] == pytest.approx(28.0)
+    assert figures["trim_range_b_ua"] == pytest.approx(28.0)
+    assert figures["trim_cover_positive_ratio"] == pytest.approx(27 / 40)
+    assert figures["trim_cover_negative_ratio"] == pytest.approx(29 / 40)
+    assert figures["offset_trimmed_ratio"] == pytest.approx(2.5 / 40)
+    assert figures["residual_steps"] == pytest.approx(0.125)
+    assert figures["offset_search_ratio"] == pytest.approx(1 / 40)
+
+
+def test_offset_figures_worst_column_in_both_orders():
+    forward = offset_figures(40e-6, 0.0, -28e-6, 28e-6, [0.1e-6, -3e-6, 2e-6], 0.0)
+    backward = offset_figures(40e-6, 0.0, -28e-6, 28e-6, [2e-6, -3e-6, 0.1e-6], 0.0)
+    assert forward["offset_trimmed_ratio"] == backward["offset_trimmed_ratio"] == pytest.approx(3 / 40)
+    assert forward["residual_steps"] == pytest.approx(0.025)
+    assert backward["residual_steps"] == pytest.approx(0.5)
+
+
+def test_offset_figures_trim_against_the_table():
+    # Units on A that raise the switching point and units on B that lower it give a negative step.
+    figures = offset_figures(40e-6, 0.0, 2e-6, -1.5e-6, [1e-6], 0.5e-6)
+    assert figures["trim_step_ua"] == pytest.approx(-0.25)
+    assert figures["residual_steps"] < 0
+    assert figures["trim_cover_positive_ratio"] < 0 and figures["trim_cover_negative_ratio"] < 0
+
+
+@pytest.mark.parametrize("args", [
+    (0.0, 0.0, -28e-6, 28e-6, [0.0], 0.0),
+    (40e-6, 0.0, -28e-6, 28e-6, [], 0.0),
+    (40e-6, math.nan, -28e-6, 28e-6, [0.0], 0.0),
+    (40e-6, 0.0, -28e-6, 28e-6, [0.0, None], 0.0),
+])
+def test_offset_figures_garbled_fail(args):
+    with pytest.raises(InputError):
+        offset_figures(*args)
+
+
+def test_offset_figures_no_step_fails():
+    with pytest.raises(MeasureError):
+        offset_figures(40e-6, 1e-6, 1e-6, 1e-6, [0.0], 0.0)
+
+
+def test_predicted_and_best_code():
+    assert predicted_point(1e-6, -27e-6, 29e-6, 7) == pytest.approx(-27e-6)
+    assert predicted_point(1e-6, -27e-6, 29e-6, 12) == pytest.approx(17e-6)
+    assert predicted_point(1e-6, -27e-6, 29e-6, 8) == pytest.approx(1e-6)
+    with pytest.raises(InputError):
+        predicted_point(0.0, -1.0, 1.0, 16)
+    assert best_code({0: 2e-6, 9: -0.5e-6, 3: 1e-6}) == 9
+    assert best_code({9: -0.5e-6, 3: 1e-6, 0: 2e-6}) == 9
+    assert best_code({4: 1e-6, 12: -1e-6}) == 4
+    with pytest.raises(InputError):
+        best_code({})
