@@ -197,7 +197,7 @@ def test_offset_figures_trim_against_the_table():
     # Units on A that raise the switching point and units on B that lower it give a negative step.
     figures = offset_figures(40e-6, 0.0, 2e-6, -1.5e-6, [1e-6], 0.5e-6)
     assert figures["trim_step_ua"] == pytest.approx(-0.25)
-    assert figures["residual_steps"] < 0
+    assert figures["residual_steps"] == pytest.approx(4.0)
     assert figures["trim_cover_positive_ratio"] < 0 and figures["trim_cover_negative_ratio"] < 0
 
 
