@@ -91,6 +91,49 @@ trim2, trim1 and trim0 switch 4, 2 and 1 unit devices. The search sets trim3
 from the decision at code 0. It then sets trim2, trim1 and trim0 in turn and
 keeps each one unless the decision flips from the decision at code 0.
 
+Trim measurement
+----------------
+
+The offset testbench finds every switching point from transient reads of
+one read path with the bitline loads and column mux of its group and no
+cells. A read injects a current on the bitline of one column, positive when
+it is sunk from bl as a stored 0 does, and stops once one of the output
+inverters has switched, which is the decision that the output latch keeps.
+The switching point is the injected current at which the decision goes from
+A (dl = 1) to B. It is bracketed by two reads a resolution apart, 0.02 of
+the minimum cell current Imin (0.04 at full scale, codes 7 and 15). Imin is
+the smallest read current of the 128 half cells of a group with the
+bitline at the conveyor's input level. The margin V(A) - V(B) after sae
+only places the reads. The search reads its four decisions at zero input,
+following the code table above. Code 8 is taken as code 0, since both
+leave every unit off.
+
+.. list-table:: Figures of the offset testbench (s is a switching point)
+   :header-rows: 1
+
+   * - Figure
+     - Definition
+   * - offset_untrimmed
+     - s at code 0 on column 0
+   * - trim_range_a, trim_range_b
+     - s(0) - s(7) and s(15) - s(0) on column 0
+   * - trim_step
+     - (trim_range_a + trim_range_b) / 14, negative for a trim that moves
+       the decision against the code table
+   * - trim_cover_positive, trim_cover_negative
+     - (trim_range_a - s(0)) / Imin and (trim_range_b + s(0)) / Imin
+   * - best code
+     - the code with s nearest zero on column 0, among code 0, the code
+       that the search found and, where neither lies within half a step,
+       the two codes whose s a straight line through s(0) and the full scale
+       of each side puts nearest zero
+   * - offset_trimmed_ratio
+     - largest \|s\| of the four columns at the best code, over Imin
+   * - residual_steps
+     - \|s\| of column 0 at the best code over \|trim_step\|
+   * - offset_search_ratio
+     - \|s\| of column 0 at the code that the search found, over Imin
+
 Input timing
 ------------
 

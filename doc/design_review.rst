@@ -58,9 +58,11 @@ gives are in the results table of the numsense front page.
    * - DR6
      - The offset bench as first planned took 3 to 7 minutes a sample.
      - serious
-     - One ngspice session a sample on the read path without cells, trim
-       steps from DC balance points, transient bisection only at code 0 and
-       at the best code.
+     - One ngspice session a sample on the read path without cells. Every
+       switching point is bracketed by transient reads that stop once the
+       output latch is set, and the DC balance is no longer used (it moved
+       2 to 10 times further than the latch decision, and the wrong way at
+       fs).
      - offset bench, CPU time a sample on the front page
    * - DR7
      - Read cycles of 3.4 ns left a 1.7 ns read phase, and a fault aimed at

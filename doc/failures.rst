@@ -80,3 +80,95 @@ Measurements and benches
 - ngspice read ``access_$load.txt`` as a variable named ``load.txt``, so the
   access bench wrote no waveforms. The three loads are now written out one
   after the other.
+
+Trim and offset testbench
+-------------------------
+
+- The first trim barely moves the latch decision, and at fs it moves it
+  the wrong way. Runs of the read path alone (the offset read deck, no
+  mismatch, zero input) give transient switching points of +0.04, +3.63 and
+  -2.77 uA at codes 0, 7 and 15 at fs, and +0.04, +0.66 and -0.59 uA at tt,
+  where code 7 must move the point negative and code 15 positive. At fs and
+  code 15, A stands 26 mV above B at sae and 30 mV above it 0.1 ns later,
+  and then B wins. The cause is the disabled units. Their long device is
+  switched off by saeb while its inner node floats, so its channel charge
+  drives that node to -0.2 V and the device then keeps drawing charge from
+  the node it hangs on. In the first 0.4 ns after sae the seven disabled
+  units on A took 8.6 fC from A and the seven enabled units on B took
+  7.2 fC from B (each side takes 8.7 fC at code 0), against about 0.5 fC of
+  signal. The trim's own saeb, 0.2 ns later than the conveyor's, is not the
+  cause: with an inverter as strong as the conveyor's, A - B at 0.1 ns after
+  sae fell from +30 mV to -18 mV and B won sooner. A trim whose unit devices
+  never switch at sae is proposed for review and is not built yet.
+- The offset testbench took its trim steps from the DC balance point, which
+  moved 2 to 10 times further than the latch decision and the wrong way at
+  fs, so the best code left nearly the untrimmed offset. Every switching
+  point is now bracketed by transient reads, and the first trim then fails
+  the residual and cover rows at every corner and the search sign row at
+  tt, ss and fs (20 samples, commit df1a43f, the figures in the table below).
+- Reads near a switching point at ss had not decided when the bench's sense
+  pulse ended at 3.2 ns, so the latch was reset undecided. Sense is now held
+  for 6 ns, and each read stops once an output inverter has switched.
+- A regula falsi step on the margin V(A) - V(B) marched by one resolution at
+  a time at full scale, because at code 7 the margin dips to about -55 mV
+  after sae even where A wins later. The margin is now used only inside a
+  bracket and only at a time where it has the sign of the decision, a
+  bracket that fails to halve in two reads is bisected, and reads outside a
+  bracket step by one resolution, doubled each time.
+- The operating point of every read first ran 100 direct Newton iterations
+  that never converge on the read path, then gmin stepping. The bench skips
+  the direct iteration (noopiter), which gives the same solution in half
+  the time. Loading the read deck again after the cell deck cost 0.5 s, so
+  the session now keeps both circuits and switches back.
+
+.. list-table:: First trim, offset and search testbenches at commit df1a43f
+   (20 samples a corner for offset; worst sample, or three sigma)
+   :header-rows: 1
+
+   * - Row (limit)
+     - tt
+     - ss
+     - ff
+     - sf
+     - fs
+   * - offset_residual (at most 1)
+     - 6.20
+     - 8.96
+     - 2.63
+     - 1.45
+     - 1.95
+   * - offset_search (at most 0.25)
+     - 0.164
+     - 0.250
+     - 0.030
+     - 0.050
+     - 0.237
+   * - trim_cover_positive (at least 0, 3 sigma)
+     - -0.204
+     - -0.318
+     - -0.068
+     - -0.061
+     - -0.266
+   * - trim_cover_negative (at least 0, 3 sigma)
+     - -0.137
+     - -0.233
+     - -0.027
+     - 0.005
+     - -0.185
+   * - offset (at most 0.25)
+     - 0.065
+     - 0.100
+     - 0.040
+     - 0.060
+     - 0.035
+   * - search_sign (0)
+     - 2
+     - 2
+     - 0
+     - 0
+     - 2
+
+The offset_search row is met on the first trim, because that trim moves the
+switching point by at most 0.06 of the minimum cell current either way, so
+even a search that runs to full scale the wrong way stays near the small
+untrimmed offset.

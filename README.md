@@ -94,6 +94,8 @@ signoff/numsense.limits.toml is the locked copy of the specification's rows, and
 |---|---|---|---|
 | ab_margin | access.ab_margin_v | at least 0.1 V | A and B stay below the NMOS threshold of the corner until sae (DR1) |
 | trim_cover_positive, trim_cover_negative | offset.trim_cover_*_ratio | at least 0 at three sigma | the trim range covers the untrimmed offset (R4) |
+| offset_residual | offset.residual_steps | at most 1 in every sample | column 0 at the best code lies within one measured trim step of balance |
+| offset_search | offset.offset_search_ratio | at most 0.25 in every sample | the code that the search finds from zero input trims column 0 as well as the offset row asks |
 | search_sign | search.search_wrong_codes | 0 | the search moves the code the right way for an offset of each sign (R3) |
 | decoders | decoders.decode_errors | 0 | decoders and trim select |
 | column_write, column_hold | column.write_ok, column.hold_ok | 1 | one column writes both values and the other cells hold |
