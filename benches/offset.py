@@ -1,10 +1,12 @@
-import math
 import os
 import sys
 import time
 from pathlib import Path
 
+import numpy as np
+
 from numsense import MeasureError
+from numsense.edges import first_crossing
 from numsense.ngspice import Session, SimulationError
 from numsense.search import Trial, best_code, final_code, next_code, offset_figures, predicted_point, switching_point
 
@@ -50,6 +52,8 @@ def deck():
     lines += [f"isink{k} bl{k} 0 dc 0" for k in range(COLUMNS)]
     lines += [""]
 
+    # Precharge stays off. With no cell and every column deselected the clamps alone hold the bitlines
+    # at vdd, so a read can select its column at once.
     lines += ["* CONTROLS"]
     lines += [f"vpcb pcb_in 0 dc {vdd}", "xdpcb pcb_in pcb vdd 0 benchdrive"]
     lines += [f"vcsb{k} csb{k}_in 0 pulse({vdd} {vdd} {SELECT} {edge} {edge} 10n 20n)\nxdcsb{k} csb{k}_in csb{k} vdd 0 benchdrive"
@@ -68,22 +72,6 @@ def cell_deck(level):
     lines += [f"vside{n} bl side{n} dc 0\nxhalf{n} side{n} vdd vdd out{n} vdd 0 halfcell" for n in range(2 * 64)]
     lines += [".end"]
     return "\n".join(lines) + "\n"
-
-
-def crossing(times, values, level):
-    for index in range(1, len(times)):
-        if values[index - 1] < level <= values[index]:
-            fraction = (level - values[index - 1]) / (values[index] - values[index - 1])
-            return times[index - 1] + fraction * (times[index] - times[index - 1])
-    return None
-
-
-def interpolate(times, values, at):
-    for index in range(1, len(times)):
-        if times[index] >= at:
-            fraction = (at - times[index - 1]) / (times[index] - times[index - 1])
-            return values[index - 1] + fraction * (values[index] - values[index - 1])
-    return math.nan
 
 
 class Bench:
@@ -140,21 +128,20 @@ class Bench:
         self.session.command(f"tran {TIME_STEP} {STOP} 0 {TIME_STEP}")
         self.transients += 1
 
-        times = self.session.vector("time")
-        a, b = self.session.vector("v(xread.a)"), self.session.vector("v(xread.b)")
+        times = np.array(self.session.vector("time"))
+        margin = np.array(self.session.vector("v(xread.a)")) - np.array(self.session.vector("v(xread.b)"))
         an, bn = self.session.vector("v(xread.xout.an)")[-1], self.session.vector("v(xread.xout.bn)")[-1]
+        what = f"code {code}, column {column}, {current:.4g} A"
         if times[0] != 0 or times[-1] >= STOP * (1 - 1e-6):
-            raise MeasureError(f"code {code}, column {column}, {current:.4g} A: no decision by {STOP:g} s")
+            raise MeasureError(f"{what}: no decision by {STOP:g} s")
         if (an < self.vdd / 2) == (bn < self.vdd / 2):
-            raise MeasureError(f"code {code}, column {column}, {current:.4g} A: both or neither output inverter switched")
-        sense = crossing(times, self.session.vector("v(xread.sae)"), self.vdd / 2)
-        if sense is None:
-            raise MeasureError(f"code {code}, column {column}: sae never rose")
+            raise MeasureError(f"{what}: both or neither output inverter switched")
+        sense = first_crossing(times, self.session.vector("v(xread.sae)"), self.vdd / 2, "rise", what=f"{what}: sae")
         if column == 0 and current == 0 and code == 0:
-            self.level = interpolate(times, self.session.vector("v(bl0)"), sense)
+            self.level = float(np.interp(sense, times, self.session.vector("v(bl0)")))
 
-        margins = tuple(interpolate(times, [x - y for x, y in zip(a, b)], sense + index * MARGIN_STEP)
-                        for index in range(MARGIN_POINTS))
+        grid = sense + MARGIN_STEP * np.arange(MARGIN_POINTS)
+        margins = tuple(float(value) for value in np.interp(grid, times, margin, right=np.nan))
         trial = Trial(current, int(an < self.vdd / 2), margins)
         self.reads[key] = trial
         return trial
