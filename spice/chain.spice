@@ -29,10 +29,4 @@ xa2p sn d2 vdd vdd sg13_lv_pmos w=0.6u l=0.13u  ; drives one inverter
 xsn sae sn vss vss sg13_lv_nmos w=1.5u l=0.13u  ; footer, gating inverter and trim inverter
 xsp sae sn vdd vdd sg13_lv_pmos w=3u l=0.13u  ; as xsn
 
-* WIRES
-xwh1 h1 vss cparasitic c=2f
-xwd1 d1 vss cparasitic c=2f
-xwu1 u1 vss cparasitic c=2f
-xwd2 d2 vss cparasitic c=2f
-xwsn sn vss cparasitic c=1f
 .ends chain

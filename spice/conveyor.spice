@@ -26,10 +26,4 @@ xisp saeb sae vdd vdd sg13_lv_pmos w=1.2u l=0.13u  ; as xisn
 xien eqb eq vss vss sg13_lv_nmos w=0.3u l=0.13u  ; drives one PMOS gate
 xiep eqb eq vdd vdd sg13_lv_pmos w=0.6u l=0.13u  ; as xien
 
-* WIRES
-xwa a vss cparasitic c=2f
-xwb b vss cparasitic c=2f
-xwt tail vss cparasitic c=1f
-xwsb saeb vss cparasitic c=2f
-xweb eqb vss cparasitic c=1f
 .ends conveyor

@@ -33,12 +33,4 @@ xd4p dl d3 vdd vdd sg13_lv_pmos w=80u l=0.13u ng=32  ; 1 pF data line
 xdqn dq qb vss vss sg13_lv_nmos w=0.5u l=0.13u  ; load match for qb
 xdqp dq qb vdd vdd sg13_lv_pmos w=1u l=0.13u  ; as xdqn
 
-* WIRES
-xwan an vss cparasitic c=1f
-xwbn bn vss cparasitic c=1f
-xwq q vss cparasitic c=1f
-xwqb qb vss cparasitic c=1f
-xwd1 d1 vss cparasitic c=2f
-xwd2 d2 vss cparasitic c=4f
-xwd3 d3 vss cparasitic c=10f
 .ends outbuf
