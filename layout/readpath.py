@@ -36,7 +36,8 @@ STRAP = 0.45        # cell side to the centre of a supply strap
 
 # Metal4 columns of the read path nets, shared by every block so that one
 # straight line reaches each block's port
-COLUMN = {"a": 5.305, "b": 5.815, "cbl": 8.85, "cblb": 9.36, "eq": 11.0, "sae": 12.0, "dl": 5.0, "sense": 6.5}
+COLUMN = {"a": 5.305, "b": 5.815, "cbl": 8.85, "cblb": 9.36, "eq": 11.0, "sae": 12.0, "dl": 5.0, "sense": 6.5,
+          "trim0": 12.95, "trim1": 13.45, "trim2": 13.95, "trim3": 14.95}
 
 # OUTBUF
 # Stacks are (finger width, length, source and drain nets, gate nets[, x]),
@@ -117,6 +118,52 @@ CHAIN = {
                     "p": ["h1 u1 sn sae", "d1 d2 eq"]}},
     ],
     "jumpers": {"h1": [1.35], "d1": [2.59], "u1": [3.19], "d2": [4.51], "sn": [8.76]},
+}
+
+# TRIM
+# The long unit devices sit in two NMOS rows, A and B alternating along each row
+# and from one row to the next; units 7 share the logic row.
+TRIM = {
+    "ports": "a b trim0 trim1 trim2 trim3 sae vdd vss",
+    "pairs": [
+        {"top": "nmos",
+         "n": [(0.3, 0.13, "a7 vss b7", "ena2 enb2"),
+               (0.15, 1.0, "a1 a a2", "saeb saeb"),
+               (0.3, 0.13, "a1 vss a2", "ena0 ena1"),
+               (0.15, 1.0, "b1 b b2", "saeb saeb"),
+               (0.3, 0.13, "b1 vss b2", "enb0 enb1"),
+               (0.15, 1.0, "a3 a a4", "saeb saeb"),
+               (0.3, 0.13, "a3 vss a4", "ena1 ena2")],
+         "p": [(0.15, 1.0, "b3 b b4", "saeb saeb", 2.82),
+               (0.3, 0.13, "b3 vss b4", "enb1 enb2"),
+               (0.15, 1.0, "a5 a a6", "saeb saeb"),
+               (0.3, 0.13, "a5 vss a6", "ena2 ena2"),
+               (0.15, 1.0, "b5 b b6", "saeb saeb"),
+               (0.3, 0.13, "b5 vss b6", "enb2 enb2")],
+         "tracks": {"n": ["a7 a1 b1 a3", "b7 a2 b2 a4", "a", "b"],
+                    "g": ["enb2", "ena2", "enb1", "ena1", "ena0 enb0", "saeb"],
+                    "p": ["b3 a5 b5", "b4 a6 b6", "a", "b"]}},
+        {"n": [(0.15, 1.0, "a7 a", "saeb"),
+               (0.15, 1.0, "b7 b", "saeb"),
+               (0.15, 0.13, "vss ena0 vss ena1 vss", "trim3 trim0b trim1b trim3"),
+               (0.15, 0.13, "vss ena2 vss enb0 vss", "trim3 trim2b trim0b trim3b"),
+               (0.6, 0.13, "vss saeb", "sae"),
+               (0.15, 0.13, "vss enb1 vss enb2 vss", "trim3b trim1b trim2b trim3b"),
+               (0.15, 0.13, "trim0b vss trim1b", "trim0 trim1"),
+               (0.15, 0.13, "trim2b vss trim3b", "trim2 trim3")],
+         "p": [(0.6, 0.13, "ena0 ena0m vdd ena1m ena1", "trim3 trim0b trim1b trim3", 5.28),
+               (0.6, 0.13, "ena2 ena2m vdd enb0m enb0", "trim3 trim2b trim0b trim3b", 8.16),
+               (1.2, 0.13, "vdd saeb", "sae", 11.04),
+               (0.6, 0.13, "enb1 enb1m vdd enb2m enb2", "trim3b trim1b trim2b trim3b", 12.15),
+               (0.3, 0.13, "trim0b vdd trim1b", "trim0 trim1", 15.03),
+               (0.3, 0.13, "trim2b vdd trim3b", "trim2 trim3", 16.77)],
+         "tracks": {"n": ["a7 b7 ena0 ena2 saeb enb2 trim1b trim3b", "a ena1 enb0 enb1 trim0b trim2b", "b"],
+                    "g": ["saeb trim0", "trim3", "trim3b", "trim0b", "trim1b", "trim2b", "sae trim1", "trim2"],
+                    "p": ["ena0 ena2 saeb enb2 trim1b trim3b", "ena1 enb0 enb1 trim0b trim2b"]}},
+    ],
+    "jumpers": {"a7": [1.35], "b7": [2.9], "ena0": [6.4], "ena1": [7.2], "ena2": [8.6], "enb0": [10.2],
+                "saeb": [11.2], "enb1": [12.45], "enb2": [14.45], "trim0b": [15.45], "trim1b": [16.45],
+                "trim2b": [16.95], "trim3b": [17.95]},
 }
 
 def nm(value):
@@ -217,11 +264,16 @@ def gate_nets(stack):
 
 
 class Pair:
-    """An N row and a P row with their channels, drawn from the vss rail (y = 0) up to the vdd rail."""
+    """A row with its gates up and a row with its gates down, drawn from the vss rail (y = 0) up.
+
+    The upper row is PMOS under a vdd rail, or with "top": "nmos" another NMOS row under a vss rail.
+    """
 
     def __init__(self, layout, table):
         self.table = table
-        self.rows = {kind: self.row(layout, kind, table[kind]) for kind in ("n", "p")}
+        self.upper = table.get("top", "pmos")
+        self.top_rail = "vdd" if self.upper == "pmos" else "vss"
+        self.rows = {"n": self.row(layout, "nmos", table["n"]), "p": self.row(layout, self.upper, table["p"])}
         self.tracks = {channel: {net: index for index, line in enumerate(lines) for net in line.split()}
                        for channel, lines in table["tracks"].items()}
         count = {channel: len(table["tracks"].get(channel, [])) for channel in "ngp"}
@@ -230,14 +282,15 @@ class Pair:
         self.n_top = self.n_bottom + high["n"]
         self.p_bottom = self.n_top + 2 * (HEAD + HEAD_TRACK) + max(count["g"] - 1, 0) * PITCH
         self.p_top = self.p_bottom + high["p"]
-        self.height = self.p_top + max(ROW_TRACK + RAIL_TRACK + (count["p"] - 1) * PITCH, 0.35) + VDD_HALF
+        top_half = VDD_HALF if self.top_rail == "vdd" else VSS_HALF
+        self.height = self.p_top + max(ROW_TRACK + RAIL_TRACK + (count["p"] - 1) * PITCH, 0.35) + top_half
         self.right = max(stack.x + stack.span for row in self.rows.values() for stack in row)
 
     @staticmethod
     def row(layout, kind, stacks):
         placed, x = [], EDGE
         for entry in stacks:
-            stack = Stack(layout, {"n": "nmos", "p": "pmos"}[kind], *entry)
+            stack = Stack(layout, kind, *entry)
             stack.x = x if stack.x is None else stack.x
             x = stack.x + stack.span + GAP
             placed.append(stack)
@@ -260,6 +313,14 @@ class Block:
     def __init__(self, layout, name, table, width=None):
         self.name, self.table = name, table
         self.pairs = [Pair(layout, pair) for pair in table["pairs"]]
+        self.flips, rail = [], "vss"
+        for pair in self.pairs:
+            # A pair is turned over when the rail below it is vdd.
+            if rail == "vdd" and pair.top_rail != "vdd":
+                raise ValueError(f"{name}: an NMOS-only pair cannot sit on a vdd rail")
+            self.flips.append(rail == "vdd")
+            rail = "vss" if rail == "vdd" else pair.top_rail
+        self.top_rail = rail
         self.natural = max(pair.right for pair in self.pairs) + EDGE
         self.width = width or self.natural
         self.height = sum(pair.height for pair in self.pairs)
@@ -276,10 +337,10 @@ class Block:
         tracks = {}  # (pair, channel, net) -> [y, xs]
         base, rails = 0.0, {"vss": [], "vdd": []}
         for index, pair in enumerate(self.pairs):
-            flip = index % 2 == 1
+            flip = self.flips[index]
             sheet.frame(base, pair.height, flip)
             self.draw_pair(sheet, index, pair, tracks)
-            for net, y in (("vss", 0.0), ("vdd", pair.height)):
+            for net, y in (("vss", 0.0), (pair.top_rail, pair.height)):
                 global_y = base + (pair.height - y if flip else y)
                 if global_y not in rails[net]:
                     rails[net].append(global_y)
@@ -295,14 +356,18 @@ class Block:
         # WELL AND TIES
         # The well runs over the rail to the ntap's own well edge, so the buried layer that the
         # DRC deck derives from it stays a plain rectangle (NBL.b).
-        sheet.box(NWELL, 0, pair.p_bottom - 0.31, width, pair.height + 0.74)
-        p_row = pair.rows["p"]
-        sheet.box((14, 0), min(stack.x for stack in p_row) - 0.18, pair.p_bottom - 0.30,
-                  max(stack.x + stack.span for stack in p_row) + 0.18, pair.p_top + 0.30)
         sheet.tie("ptap1", width - 0.6, 0.36, 0.3, 0.0)
-        sheet.tie("ntap1", width - 0.6, 1.0, 0.3, pair.height)
         sheet.box(METAL[1], 0, -VSS_HALF, width, VSS_HALF, "vss")
-        sheet.box(METAL[1], 0, pair.height - VDD_HALF, width, pair.height + VDD_HALF, "vdd")
+        if pair.top_rail == "vdd":
+            sheet.box(NWELL, 0, pair.p_bottom - 0.31, width, pair.height + 0.74)
+            p_row = pair.rows["p"]
+            sheet.box((14, 0), min(stack.x for stack in p_row) - 0.18, pair.p_bottom - 0.30,
+                      max(stack.x + stack.span for stack in p_row) + 0.18, pair.p_top + 0.30)
+            sheet.tie("ntap1", width - 0.6, 1.0, 0.3, pair.height)
+            sheet.box(METAL[1], 0, pair.height - VDD_HALF, width, pair.height + VDD_HALF, "vdd")
+        else:
+            sheet.tie("ptap1", width - 0.6, 0.36, 0.3, pair.height)
+            sheet.box(METAL[1], 0, pair.height - VSS_HALF, width, pair.height + VSS_HALF, "vss")
 
         def drop(channel, net, x, y):
             y_track = pair.track_y(channel, net)
@@ -314,12 +379,12 @@ class Block:
             near = [other for other in xs if abs(other - x) < CUT + 0.22]
             if near:
                 # A P and an N finger of one net land side by side: share the cut.
-                sheet.box(METAL[1], min(x, near[0]) - STUB / 2, y_track - 0.145, max(x, near[0]) + STUB / 2, y_track + 0.145, net)
+                sheet.box(METAL[1], min(x, near[0]) - STUB / 2, y_track - 0.105, max(x, near[0]) + STUB / 2, y_track + 0.105, net)
                 return
-            sheet.via(1, x, y_track, net, "v", "h")
+            sheet.via(1, x, y_track, net, "h", "h")
             xs.append(x)
 
-        for kind, rail in (("n", "vss"), ("p", "vdd")):
+        for kind, rail in (("n", "vss"), ("p", pair.top_rail)):
             for stack in pair.rows[kind]:
                 up = kind == "n"
                 y0 = pair.n_top - stack.height if up else pair.p_bottom
@@ -361,7 +426,7 @@ class Block:
     def global_y(self, index, y):
         base = sum(pair.height for pair in self.pairs[:index])
         height = self.pairs[index].height
-        return base + (height - y if index % 2 else y)
+        return base + (height - y if self.flips[index] else y)
 
     def draw_rails(self, sheet, rails):
         top = self.height
@@ -443,7 +508,7 @@ def spacing_errors(sheet):
     return errors
 
 
-BLOCKS = {"outbuf": OUTBUF, "chain": CHAIN, "conveyor": CONVEYOR}
+BLOCKS = {"outbuf": OUTBUF, "chain": CHAIN, "conveyor": CONVEYOR, "trim": TRIM}
 
 
 def main():

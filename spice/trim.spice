@@ -80,8 +80,4 @@ xb6s b6 enb2 vss vss sg13_lv_nmos w=0.3u l=0.13u  ; as xa1s
 xb7l b saeb b7 vss sg13_lv_nmos w=0.15u l=1u  ; as xa1l
 xb7s b7 enb2 vss vss sg13_lv_nmos w=0.3u l=0.13u  ; as xa1s
 
-* WIRES
-xwsb saeb vss cparasitic c=3f
-xwa a vss cparasitic c=1f
-xwb b vss cparasitic c=1f
 .ends trim
