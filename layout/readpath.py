@@ -250,6 +250,12 @@ class Sheet:
     def place(self, cell, x, y):
         self.cell.insert(db.CellInstArray(cell.cell_index(), self.trans * db.Trans(nm(x), nm(y))))
 
+    def tie_up(self, pcell, length, thick, x, y):
+        """A ptap1 or ntap1 laid along y from (x, y)."""
+        cell = self.layout.create_cell(pcell, "SG13_dev", {"w": f"{thick}u", "l": f"{round(length, 3)}u"})
+        active = db.Region(cell.begin_shapes_rec(self.layout.layer(*ACTIV))).bbox()
+        self.cell.insert(db.CellInstArray(cell.cell_index(), self.trans * db.Trans(nm(x) - active.left, nm(y) - active.bottom)))
+
     def tie(self, pcell, length, thick, x, y):
         """A ptap1 or ntap1 laid along x, its active centred on y."""
         cell = self.layout.create_cell(pcell, "SG13_dev", {"w": f"{thick}u", "l": f"{round(length, 3)}u"})
@@ -458,7 +464,7 @@ class Block:
                 for _, _, y, xs in found:
                     sheet.via(2, x, y, net, "h", "v")
                     xs.append(x)
-                if net in ports:
+                if net in ports and abs(x - COLUMN.get(net, x)) < 0.001:
                     sheet.label(3, x, (low + high) / 2, net)
                     self.ports[net] = (x, low - 0.15, high + 0.15)
         spans = {(net, y): [min(xs) - 0.15, max(xs) + 0.15] for net, found in by_net.items() for _, _, y, xs in found}
@@ -510,6 +516,87 @@ def spacing_errors(sheet):
 
 BLOCKS = {"outbuf": OUTBUF, "chain": CHAIN, "conveyor": CONVEYOR, "trim": TRIM}
 
+# READ PATH
+# Blocks from the bottom up. Each shares its lower rail with the block below, and
+# is turned over where that rail asks for it or where "turn" says so.
+STACK = [("outbuf", True), ("trim", False), ("conveyor", None), ("chain", None)]
+READPATH_PORTS = {"cbl": "top", "cblb": "top", "sense": "top", "trim0": "top", "trim1": "top",
+                  "trim2": "top", "trim3": "top", "dl": "bottom"}
+RING = 0.36         # ptap ring active width
+RING_GAP = 0.64     # cell side to the ring's active
+
+
+def draw_readpath(layout, blocks):
+    sheet = Sheet(layout, "readpath")
+    width = blocks["outbuf"].width
+    y, rail, joints = 0.0, "vss", {}
+    for name, turn in STACK:
+        block = blocks[name]
+        bottom, top = ("vss", block.top_rail)
+        if turn is None:
+            turn = bottom != rail
+        if turn:
+            bottom, top = top, bottom
+        if bottom != rail:
+            raise ValueError(f"readpath: {name} cannot sit on the {rail} rail")
+        place = db.Trans(db.Trans.M0, 0, nm(y + block.height)) if turn else db.Trans(0, nm(y))
+        sheet.cell.insert(db.CellInstArray(block.sheet.cell.cell_index(), place))
+        for net, (x, low, high) in block.ports.items():
+            ends = sorted((place * db.Point(nm(x), nm(low))).y / 1000 for low in (low, high))
+            joints.setdefault(net, []).append((x, (ends[0] + ends[1]) / 2))
+        y, rail = y + block.height, top
+    height = y
+
+    # PTAP RING
+    left, right, low, high = -RING_GAP - RING, width + RING_GAP, -RING_GAP - RING, height + 1.1
+    for x in (left, right):
+        sheet.tie_up("ptap1", high + RING - low, RING, x, low)
+    for y_ring in (low, high):
+        sheet.tie("ptap1", right - left - RING - 0.5, RING, left + RING + 0.25, y_ring + RING / 2)
+    for x1, y1, x2, y2 in ((left, low, left + RING, high + RING), (right, low, right + RING, high + RING),
+                           (left, low, right + RING, low + RING), (left, high, right + RING, high + RING)):
+        sheet.box(METAL[1], x1, y1, x2, y2, "vss")
+        sheet.box((14, 0), x1 - 0.03, y1 - 0.03, x2 + 0.03, y2 + 0.03)
+    rails = [0.0]
+    for name, turn in STACK:
+        rails.append(rails[-1] + blocks[name].height)
+    for y_rail, net in zip(rails, rail_nets(blocks)):
+        if net == "vss":
+            sheet.box(METAL[1], left, y_rail - VSS_HALF, 0, y_rail + VSS_HALF, "vss")
+            sheet.box(METAL[1], width, y_rail - VSS_HALF, right + RING, y_rail + VSS_HALF, "vss")
+
+    # SUPPLY LABELS
+    for net, x in (("vss", STRAP), ("vdd", width - STRAP)):
+        sheet.label(3, x, height / 2, net)
+
+    # SIGNAL LINES
+    for net, places in joints.items():
+        if net in ("vdd", "vss"):
+            continue
+        x = COLUMN[net]
+        if any(abs(x_joint - x) > 0.001 for x_joint, _ in places):
+            raise ValueError(f"readpath: a block carries {net} off its column {x}")
+        ys = [y_joint for _, y_joint in places]
+        side = READPATH_PORTS.get(net)
+        top_end = high + RING if side == "top" else max(ys) + 0.15
+        bottom_end = low if side == "bottom" else min(ys) - 0.15
+        sheet.box(METAL[4], x - WIRE / 2, bottom_end, x + WIRE / 2, top_end, net)
+        for y_joint in ys:
+            sheet.via(3, x, y_joint, net)
+        if side:
+            sheet.label(4, x, top_end - 0.1 if side == "top" else bottom_end + 0.1, net)
+    return sheet, (right + RING - left) * (high + RING - low)
+
+
+def rail_nets(blocks):
+    """The rail net at each block joint, from the bottom of the stack up."""
+    nets, rail = ["vss"], "vss"
+    for name, turn in STACK:
+        block = blocks[name]
+        rail = block.top_rail if rail == "vss" else "vss"
+        nets.append(rail)
+    return nets
+
 
 def main():
     layout = db.Layout()
@@ -518,22 +605,26 @@ def main():
         for name in sys.argv[2:]:
             plan(Block(layout, name, BLOCKS[name]))
         return
-    blocks = [Block(layout, name, table) for name, table in BLOCKS.items()]
-    width = max(block.natural for block in blocks)
+    blocks = {name: Block(layout, name, table) for name, table in BLOCKS.items()}
+    width = max(block.natural for block in blocks.values())
     folder = ROOT / "build" / "gds"
     folder.mkdir(parents=True, exist_ok=True)
     errors = []
-    for block in blocks:
+    sheets = []
+    for block in blocks.values():
         block.width = width
-        sheet = block.draw()
+        sheets.append(block.draw())
+        print(f"{block.name}: {block.width:.2f} x {block.height:.2f} um")
+    top, area = draw_readpath(layout, blocks)
+    sheets.append(top)
+    print(f"readpath: {area:.1f} um2")
+    for sheet in sheets:
         errors += spacing_errors(sheet)
         options = db.SaveLayoutOptions()
         options.select_cell(sheet.cell.cell_index())
-        layout.write(str(folder / f"{block.name}.gds"), options)
-        print(f"{block.name}: {block.width:.2f} x {block.height:.2f} um")
+        layout.write(str(folder / f"{sheet.name}.gds"), options)
     if errors:
         sys.exit("\n".join(errors))
-
 
 if __name__ == "__main__":
     main()
