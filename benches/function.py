@@ -75,7 +75,7 @@ def build_schedule():
 
 def deck(schedule, vdd):
     lines = ["* array", f'.include "{os.environ["SIGNOFF_HEADER"]}"', f'.include "{os.environ["SIGNOFF_NETLIST"]}"']
-    lines += [f'.include "{ROOT}/spice/{name}.spice"' for name in ("numsense", "array", "bitcell", "readpath")]
+    lines += [f'.include "{ROOT}/spice/{name}.spice"' for name in ("numsense", "array", "bitcell")]
     lines += [f'.include "{ROOT}/benches/drivers.spice"', "", f"vdd vdd 0 {vdd}", ""]
 
     lines += ["* INPUTS"]

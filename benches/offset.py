@@ -31,7 +31,7 @@ def deck(mode):
     vdd = float(os.environ["SIGNOFF_VDD"])
     edge = "50p"
     lines = [f"* offset {mode}", f'.include "{os.environ["SIGNOFF_HEADER"]}"', f'.include "{os.environ["SIGNOFF_NETLIST"]}"',
-             f'.include "{ROOT}/spice/readpath.spice"', f'.include "{ROOT}/benches/drivers.spice"', "",
+             f'.include "{ROOT}/benches/drivers.spice"', "",
              f"vdd vdd 0 {vdd}", ""]
 
     lines += ["* GROUP"]

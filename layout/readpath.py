@@ -36,7 +36,7 @@ STRAP = 0.45        # cell side to the centre of a supply strap
 
 # Metal4 columns of the read path nets, shared by every block so that one
 # straight line reaches each block's port
-COLUMN = {"a": 5.305, "b": 5.815, "cbl": 8.85, "cblb": 9.36, "eq": 11.0, "sae": 12.0, "dl": 5.0, "sense": 6.5,
+COLUMN = {"a": 4.71, "b": 6.51, "cbl": 8.85, "cblb": 9.36, "eq": 11.0, "sae": 12.0, "dl": 5.0, "sense": 8.1,
           "trim0": 12.95, "trim1": 13.45, "trim2": 13.95, "trim3": 14.95}
 
 # OUTBUF
@@ -92,9 +92,9 @@ CONVEYOR = {
                (2.0, 0.13, "cbl cblb", "eqb", 8.70),
                (0.6, 0.13, "eqb vdd", "eq", 13.05),
                (1.2, 0.13, "vdd saeb", "sae", 14.16)],
-         "tracks": {"n": ["a", "b", "tail cbl eqb", "cblb saeb"],
-                    "g": ["a eqb", "b saeb", "eq", "sae"],
-                    "p": ["a eqb", "b saeb", "cbl", "cblb"]}},
+         "tracks": {"n": ["a", "tail cbl eqb", "cblb saeb", "b"],
+                    "g": ["a eqb", "eq", "b saeb", "sae"],
+                    "p": ["a eqb", "cbl", "b saeb", "cblb"]}},
     ],
     "jumpers": {"saeb": [14.82], "eqb": [15.42]},
 }
@@ -103,21 +103,21 @@ CONVEYOR = {
 CHAIN = {
     "ports": "sense sae eq vdd vss",
     "pairs": [
-        {"n": [(0.15, 0.18, "h1 vss d1", "sense h1", 1.2),
-               (0.15, 0.22, "u1 vss d2", "d1 u1", 3.04),
-               (0.6, 0.13, "sn xa vss", "sense d2", 8.1),
-               (1.0, 0.13, "eq xe vss", "sense d1", 9.72),
+        {"n": [(0.15, 0.18, "h1 vss d1", "sense h1", 4.34),
+               (0.15, 0.22, "u1 vss d2", "d1 u1", 6.18),
+               (1.0, 0.13, "eq xe vss", "sense d1", 8.1),
+               (0.6, 0.13, "sn xa vss", "sense d2", 9.72),
                (1.5, 0.13, "vss sae", "sn", 11.34)],
-         "p": [(0.3, 0.18, "h1 vdd d1", "sense h1", 1.2),
-               (0.3, 0.22, "u1 vdd d2", "d1 u1", 3.04),
-               (0.6, 0.13, "vdd sn vdd", "sense d2", 8.1),
-               (1.0, 0.13, "vdd eq vdd", "sense d1", 9.72),
-               (3.0, 0.13, "vdd sae", "sn", 11.34)],
-         "tracks": {"n": ["h1 u1 sn sae", "d1 d2 eq"],
-                    "g": ["sense", "d1", "h1 u1 sn", "d2"],
-                    "p": ["h1 u1 sn sae", "d1 d2 eq"]}},
+         "p": [(0.3, 0.18, "h1 vdd d1", "sense h1", 4.34),
+               (0.3, 0.22, "u1 vdd d2", "d1 u1", 6.18),
+               (1.0, 0.13, "vdd eq vdd", "sense d1", 8.1),
+               (0.6, 0.13, "vdd sn vdd", "sense d2", 9.72),
+               (1.5, 0.13, "vdd sae vdd", "sn sn", 11.34)],
+         "tracks": {"n": ["h1 u1 eq", "d1 d2 sn sae"],
+                    "g": ["sense", "h1 u1 sn", "d1", "d2"],
+                    "p": ["h1 u1 eq", "d1 d2 sn sae"]}},
     ],
-    "jumpers": {"h1": [1.35], "d1": [2.59], "u1": [3.19], "d2": [4.51], "sn": [8.76]},
+    "jumpers": {"h1": [4.49], "d1": [5.73], "u1": [6.33], "d2": [7.65], "sn": [10.38]},
 }
 
 # TRIM
@@ -140,9 +140,9 @@ TRIM = {
                (0.3, 0.13, "a5 vss a6", "ena2 ena2"),
                (0.15, 1.0, "b5 b b6", "saeb saeb"),
                (0.3, 0.13, "b5 vss b6", "enb2 enb2")],
-         "tracks": {"n": ["a7 a1 b1 a3", "b7 a2 b2 a4", "a", "b"],
+         "tracks": {"n": ["a7 a1 b1 a3", "a", "b7 a2 b2 a4", "b"],
                     "g": ["enb2", "ena2", "enb1", "ena1", "ena0 enb0", "saeb"],
-                    "p": ["b3 a5 b5", "b4 a6 b6", "a", "b"]}},
+                    "p": ["b3 a5 b5", "a", "b4 a6 b6", "b"]}},
         {"n": [(0.15, 1.0, "a7 a", "saeb"),
                (0.15, 1.0, "b7 b", "saeb"),
                (0.15, 0.13, "vss ena0 vss ena1 vss", "trim3 trim0b trim1b trim3"),
@@ -161,7 +161,7 @@ TRIM = {
                     "g": ["saeb trim0", "trim3", "trim3b", "trim0b", "trim1b", "trim2b", "sae trim1", "trim2"],
                     "p": ["ena0 ena2 saeb enb2 trim1b trim3b", "ena1 enb0 enb1 trim0b trim2b"]}},
     ],
-    "jumpers": {"a7": [1.35], "b7": [2.9], "ena0": [6.4], "ena1": [7.2], "ena2": [8.6], "enb0": [10.2],
+    "jumpers": {"a7": [1.35], "b7": [2.9], "ena0": [7.1], "ena1": [7.7], "ena2": [8.6], "enb0": [10.2],
                 "saeb": [11.2], "enb1": [12.45], "enb2": [14.45], "trim0b": [15.45], "trim1b": [16.45],
                 "trim2b": [16.95], "trim3b": [17.95]},
 }
