@@ -1,7 +1,11 @@
 PYTHON ?= python3
+PYTHON_EXE ?= python3
+KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+BLOCKS := chain conveyor outbuf trim readpath
+GDS := $(BLOCKS:%=build/gds/%.gds)
 
-.PHONY: all netlists array test pytest signoff clean
+.PHONY: all netlists layout rules array test pytest signoff clean
 
 all: netlists
 
@@ -20,16 +24,29 @@ spice/numsense.spice: scripts/gen_top.py
 spice/rowdec.spice spice/coldec.spice spice/trimsel.spice benches/decoders.sp &: scripts/gen_decoders.py
 	$(PYTHON) scripts/gen_decoders.py
 
+# The read path and its blocks, drawn from the kit's PCells
+layout: $(GDS)
+
+$(GDS) &: layout/readpath.py
+	KLAYOUT_PATH=$(KLAYOUT_PATH) $(PYTHON_EXE) layout/readpath.py
+
+doc/readpath.png: layout/readpath.py
+	KLAYOUT_PATH=$(KLAYOUT_PATH) $(PYTHON_EXE) layout/readpath.py --png $@
+
+# LU.b and the wide-metal spacing, measured apart from the kit's deck
+rules: layout
+	$(PYTHON) layout/rules.py $(GDS)
+
 # Main job: the whole macro at the typical corner
 array: netlists
 	signoff sim signoff/numsense.toml array --corner tt
 
-test: pytest signoff
+test: pytest rules signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists
+signoff: netlists layout
 	@status=0; for config in $(CONFIGS); do \
 	  signoff run $$config || status=1; \
 	done; exit $$status

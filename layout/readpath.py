@@ -598,6 +598,17 @@ def rail_nets(blocks):
     return nets
 
 
+def render(gds, png):
+    import klayout.lay as lay
+
+    view = lay.LayoutView()
+    view.load_layout(str(gds), 0)
+    view.load_layer_props(str(KIT / "tech" / "sg13g2.lyp"))
+    view.max_hier()
+    view.zoom_fit()
+    view.save_image(str(png), 480, 1280)
+
+
 def main():
     layout = db.Layout()
     layout.dbu = 0.001
@@ -625,6 +636,8 @@ def main():
         layout.write(str(folder / f"{sheet.name}.gds"), options)
     if errors:
         sys.exit("\n".join(errors))
+    if sys.argv[1:2] == ["--png"]:
+        render(folder / "readpath.gds", sys.argv[2])
 
 if __name__ == "__main__":
     main()
