@@ -138,3 +138,163 @@ Vgs0, and the threshold is Vgs0 less half the drain bias. The CI run of
 commit 2f2cbdd gave 0.38 V (tt), 0.49 V (ss), 0.26 V (ff), 0.35 V (sf) and 0.29 V
 (fs). A constant-current threshold at 100 nA per square reads 0.1 V lower,
 which would tighten the margin further.
+
+Layout
+------
+
+The read path is drawn by ``layout/readpath.py`` with ``klayout.db`` from the
+PDK's PCells (nmos, pmos, ptap1, ntap1), one PCell at a time, and ``make
+layout`` writes ``build/gds/``. Every block is a column of row pairs. A pair
+is an NMOS row with its gates up and a PMOS row with its gates down (the trim
+units use a second NMOS row), a ptap under the vss rail and a 1 um wide ntap
+under the vdd rail. Metal1 stubs run from every strip and gate contact to
+horizontal Metal2 tracks in the channels beside the rows, Metal3 jumpers join a
+net's tracks across rows, and Metal3 straps at the cell sides carry the
+supplies. The stacks of each block (finger width, length, strip and gate
+nets), the tracks and the jumpers are in a table at the top of the script. The
+script checks the spacing of every pair of nets on each wire layer before it
+writes the GDS.
+
+The read path cell places the blocks in one column, sharing rails, from the
+top: chain, conveyor, trim and outbuf (turned over, so that its input pair
+faces the trim). Nets between blocks run on Metal4, one column per net, and a
+ptap ring surrounds the cell. Ports are labelled on Metal3 in each block and
+on Metal4 in the read path.
+
+.. list-table:: Matching
+   :header-rows: 1
+
+   * - Devices
+     - Arrangement
+   * - P1, P2
+     - A B B A, one 2 um finger each, a dummy at each end
+   * - N1, N2
+     - A B B A on one diffusion with shared tail, a dummy at each end
+   * - xga, xgb
+     - side by side on one diffusion with a shared vss strip
+   * - trim units of A and B
+     - pairs of long devices alternating A and B along each row and from one
+       row to the next
+
+Every terminal of a dummy is on its rail, so LVS drops it as a shorted
+dummy.
+
+.. image:: readpath.png
+   :width: 30%
+
+Sign-off of the drawn read path
+-------------------------------
+
+``signoff/readpath.toml`` runs DRC, LVS and C-only extraction on the read path
+and its four blocks, and holds the read path alone to the access limit at tt,
+ss and ff (``benches/readpath_access.sp``, sense to dl, 1 pF on dl, 0.2 pF
+bitlines through one column of the mux).
+
+In ``signoff/numsense.toml`` the read path is listed whole with its layout, so
+every bench that uses it simulates the extracted cell with its Metal4 nets
+(A, B, sae and eq). The four blocks are listed with their layouts too, for the
+benches that place one alone (the conveyor, trim and output buffer of the
+stability bench, the three chains that load sense in the access and power
+benches). Listing only the blocks was tried first: signoff then simulates the
+extracted blocks inside the schematic read path, whose nets between blocks
+have neither layout nor wire load (readpath bench at tt, 1.670 ns against
+1.706 ns with the whole cell extracted).
+
+The figures below are from commit 0f42472: ``signoff run
+signoff/readpath.toml`` (SIGNOFF PASS, DRC clean, LVS matched on all five
+cells), the extracted netlist of ``signoff extract``, and ``signoff sim
+signoff/numsense.toml access --corner tt`` and ``--corner ss`` (mismatch off).
+The schematic access figures are those of the CI run of commit 2f2cbdd, with
+estimated wire loads.
+
+.. list-table:: Drawn cells
+   :header-rows: 1
+
+   * - Cell
+     - Area (um2)
+   * - chain
+     - 188
+   * - conveyor
+     - 259
+   * - trim
+     - 377
+   * - outbuf
+     - 389
+   * - readpath (with the ptap ring)
+     - 1322
+
+.. list-table:: Extracted wiring capacitance of the read path (fF)
+   :header-rows: 1
+
+   * - Net
+     - A
+     - B
+     - sae
+     - eq
+     - dl
+   * - Total
+     - 16.8
+     - 17.4
+     - 10.1
+     - 8.6
+     - 21.1
+   * - Estimated wire load in the schematic
+     - 5
+     - 5
+     - 9
+     - 5
+     - 10
+
+A and B couple to each other by 4.3 fF of that.
+
+.. list-table:: Read access (ns)
+   :header-rows: 1
+
+   * - Run
+     - tt
+     - ss
+     - ff
+   * - access bench, extracted read path
+     - 1.580
+     - 2.533
+     -
+   * - access bench, schematic
+     - 1.30
+     - 2.07
+     -
+   * - read path alone, sense to dl, extracted
+     - 1.569
+     - 2.486
+     - 1.155
+
+The access bench gives ab_margin_v of 0.246 V (tt) and 0.406 V (ss) on the
+extracted read path.
+
+Own rule measurement
+--------------------
+
+``layout/rules.py`` measures two rules of the PDK on the drawn GDS, and ``make
+rules`` runs it on every cell. It fails on a violation and on a file that it
+cannot read.
+
+- LU.b: every part of an N+ area (Activ without pSD or nSD block, outside
+  NWell) lies within 20 um of a substrate tie (Activ with pSD outside NWell,
+  with a contact). The reach is an inscribed 64-gon, so it errs short of
+  20 um.
+- Wide-metal spacing: 0.22 um on Metal1 beside a line wider than 0.3 um and
+  0.24 um on Metal2 to Metal5 beside a line wider than 0.39 um, over a
+  parallel run above 1 um; 0.6 um on Metal1 to Metal5 where width and run pass
+  10 um; 5 um on TopMetal2 beside a line wider than 5 um over a run above
+  50 um.
+
+.. list-table:: Layers (GDS number and datatype, from the PDK's layer table)
+   :header-rows: 1
+
+   * - Layer
+     - GDS
+   * - Activ, Cont, nSD block, pSD, NWell
+     - 1/0, 6/0, 7/21, 14/0, 31/0
+   * - Metal1 to Metal5
+     - 8/0, 10/0, 30/0, 50/0, 67/0
+   * - TopMetal2
+     - 134/0

@@ -80,3 +80,48 @@ Measurements and benches
 - ngspice read ``access_$load.txt`` as a variable named ``load.txt``, so the
   access bench wrote no waveforms. The three loads are now written out one
   after the other.
+
+Layout
+------
+
+The runs named here are ``signoff extract`` and ``signoff run --only drc,lvs``
+on ``signoff/readpath.toml``, and single-corner runs of the numsense
+testbenches, at the commits named.
+
+- The first output buffer extracted with A joined to an, B to bn and d1 to
+  d2, because nets that shared a Metal2 track overlapped once the tracks were
+  stretched to their jumpers. The script now checks the spacing of every pair
+  of nets on each wire layer before it writes the GDS.
+- M2.d: a track that held one via had 0.058 um2 of Metal2 against 0.144 um2.
+  Such tracks now grow to 0.75 um on whichever side is free.
+- M3.c1: the supply straps ended on their last via. They now run 0.25 um past
+  the outer rails.
+- pSD.b in the chain: two P islands 0.42 um apart left a 0.06 um gap between
+  their PCells' pSD. One pSD rectangle now covers each P row.
+- NBL.b in the one-pair blocks: the DRC deck derives a buried layer from NWell
+  (shrunk by 1.495 um and grown by 0.495 um), and the step where the ntap1's
+  own well passed the drawn well left a 0.06 um notch against the ntap1's
+  nBuLay. The drawn well now runs 0.74 um over the vdd rail, so the derived
+  layer is a rectangle.
+- V1.a, V1.b and M1.b where a P finger and an N finger of one net reached
+  their track 0.09 to 0.35 um apart. The second finger now shares the first
+  one's via through a Metal1 bridge.
+- M1.b between the via pads of two nets on adjacent tracks at one x (trim
+  units, found by the script's own check). The pads had their 0.05 um
+  end-of-line enclosure along y, which left 0.15 um. It is now along x.
+- The first read path (commit 1e58607) had 13.1 fF between A and B and
+  22.5 fF in all on A, against 5 fF of estimated wire load, because the A and
+  B Metal4 lines ran 0.51 um apart down the whole column and their tracks were
+  neighbours in most channels. The lines are now 1.8 um apart with other
+  tracks between A and B (4.3 fF between them at commit 0f42472).
+- The offset testbench without mismatch at tt gave -6.14 uA of untrimmed
+  offset on the extracted read path (commit 2ed8551), against +0.47 uA on the
+  schematic, because sae, tail and the bitlines coupled unequally into A and B
+  (sae 0.24 fF into A and 0.73 fF into B). With the tracks reordered it gives
+  -2.36 uA (commit 0f42472). What is left comes from the trim's saeb, the
+  output buffer's bn beside A and the sae line, and stays open.
+- The timing chain was first placed across the whole cell width, and d1
+  carried 6.7 fF against 2 fF estimated. Placed compactly it carries 4.4 fF,
+  but the extracted chain still lengthens the eq hold and the build-up time
+  (readpath bench at tt: teq 0.342 ns and tsae 0.329 ns, against 0.306 ns and
+  0.252 ns on the schematic with its estimated wire loads).

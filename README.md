@@ -80,7 +80,12 @@ The main job runs the whole macro at the typical corner: the trim search with ev
 
     make array
 
-The tests run the pytest suite of the project's own measurement code and then `signoff run` on each configuration in signoff/, and they fail on SIGNOFF FAIL. CI (`.ci/run`) installs what it needs and runs this command.
+The read path and its four blocks are drawn by `layout/readpath.py` from the PDK's PCells into build/gds/ (no GDS is committed). The second command measures LU.b and the wide-metal spacing on them with the project's own script, apart from the PDK's DRC deck.
+
+    make layout
+    make rules
+
+The tests run the pytest suite of the project's own measurement code, the rule measurement on the drawn cells, and then `signoff run` on each configuration in signoff/, and they fail on SIGNOFF FAIL. CI (`.ci/run`) installs what it needs and runs this command.
 
     make test
 
