@@ -241,7 +241,7 @@ estimated wire loads.
    * - Estimated wire load in the schematic
      - 5
      - 5
-     - 9
+     - 6
      - 5
      - 10
 
