@@ -268,7 +268,8 @@ A and B couple to each other by 4.3 fF of that.
      - 1.155
 
 The access bench gives ab_margin_v of 0.246 V (tt) and 0.406 V (ss) on the
-extracted read path.
+extracted read path. The power bench at tt (same layout, commit 2d75f88)
+gives 0.447 mW of read power, against 0.436 mW on the schematic.
 
 Own rule measurement
 --------------------
