@@ -265,10 +265,6 @@ class Sheet:
         self.cell.insert(db.CellInstArray(cell.cell_index(), self.trans * move * turn))
 
 
-def gate_nets(stack):
-    return stack.gates
-
-
 class Pair:
     """A row with its gates up and a row with its gates down, drawn from the vss rail (y = 0) up.
 
