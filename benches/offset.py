@@ -30,6 +30,12 @@ MARGIN_STEP = 20e-12    # margin grid after sae
 MARGIN_POINTS = 46
 
 
+def inner(net):
+    """Name of a net inside the read path's output buffer, in the flat extracted netlist or in the schematic."""
+    flat = f"xout_{net}"
+    return f"xread.{flat}" if flat in Path(os.environ["SIGNOFF_NETLIST"]).read_text() else f"xread.xout.{net}"
+
+
 def deck():
     """The read path with the bitline loads and column mux of one group, and no cells."""
     vdd = float(os.environ["SIGNOFF_VDD"])
@@ -93,14 +99,15 @@ class Bench:
 
     def load(self):
         self.session.load(self.read_deck)
-        self.session.command("save time v(xread.a) v(xread.b) v(xread.sae) v(xread.xout.an) v(xread.xout.bn) v(bl0)")
+        self.an, self.bn = inner("an"), inner("bn")
+        self.session.command(f"save time v(xread.a) v(xread.b) v(xread.sae) v({self.an}) v({self.bn}) v(bl0)")
 
         # The direct Newton iteration of the operating point never converges on this circuit and ends in
         # gmin stepping anyway, so it is skipped. The solution is the same, in half the time.
         self.session.command("option noopiter")
         self.session.command("delete all")
-        self.session.command(f"stop when v(xread.xout.an) < {self.vdd / 2}")
-        self.session.command(f"stop when v(xread.xout.bn) < {self.vdd / 2}")
+        self.session.command(f"stop when v({self.an}) < {self.vdd / 2}")
+        self.session.command(f"stop when v({self.bn}) < {self.vdd / 2}")
 
     def select_circuit(self, title):
         for line in self.session.command("setcirc").splitlines():
@@ -130,7 +137,7 @@ class Bench:
 
         times = np.array(self.session.vector("time"))
         margin = np.array(self.session.vector("v(xread.a)")) - np.array(self.session.vector("v(xread.b)"))
-        an, bn = self.session.vector("v(xread.xout.an)")[-1], self.session.vector("v(xread.xout.bn)")[-1]
+        an, bn = self.session.vector(f"v({self.an})")[-1], self.session.vector(f"v({self.bn})")[-1]
         what = f"code {code}, column {column}, {current:.4g} A"
         if times[0] != 0 or times[-1] >= STOP * (1 - 1e-6):
             raise MeasureError(f"{what}: no decision by {STOP:g} s")
