@@ -21,8 +21,8 @@ def literal(signal, high):
 
 # GATES
 
-def transistor(model, bulk, name, drain, gate, source, width, note, fingers=None):
-    text = f"{name} {drain} {gate} {source} {bulk} {model} w={width} l=0.13u"
+def transistor(model, bulk, name, drain, gate, source, width, note, fingers=None, length="0.13u"):
+    text = f"{name} {drain} {gate} {source} {bulk} {model} w={width} l={length}"
     if fingers:
         text += f" ng={fingers}"
     return text, note
@@ -32,9 +32,9 @@ pmos = partial(transistor, "sg13_lv_pmos", "vdd")
 nmos = partial(transistor, "sg13_lv_nmos", "vss")
 
 
-def inverter(prefix, out, gate, pwidth, nwidth, pnote, nnote=None, pfingers=None, nfingers=None):
-    return [pmos(prefix + "p", out, gate, "vdd", pwidth, pnote, pfingers),
-            nmos(prefix + "n", out, gate, "vss", nwidth, nnote or pnote, nfingers)]
+def inverter(prefix, out, gate, pwidth, nwidth, pnote, nnote=None, pfingers=None, nfingers=None, length="0.13u"):
+    return [pmos(prefix + "p", out, gate, "vdd", pwidth, pnote, pfingers, length),
+            nmos(prefix + "n", out, gate, "vss", nwidth, nnote or pnote, nfingers, length)]
 
 
 def nand(prefix, out, inputs, stem, pwidth, nwidth, pnote, nnote, top_note=None, stack=None):
@@ -93,18 +93,20 @@ def rowdec():
 
     lines += ["", "* ENABLE", "* en is wlen gated by wloff, buffered once for the sixteen row gates."]
     lines += inverter("xow", "wloffb", "wloff", "0.6u", "0.3u", "static through a cycle")
-    lines += nand("xe", "enb", ["wlen", "wloffb"], "en", "1u", "2u",
-                  "enb rise at clock fall, not timed", "stack of two pulls enb down on the clock edge")
+    lines += nand("xe", "enb", ["wlen", "wloffb"], "en", "2u", "2u",
+                  "enb rise at clock fall, ends the word line before the precharge",
+                  "stack of two pulls enb down on the clock edge")
     lines += inverter("xed", "en", "enb", "8u", "4u", "sixteen row gates and wire, about 70 fF",
                       "en fall ends the word line, kept as fast", 4, 2)
 
     lines += ["", "* ROWS"]
     for row in range(16):
-        gate = nand(f"xr{row}", f"wlb{row}", ["en", f"q{row // 4}", f"p{row % 4}"], f"r{row}", "0.8u", "1.5u",
+        gate = nand(f"xr{row}", f"wlb{row}", ["en", f"q{row // 4}", f"p{row % 4}"], f"r{row}", "1.2u", "1.5u",
                     "each alone restores wlb as the clock falls", "stack of three",
                     top_note="stack of three, en next to the output as the late input")
-        driver = inverter(f"xr{row}d", f"wl{row}", f"wlb{row}", "4u", "1.5u",
-                          "word line rise into 32 access gates and 20 fF at ss", "word line fall, not timed",
+        driver = inverter(f"xr{row}d", f"wl{row}", f"wlb{row}", "4u", "2u",
+                          "word line rise into 32 access gates and 20 fF at ss",
+                          "word line fall, ahead of the precharge",
                           pfingers=2)
         lines += as_first(row, "row 0", gate + driver) + [""]
 
@@ -120,12 +122,28 @@ def coldec():
     lines = [f".subckt coldec a0 a1 clk re we {bus('csb', 4)} {bus('wcs', 4)} pcb sense vdd vss", ""]
 
     lines += ["* PRECHARGE CLOCK",
-              "* pcb is the only clock inside the block, so csb, wcs and sense can only follow",
-              "* the precharge turning off."]
-    lines += inverter("xc1", "clkb", "clk", "3u", "3u", "pcb fall, precharge on, not timed",
-                      "pulls the big stage's gate down on the clock edge")
-    lines += inverter("xc2", "pcb", "clkb", "20u", "6u", "precharge gates of 16 pairs and 60 fF, about 250 fF",
-                      "precharge on as the clock falls", 4, 2)
+              "* pcb rises with the clock but falls only after a delayed copy of it, so the",
+              "* precharge turns on after csb, wcs and the word line have dropped."]
+    for stage, (gate, out) in enumerate(zip(["clk", "pd1", "pd2"], ["pd1", "pd2", "pd3"])):
+        lines += as_first(stage, "pd1", inverter(f"xpd{stage + 1}", out, gate, "1.2u", "0.6u",
+                                                 "delay covering deselect and word line fall", length="0.2u"))
+    lines += inverter("xpd4", "clkl", "pd3", "2u", "1u", "NOR input, a sharp edge for the precharge")
+    lines += [pmos("xc1pa", "clkbm", "clk", "vdd", "8u", "stack of two, clkb rise turns the precharge on"),
+              pmos("xc1pb", "clkb", "clkl", "clkbm", "8u", "stack of two, clkl next to the output as the late input"),
+              nmos("xc1na", "clkb", "clk", "vss", "5u", "precharge off on the clock edge, ahead of every select"),
+              nmos("xc1nb", "clkb", "clkl", "vss", "1u", "only holds clkb low until clkl falls")]
+    lines += inverter("xc2", "pcb", "clkb", "28u", "10u", "precharge gates of 16 pairs and 60 fF, about 330 fF",
+                      "precharge on, after the delay", 4, 4)
+
+    lines += ["", "* READ AND WRITE PHASE",
+              "* re and we are gated by the clock itself, not by pcb, so every select drops",
+              "* as soon as the clock falls."]
+    for name, enable in (("rd", "re"), ("wr", "we")):
+        lines += nand(f"x{name}", f"{name}b", ["clk", enable], name, "2u", "2u",
+                      f"{name}b rise starts the deselect at clock fall", "stack of two",
+                      top_note="stack of two, clk next to the output as the late input")
+        load = "four select gates, sense gate and wire" if name == "rd" else "four select gates and wire"
+        lines += inverter(f"x{name}d", name, f"{name}b", "4u", "2u", load)
 
     lines += ["", "* COLUMN PREDECODE"]
     for bit in range(2):
@@ -137,10 +155,10 @@ def coldec():
         lines += as_first(code, "k0", gate)
 
     lines += ["", "* SENSE",
-              pmos("xsap", "sa", "re", "vdd", "1u", "sa rise at clock fall, not timed"),
+              pmos("xsap", "sa", "rd", "vdd", "1u", "sa rise at clock fall, not timed"),
               pmos("xsbp", "sa", "pcb", "vdd", "1u", "sa rise at clock fall, not timed"),
               nmos("xsan", "sa", "pcb", "sam", "1.2u", "stack of two, pcb next to the output as the late input"),
-              nmos("xsbn", "sam", "re", "vss", "1.2u", "stack of two")]
+              nmos("xsbn", "sam", "rd", "vss", "1.2u", "stack of two")]
     lines += inverter("xs1", "sb", "sa", "1u", "0.5u", "sets sense delay to match csb")
     lines += inverter("xs2", "sc", "sb", "2u", "1u", "sets sense delay to match csb")
     lines += inverter("xs3", "sense", "sc", "8u", "4u", "four timing chains and 40 fF, about 60 fF",
@@ -148,23 +166,25 @@ def coldec():
 
     lines += ["", "* READ SELECT"]
     for column in range(4):
-        gate = nand(f"xr{column}", f"rb{column}", ["pcb", "re", f"k{column}"], f"r{column}", "0.8u", "1.5u",
-                    "rb rise at clock fall", "stack of three",
+        gate = nand(f"xr{column}", f"rb{column}", ["pcb", "rd", f"k{column}"], f"r{column}", "1.5u", "2.5u",
+                    "rb rise deselects at clock fall", "stack of three",
                     top_note="stack of three, pcb next to the output as the late input")
-        buffer = inverter(f"xr{column}b", f"rc{column}", f"rb{column}", "3u", "1.5u", "taper toward the driver")
+        buffer = inverter(f"xr{column}b", f"rc{column}", f"rb{column}", "3u", "4u", "taper toward the driver",
+                          "rc fall deselects at clock fall")
         driver = inverter(f"xr{column}d", f"csb{column}", f"rc{column}", "16u", "10u",
                           "csb rise deselects the column at clock fall", "csb fall into 8 mux gates and 15 fF", 4, 4)
         lines += as_first(column, "csb0", gate + buffer + driver) + [""]
 
     lines.append("* WRITE SELECT")
     for column in range(4):
-        gate = nand(f"xw{column}", f"wb{column}", ["pcb", "we", f"k{column}"], f"w{column}", "0.8u", "1.2u",
+        gate = nand(f"xw{column}", f"wb{column}", ["pcb", "wr", f"k{column}"], f"w{column}", "0.8u", "1.2u",
                     "wb rise at clock fall", "stack of three", top_note="stack of three, pcb next to the output")
         driver = inverter(f"xw{column}d", f"wcs{column}", f"wb{column}", "6u", "3u",
                           "wcs rise into 8 write select gates and wire", "wcs fall at clock fall", pfingers=2)
         lines += as_first(column, "wcs0", gate + driver) + [""]
 
-    lines += ["* WIRE LOADS", wire("clkb", "4f"), wire("sa", "2f")]
+    lines += ["* WIRE LOADS", wire("clkb", "4f"), wire("sa", "2f"), wire("rd", "6f"), wire("wr", "6f")]
+    lines += [wire(f"pd{stage}", "2f") for stage in range(1, 4)]
     lines += [wire(f"k{code}", "3f") for code in range(4)]
     lines += [wire(f"rc{column}", "2f") for column in range(4)]
     lines.append(".ends coldec")
@@ -276,7 +296,7 @@ def bench():
               ".ends wcsload"]
     for column in range(4):
         lines += [f"xlc{column} csb{column} vdd 0 csbload", f"xlwc{column} wcs{column} 0 wcsload"]
-    lines += ["xlpg vdd pcb vdd vdd sg13_lv_pmos w=80u l=0.13u ng=40",
+    lines += ["xlpg vdd pcb vdd vdd sg13_lv_pmos w=120u l=0.13u ng=60",
               "xlpw pcb 0 cparasitic c=60f",
               "xlsn 0 sense 0 0 sg13_lv_nmos w=4u l=0.13u ng=4",
               "xlsp vdd sense vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4",
@@ -358,12 +378,19 @@ def bench():
     for name, function, term in summaries:
         lines.append(f".meas tran {name} param='1e9*{worst(function, [term.format(n=n) for n in cycles])}'")
 
-    lines += ["", "* CLOCK FALL", "* Order of deselect and precharge at the end of read cycle 2.",
-              f".meas tran t_clkf when v(clk)={HALF} fall=1 td=14n",
-              f".meas tran t_pcbf when v(pcb)={HALF} fall=1 td=14n",
-              f".meas tran t_csbr when v(csb2)={HALF} rise=1 td=14n",
-              f".meas tran t_wlf when v(wl2)={HALF} fall=1 td=14n",
-              ".meas tran precharge_after_deselect_ns param='1e9*(t_pcbf - max(t_csbr, t_wlf))'", "", ".end"]
+    lines += ["", "* CLOCK FALL",
+              "* Order of deselect and precharge at the end of read cycle 2 and write cycle 6."]
+    read_end, write_end = 3 * CYCLE - 1, 7 * CYCLE - 1
+    lines += [f".meas tran t_clkf when v(clk)={HALF} fall=1 td={read_end:g}n",
+              f".meas tran t_pcbf when v(pcb)={HALF} fall=1 td={read_end:g}n",
+              f".meas tran t_csbr when v(csb2)={HALF} rise=1 td={read_end:g}n",
+              f".meas tran t_wlf when v(wl2)={HALF} fall=1 td={read_end:g}n",
+              f".meas tran t_pcbf_write when v(pcb)={HALF} fall=1 td={write_end:g}n",
+              f".meas tran t_wcsf when v(wcs2)={HALF} fall=1 td={write_end:g}n",
+              f".meas tran t_wlf_write when v(wl6)={HALF} fall=1 td={write_end:g}n",
+              ".meas tran deselect_read_ns param='1e9*(max(t_csbr, t_wlf) - t_clkf)'",
+              ".meas tran precharge_after_deselect_ns param='1e9*min(t_pcbf - max(t_csbr, t_wlf), "
+              "t_pcbf_write - max(t_wcsf, t_wlf_write))'", "", ".end"]
     return "\n".join(lines) + "\n"
 
 

@@ -6,9 +6,9 @@ xclamp vdd vss bl vdd sg13_lv_pmos w=1.8u l=0.56u      $ triode, about 50 uA at 
 xclampb vdd vss blb vdd sg13_lv_pmos w=1.8u l=0.56u    $ as xclamp
 
 * PRECHARGE AND EQUALIZER
-xpre vdd pcb bl vdd sg13_lv_pmos w=2u l=0.13u ng=2     $ restores a written-down 0.2 pF bitline in under 1 ns at ss
-xpreb vdd pcb blb vdd sg13_lv_pmos w=2u l=0.13u ng=2   $ as xpre
-xeq bl pcb blb vdd sg13_lv_pmos w=1u l=0.13u           $ half the precharge width, shares charge between the pair
+xpre vdd pcb bl vdd sg13_lv_pmos w=3u l=0.13u ng=2     $ restores a written-down 0.4 pF bitline in 1 ns at ss
+xpreb vdd pcb blb vdd sg13_lv_pmos w=3u l=0.13u ng=2   $ as xpre
+xeq bl pcb blb vdd sg13_lv_pmos w=1.5u l=0.13u         $ half the precharge width, shares charge between the pair
 
 * BITLINE LOAD
 xcbl bl vss cparasitic c={cbl}
