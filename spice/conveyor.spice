@@ -15,8 +15,8 @@ xft tail sae vss vss sg13_lv_nmos w=4u l=0.13u ng=2  ; keeps N1 and N2 off until
 
 * EQUALIZERS
 xeab a eq b vss sg13_lv_nmos w=1u l=0.13u  ; A and B sit near 0.1 V, so an NMOS is enough
-xra a eq vss vss sg13_lv_nmos w=2u l=0.13u  ; holds A down through the bitline step at column select
-xrb b eq vss vss sg13_lv_nmos w=2u l=0.13u  ; as xra
+xra a eq vss vss sg13_lv_nmos w=12u l=0.13u ng=6  ; keeps A below the NMOS threshold through the bitline step at ff
+xrb b eq vss vss sg13_lv_nmos w=12u l=0.13u ng=6  ; as xra
 xebn cbl eq cblb vss sg13_lv_nmos w=1u l=0.13u  ; low bitline level at ff and hot corners
 xebp cbl eqb cblb vdd sg13_lv_pmos w=2u l=0.13u  ; bitlines near 0.8 V at ss
 
