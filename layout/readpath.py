@@ -1,3 +1,4 @@
+import math
 import os
 import re
 import sys
@@ -33,6 +34,7 @@ VSS_HALF = 0.25     # half height of the vss rail (ptap underneath)
 VDD_HALF = 0.42     # half height of the vdd rail (ntap underneath, 1 um for NBL.a)
 EDGE = 1.20         # cell side to the first active island
 STRAP = 0.45        # cell side to the centre of a supply strap
+M1_AREA = 0.095     # Metal1 area with some margin over M1.d (0.09 um2)
 
 # Metal4 columns of the read path nets, shared by every block so that one
 # straight line reaches each block's port
@@ -121,49 +123,47 @@ CHAIN = {
 }
 
 # TRIM
-# The long unit devices sit in two NMOS rows, A and B alternating along each row
-# and from one row to the next; units 7 share the logic row.
+# The unit devices sit in two NMOS rows, each pair of switches beside its pair
+# of long devices, A and B pairs alternating along each row and from one row to
+# the next. Units 7 share one long stack, with their switches in the other row.
+LONG = 0.75
 TRIM = {
     "ports": "a b trim0 trim1 trim2 trim3 sae vdd vss",
     "pairs": [
         {"top": "nmos",
-         "n": [(0.3, 0.13, "a7 vss b7", "ena2 enb2"),
-               (0.15, 1.0, "a1 a a2", "saeb saeb"),
-               (0.3, 0.13, "a1 vss a2", "ena0 ena1"),
-               (0.15, 1.0, "b1 b b2", "saeb saeb"),
-               (0.3, 0.13, "b1 vss b2", "enb0 enb1"),
-               (0.15, 1.0, "a3 a a4", "saeb saeb"),
-               (0.3, 0.13, "a3 vss a4", "ena1 ena2")],
-         "p": [(0.15, 1.0, "b3 b b4", "saeb saeb", 2.82),
-               (0.3, 0.13, "b3 vss b4", "enb1 enb2"),
-               (0.15, 1.0, "a5 a a6", "saeb saeb"),
-               (0.3, 0.13, "a5 vss a6", "ena2 ena2"),
-               (0.15, 1.0, "b5 b b6", "saeb saeb"),
-               (0.3, 0.13, "b5 vss b6", "enb2 enb2")],
-         "tracks": {"n": ["a7 a1 b1 a3", "a", "b7 a2 b2 a4", "b"],
-                    "g": ["enb2", "ena2", "enb1", "ena1", "ena0 enb0", "saeb"],
-                    "p": ["b3 a5 b5", "b", "b4 a6 b6", "a"]}},
-        {"n": [(0.15, 1.0, "a7 a", "saeb"),
-               (0.15, 1.0, "b7 b", "saeb"),
-               (0.15, 0.13, "vss ena0 vss ena1 vss", "trim3 trim0b trim1b trim3"),
-               (0.15, 0.13, "vss ena2 vss enb0 vss", "trim3 trim2b trim0b trim3b"),
-               (0.6, 0.13, "vss saeb", "sae"),
-               (0.15, 0.13, "vss enb1 vss enb2 vss", "trim3b trim1b trim2b trim3b"),
-               (0.15, 0.13, "trim0b vss trim1b", "trim0 trim1"),
-               (0.15, 0.13, "trim2b vss trim3b", "trim2 trim3")],
-         "p": [(0.6, 0.13, "ena0 ena0m vdd ena1m ena1", "trim3 trim0b trim1b trim3", 5.28),
-               (0.6, 0.13, "ena2 ena2m vdd enb0m enb0", "trim3 trim2b trim0b trim3b", 8.16),
-               (1.2, 0.13, "vdd saeb", "sae", 11.04),
-               (0.6, 0.13, "enb1 enb1m vdd enb2m enb2", "trim3b trim1b trim2b trim3b", 12.15),
+         "n": [(0.15, LONG, "a7 vss b7", "vdd vdd"),
+               (0.15, 0.13, "a1 a a2", "ena0 ena1"),
+               (0.15, LONG, "a1 vss a2", "vdd vdd"),
+               (0.15, 0.13, "b2 b b4", "enb1 enb2"),
+               (0.15, LONG, "b2 vss b4", "vdd vdd"),
+               (0.15, 0.13, "a3 a a4", "ena1 ena2"),
+               (0.15, LONG, "a3 vss a4", "vdd vdd")],
+         "p": [(0.15, 0.13, "a7 a", "ena2"),
+               (0.15, 0.13, "b b7", "enb2"),
+               (0.15, 0.13, "b1 b b3", "enb0 enb1"),
+               (0.15, LONG, "b1 vss b3", "vdd vdd"),
+               (0.15, 0.13, "a5 a a6", "ena2 ena2"),
+               (0.15, LONG, "a5 vss a6", "vdd vdd"),
+               (0.15, 0.13, "b5 b b6", "enb2 enb2"),
+               (0.15, LONG, "b5 vss b6", "vdd vdd")],
+         "tracks": {"n": ["a7 a1 b2 a3", "b7 a2 b4 a4", "a", "b"],
+                    "g": ["ena2", "enb2", "enb1", "enb0", "ena0 ena1", "vdd"],
+                    "p": ["a7 b1 a5 b5", "b7 b3 a6 b6", "a", "b"]}},
+        {"n": [(0.3, 0.13, "ena0 vss ena0 vss ena2 vss ena2 vss ena1 vss ena1 vss", "sae trim0b trim3 trim3 trim2b sae sae sae trim1b trim3 sae"),
+               (0.3, 0.13, "enb1 vss enb1 vss enb2 vss enb2 vss enb0 vss enb0", "sae trim1b trim3b sae trim2b trim3b sae trim0b sae trim3b"),
+               (0.15, 0.13, "trim0b vss trim1b", "trim0 trim1", 15.03),
+               (0.15, 0.13, "trim2b vss trim3b", "trim2 trim3", 16.77)],
+         "p": [(0.3, 0.13, "ena0 ena0n ena0m vdd ena2m ena2n ena2", "sae trim0b trim3 trim3 trim2b sae"),
+               (0.3, 0.13, "ena1 ena1n ena1m vdd enb1m enb1n enb1", "sae trim1b trim3 trim3b trim1b sae"),
+               (0.3, 0.13, "enb2 enb2n enb2m vdd enb0m enb0n enb0", "sae trim2b trim3b trim3b trim0b sae", 9.03),
                (0.3, 0.13, "trim0b vdd trim1b", "trim0 trim1", 15.03),
                (0.3, 0.13, "trim2b vdd trim3b", "trim2 trim3", 16.77)],
-         "tracks": {"n": ["a7 b7 ena0 ena2 saeb enb2 trim1b trim3b", "a ena1 enb0 enb1 trim0b trim2b", "b"],
-                    "g": ["saeb trim0", "trim3", "trim3b", "trim0b", "trim1b", "trim2b", "sae trim1", "trim2"],
-                    "p": ["ena0 ena2 saeb enb2 trim1b trim3b", "ena1 enb0 enb1 trim0b trim2b"]}},
+         "tracks": {"n": ["ena0 ena2 ena1 enb1 enb2 enb0 trim1b trim3b", "trim0b trim2b"],
+                    "g": ["trim3", "trim3b", "trim0b", "trim1b", "trim2b", "trim1", "trim2", "sae trim0"],
+                    "p": ["ena0 ena2 ena1 enb1 enb2 enb0 trim1b trim3b", "trim0b trim2b"]}},
     ],
-    "jumpers": {"a7": [1.35], "b7": [2.9], "ena0": [7.1], "ena1": [7.7], "ena2": [8.6], "enb0": [10.2],
-                "saeb": [11.2], "enb1": [12.45], "enb2": [14.45], "trim0b": [15.45], "trim1b": [16.45],
-                "trim2b": [16.95], "trim3b": [17.95]},
+    "jumpers": {"a7": [1.35], "b7": [3.09], "ena0": [1.86], "ena2": [3.9], "ena1": [5.6], "enb1": [8.07], "enb2": [10.11],
+                "enb0": [11.5], "trim0b": [15.45], "trim1b": [16.45], "trim2b": [16.95], "trim3b": [17.95]},
 }
 
 def nm(value):
@@ -404,6 +404,11 @@ class Block:
                         sheet.box(METAL[1], x - STUB / 2, y_end, x + STUB / 2, 0.0 if up else pair.height, net)
                     elif self.count[net] > 1 or net in self.table["ports"].split():
                         drop("n" if up else "p", net, x, y_end)
+                    elif strip.height() / 1000 * STUB < M1_AREA:
+                        # A node inside a series stack has only its strip, so the strip widens to the
+                        # Metal1 area (M1.d).
+                        half = math.ceil(M1_AREA / (strip.height() / 1000) / 2 / 0.005) * 0.005
+                        sheet.box(METAL[1], x - half, y_shift + strip.bottom / 1000, x + half, y_shift + strip.top / 1000, net)
 
                 # GATES
                 sign = 1 if up else -1
@@ -446,9 +451,13 @@ class Block:
         by_net = {}
         for (index, channel, net), (y, xs) in tracks.items():
             by_net.setdefault(net, []).append((index, channel, y, xs))
+        supplies = {"vss": STRAP, "vdd": self.width - STRAP}
         for net, found in by_net.items():
             columns = self.table["jumpers"].get(net) or ([COLUMN[net]] if net in COLUMN else [])
-            if not columns and (len(found) > 1 or net in ports):
+            if net in supplies:
+                # A gate tied to a supply reaches that supply's strap.
+                columns = [supplies[net]]
+            elif not columns and (len(found) > 1 or net in ports):
                 columns = [min(found[0][3])]
             for x in columns:
                 ys = [y for _, _, y, _ in found]
@@ -460,7 +469,7 @@ class Block:
                 for _, _, y, xs in found:
                     sheet.via(2, x, y, net, "h", "v")
                     xs.append(x)
-                if net in ports and abs(x - COLUMN.get(net, x)) < 0.001:
+                if net in ports and net not in supplies and abs(x - COLUMN.get(net, x)) < 0.001:
                     sheet.label(3, x, (low + high) / 2, net)
                     self.ports[net] = (x, low - 0.15, high + 0.15)
         spans = {(net, y): [min(xs) - 0.15, max(xs) + 0.15] for net, found in by_net.items() for _, _, y, xs in found}
