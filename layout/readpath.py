@@ -72,7 +72,8 @@ OUTBUF = {
 
 # CONVEYOR
 # P1 and P2 (and N1 and N2) are common-centroid in the order A B B A, with a
-# dummy at each end whose every terminal is on the rail.
+# dummy at each end whose every terminal is on the rail. The hold devices of A
+# and B have one finger each in the middle and five more at the end of the row.
 CONVEYOR = {
     "ports": "cbl cblb a b sae eq vdd vss",
     "pairs": [
@@ -85,7 +86,8 @@ CONVEYOR = {
                (2.0, 0.13, "a vss b", "eq eq"),
                (1.0, 0.13, "a b", "eq"),
                (0.6, 0.13, "vss saeb", "sae"),
-               (0.3, 0.13, "eqb vss", "eq")],
+               (0.3, 0.13, "eqb vss", "eq"),
+               (2.0, 0.13, "a vss a vss a vss b vss b vss b", " ".join(["eq"] * 10))],
          "p": [(2.0, 0.13, "vdd vdd", "vdd", 2.73),
                (2.0, 0.13, "cbl a", "b"),
                (2.0, 0.13, "b cblb b", "a a"),
