@@ -5,9 +5,9 @@ The plan was reviewed before design work. Each finding is a concrete case
 worked through the plan by hand, without simulation, and the plan was fixed
 for each. A second review of the plan added the cases R1 to R5. A review of
 the first macro, which read every block and ran its testbenches again at
-single corners, added RV1 to RV4. The last
-column names the testbench or test that covers each case, and the figures it
-gives are in the results table of the numsense front page.
+single corners, added RV1 to RV4. The last column names the testbench or
+test that covers each case, and the figures it gives are in the results
+table of the numsense front page.
 
 .. list-table::
    :header-rows: 1
@@ -138,4 +138,62 @@ gives are in the results table of the numsense front page.
        specification asks for beside the kit's DRC was dropped from the plan.
      - serious
      - A short klayout.db script measures both rules on the drawn read path.
-     - not built yet, because the read path is not drawn; listed as open
+     - rule script layout/rules.py on every drawn cell in CI, with tests on
+       shapes just inside and just outside each limit
+   * - RV1
+     - The trim barely moved the latch decision, and at fs it moved it the
+       wrong way, so the search ended on code 15 on every read path at fs.
+       The offset testbench picked its best code from the DC balance step,
+       which hid this. The cause is the disabled units: their long device
+       was switched off by saeb while its inner node floated, and the
+       channel charge drove that node below ground, so the device drained
+       the node it hangs on after sae.
+     - serious
+     - A unit is now a minimum switch on A or B with a long device below
+       it whose gate is on vdd, so no node floats and no unit device
+       switches at sae. The switch is enabled by a NOR3 of its code bit,
+       trim3 and sae, so it lets go of its node together with the gating
+       devices. Trim steps and the best code come from transient
+       switching points.
+     - offset testbench, project rows offset_residual and offset_search
+       over 20 samples at every corner (both failing on the first trim, see
+       the design failures), trim_cover_positive and trim_cover_negative;
+       search testbench, row search_sign
+   * - RV2
+     - CI took about 380 CPU-minutes, which a 2-core machine cannot run in
+       CI's 120 minutes.
+     - serious
+     - Relaxed simulator settings only on the benches where a recorded run
+       against the fine settings shows every row's figure moving by less
+       than 5% of its limit, and a faster offset testbench at the fine
+       settings.
+     - CPU time of each testbench and the CI wall time on the front page,
+       from the clean-clone run
+   * - RV3
+     - ab_margin was unmet at ff (0.036 V against 0.1 V at 0.4 pF). The
+       0.7 V bitline step at column select lifts A and B through P1 and P2
+       faster than the 2 um hold devices can sink it.
+     - serious
+     - Hold devices of A and B six times wider (12 um), after two attempts
+       that fell short (see the design failures).
+     - access testbench, project row ab_margin at every corner
+   * - RV4
+     - coldec turned the precharge on about 0.24 ns (tt) before the column
+       was deselected at the falling clock.
+     - minor
+     - Selects are gated by the clock itself and drop as it falls, and the
+       precharge waits for a delayed copy of the clock.
+     - decoders testbench, project row break_before_make (deselect to
+       precharge on at least 0 at every corner)
+
+Before the new trim was built, its proposal was read against the
+specification and the design notes, and its access and offset were run at
+tt, ss and fs on the read path. The proposal placed the long device on A or
+B with its gate on vdd and the switch below it. That loads A and B with
+fourteen long-device drains whatever the code, and slowed the access at ss
+from 2.07 ns to 2.41 ns. With the switch on the node and the long device
+below it, the access at ss was 2.28 ns and at tt 1.35 ns, so the units were
+built that way. The same reading found that the enable nets needed their
+wire loads and a release aligned with the conveyor's saeb (at ss, ena2 fell
+131 ps after sae against 97 ps for saeb), so the sae pull-downs of the
+enable gates are sized for the gates that each one drives.

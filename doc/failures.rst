@@ -51,6 +51,27 @@ Read path
   would be needed, so the row stays open until the corners are closed, and a
   hold that tracks the bitline (the replica-bitline timing path) is the
   planned fix.
+- A second attempt drained the bitline step to ground while eq was high,
+  through two PMOS thresholds in series from cbl and from cblb (64 um
+  devices behind a 24 um switch on each input). On the access deck at ff and
+  0.4 pF it kept A and B to 0.14 V (a margin near 0.12 V), but the stacks
+  still drew mismatched current from cbl and cblb after eq fell. Over five
+  samples at ff the untrimmed offset spread went from 2.3 uA to 6.6 uA
+  (sigma) and trim_cover_negative fell to -0.044, so the bypass was
+  dropped.
+- The third attempt, which stands, widens the hold devices of A and B from
+  2 um to 12 um. The access testbench (schematic, commit 0070903)
+  gives ab_margin 0.122 V at ff, 0.269 V at tt and 0.413 V at ss, and the
+  access at ss grew from 2.07 ns to 2.17 ns through the extra drain
+  capacitance on A and B. A 10 um hold left only 0.103 V at ff.
+- Once coldec broke before make, the precharge came on later, after csb,
+  wcs and the word line had fallen, and the first such decoder left a
+  decode error at ss in the decoders testbench. The precharge pair and the
+  equalizer of the bitline load were widened by half (3 um and 1.5 um), so
+  a written-down 0.4 pF bitline is restored in 1 ns at ss, and the word
+  line now falls faster. The decoders testbench then gives 0.13 ns (tt),
+  0.17 ns (ss), 0.11 ns (ff), 0.18 ns (sf) and 0.16 ns (fs) from deselect
+  to precharge (schematic, commit 7e5c5e0).
 - In the stability bench a sweep of plus or minus 40 mV found no balance
   point for an unstable conveyor, because its hysteresis was wider than the
   sweep. The sweep now spans plus or minus 0.3 V in 0.25 mV steps, and the
