@@ -9,6 +9,11 @@ cell current appears as a small voltage difference between A and B. When sae
 rises the gating devices turn off, the footer of the cross-coupled NMOS pair
 N1 and N2 turns on, and the four devices regenerate as a latch.
 
+Selecting a column steps its bitlines down from vdd by 0.3 V (ss) to 0.7 V
+(ff), and P1 and P2 pass that step on to A and B. While eq is high, two
+12 um NMOS hold A and B at ground, so they stay well below the NMOS
+threshold until sae (ab_margin).
+
 Net names
 ---------
 
@@ -67,9 +72,14 @@ The data line holds its value between reads.
 Trim code
 ---------
 
-Each trim unit is a triode NMOS from A or B to ground. Loading a node lowers
+Each trim unit is a minimum NMOS switch on A or B with a long NMOS
+(0.15 um / 0.75 um, gate on vdd) below it to ground. Loading a node lowers
 its share of the conveyor current, which works like cell current on the
-bitline of that side.
+bitline of that side. The switch gate is a NOR3 of its inverted code bit,
+trim3 (or its inverse on the B side) and sae, so an enabled unit conducts
+only until sae and lets go of its node together with the gating devices.
+No unit device switches at sae while its inner node floats, because the
+long device always holds that node at ground.
 
 .. list-table:: Trim code against the decision
    :header-rows: 1
@@ -162,6 +172,11 @@ Changes to the block ports
   0.1 and 0.4 pF as well.
 - rowdec's wlen is the clock at the top, so a word line is up only while the
   clock is high.
+- coldec breaks before make. The read and write selects are gated by the
+  clock itself and drop as it falls, and the precharge (pcb low) waits for
+  a delayed copy of the clock, so it comes on after csb, wcs and the word
+  line are down. The decoders testbench measures that gap after a read and
+  after a write (row break_before_make).
 
 Junction areas
 --------------
@@ -216,8 +231,8 @@ on Metal4 in the read path.
    * - xga, xgb
      - side by side on one diffusion with a shared vss strip
    * - trim units of A and B
-     - pairs of long devices alternating A and B along each row and from one
-       row to the next
+     - two NMOS rows, each pair of switches beside its pair of long devices,
+       A and B pairs alternating along each row and from one row to the next
 
 Every terminal of a dummy is on its rail, so LVS drops it as a shorted
 dummy.
