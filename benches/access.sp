@@ -72,6 +72,12 @@ xwire_wcs0 wcs0 0 cparasitic c=15f
 xrest0 wl0 0 cparasitic c=7f
 xrest15 wl15 0 cparasitic c=7f
 
+* SHUNT
+* The stacked PMOS nodes of the trim's enable gates carry only leakage at
+* -40 C, where the operating point fails without a shunt. It draws 1 pA a
+* node, far below any current that the bench measures.
+.option rshunt=1e12
+
 * THRESHOLD OF THE CORNER
 * A device of the latch pair's size at 50 mV drain bias, swept before the reads.
 vgth gth 0 0
