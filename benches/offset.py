@@ -8,13 +8,14 @@ import numpy as np
 from numsense import MeasureError
 from numsense.edges import first_crossing
 from numsense.ngspice import Session, SimulationError
-from numsense.search import Trial, best_code, final_code, next_code, offset_figures, predicted_point, switching_point
+from numsense.search import (Trial, best_code, final_code, margin_gain, next_code, offset_figures, predicted_point,
+                             switching_point, typical_gain)
 
 ROOT = Path(__file__).resolve().parent.parent
 COLUMNS = 4
 RESOLUTION = 0.02       # bracket of a switching point, of the minimum cell current
-UNIT_GUESS = 0.1        # unit step on A expected from the design, of the minimum cell current
-B_TO_A = 0.75           # unit step on B against A expected from the design
+UNIT_GUESS = 0.06       # unit step on A expected from the design, of the minimum cell current
+B_TO_A = 0.82           # unit step on B against A expected from the design
 FULL_SCALE_RESOLUTION = 0.04  # coarser, since the range only needs to be known to a few percent
 MAX_READS = 12          # new reads for one switching point
 SATURATION = 0.3        # V, margins above this are not used for estimates
@@ -26,8 +27,10 @@ SELECT = 0.05e-9
 SENSE_WIDTH = 6.0e-9
 STOP = 6.0e-9           # a read that has not decided by then fails
 TIME_STEP = "10p"
+STOP_LEVEL = 0.35       # V on A or B from which a read may stop before the output inverters switch
+DECIDED = 0.1           # V of A - B at which the latch counts as decided
 MARGIN_STEP = 20e-12    # margin grid after sae
-MARGIN_POINTS = 46
+MARGIN_POINTS = 150     # to 3 ns after sae, past the slowest decision seen
 
 
 def inner(net):
@@ -93,6 +96,7 @@ class Bench:
         self.read_deck.write_text(deck())
         self.reads = {}
         self.points = {}
+        self.gains = []
         self.transients = 0
         self.minimum = None
         self.load()
@@ -105,7 +109,12 @@ class Bench:
         # The direct Newton iteration of the operating point never converges on this circuit and ends in
         # gmin stepping anyway, so it is skipped. The solution is the same, in half the time.
         self.session.command("option noopiter")
+
+        # Once A or B has passed STOP_LEVEL the run stops at every time point, and it is resumed until the
+        # latch has split by DECIDED or an output inverter has switched.
         self.session.command("delete all")
+        self.session.command(f"stop when v(xread.a) > {STOP_LEVEL}")
+        self.session.command(f"stop when v(xread.b) > {STOP_LEVEL}")
         self.session.command(f"stop when v({self.an}) < {self.vdd / 2}")
         self.session.command(f"stop when v({self.bn}) < {self.vdd / 2}")
 
@@ -134,37 +143,55 @@ class Bench:
         self.session.command("destroy all")
         self.session.command(f"tran {TIME_STEP} {STOP} 0 {TIME_STEP}")
         self.transients += 1
+        what = f"code {code}, column {column}, {current:.4g} A"
+        decision = self.decide(what)
 
         times = np.array(self.session.vector("time"))
         margin = np.array(self.session.vector("v(xread.a)")) - np.array(self.session.vector("v(xread.b)"))
-        an, bn = self.session.vector(f"v({self.an})")[-1], self.session.vector(f"v({self.bn})")[-1]
-        what = f"code {code}, column {column}, {current:.4g} A"
-        if times[0] != 0 or times[-1] >= STOP * (1 - 1e-6):
-            raise MeasureError(f"{what}: no decision by {STOP:g} s")
-        if (an < self.vdd / 2) == (bn < self.vdd / 2):
-            raise MeasureError(f"{what}: both or neither output inverter switched")
         sense = first_crossing(times, self.session.vector("v(xread.sae)"), self.vdd / 2, "rise", what=f"{what}: sae")
         if column == 0 and current == 0 and code == 0:
             self.level = float(np.interp(sense, times, self.session.vector("v(bl0)")))
 
         grid = sense + MARGIN_STEP * np.arange(MARGIN_POINTS)
         margins = tuple(float(value) for value in np.interp(grid, times, margin, right=np.nan))
-        trial = Trial(current, int(an < self.vdd / 2), margins)
+        trial = Trial(current, decision, margins)
         self.reads[key] = trial
         return trial
 
+    def decide(self, what):
+        """Decision of the read in progress, 1 where A wins. The run is resumed while the latch is undecided."""
+        for _ in range(round(STOP / 10e-12)):
+            times = self.session.vector("time")
+            if times[-1] >= STOP * (1 - 1e-6):
+                raise MeasureError(f"{what}: no decision by {STOP:g} s")
+            a, b = self.session.vector("v(xread.a)")[-1], self.session.vector("v(xread.b)")[-1]
+            an, bn = self.session.vector(f"v({self.an})")[-1], self.session.vector(f"v({self.bn})")[-1]
+            if an < self.vdd / 2 or bn < self.vdd / 2:
+                if (an < self.vdd / 2) == (bn < self.vdd / 2):
+                    raise MeasureError(f"{what}: both output inverters switched")
+                return int(an < self.vdd / 2)
+            if abs(a - b) >= DECIDED:
+                return int(a > b)
+            self.session.command("resume")
+        raise MeasureError(f"{what}: undecided after every time point of {STOP:g} s")
+
     def point(self, code, column, guess, resolution=RESOLUTION):
         """Switching point at one code and column, from the reads so far and new ones placed by the margins.
-        Where a read has no other of its decision yet, the next one goes one resolution further (then two,
-        four), so a guess within a resolution closes the bracket in two reads."""
+        The margin gain of the brackets closed so far turns the margin of a single read into an estimate, so
+        a point near its first read closes in two reads."""
         code = 0 if code == 8 else code
         key = (code, column, resolution)
         if key not in self.points:
             known = [trial for (c, k, _), trial in self.reads.items() if (c, k) == (code, column)]
             result = switching_point(lambda current: self.read(code, column, current), guess, resolution * self.minimum,
-                                     resolution * self.minimum, known, MAX_READS, SATURATION)
+                                     resolution * self.minimum, known, MAX_READS, SATURATION, self.gain())
+            ends = {trial.current: trial for trial in result.trials}
+            self.gains.append(margin_gain(ends[result.low], ends[result.high], SATURATION))
             self.points[key] = result.point
         return self.points[key]
+
+    def gain(self):
+        return typical_gain(self.gains)
 
     def prepare(self):
         """Conveyor input level from the first read, then the minimum read current of 128 half cells at it."""
@@ -190,7 +217,6 @@ class Bench:
         return final_code(first, decisions)
 
     def offset(self):
-        started = time.process_time()
         self.prepare()
         untrimmed = self.point(0, 0, 0.0)
         found = self.search(0, 0.0)
@@ -214,7 +240,11 @@ class Bench:
                 break
             measured[code] = self.point(code, 0, predicted(code))
         best = best_code(measured)
-        columns = [measured[best]] + [self.point(best, column, measured[best]) for column in range(1, COLUMNS)]
+
+        # Columns 1 to 3 tend to share a shift from column 0, so each starts from the mean of those before it.
+        columns = [measured[best]]
+        for column in range(1, COLUMNS):
+            columns.append(self.point(best, column, np.mean(columns[1:] or columns)))
 
         figures = offset_figures(self.minimum, untrimmed, full_a, full_b, columns, searched)
         print(f"cell_min_ua = {self.minimum * 1e6:.4f}")
@@ -224,12 +254,11 @@ class Bench:
         print(f"best_code = {best}")
         print(f"search_code = {found}")
         print(f"transients = {self.transients}")
-        print(f"cpu_s = {time.process_time() - started:.1f}")
+        print(f"cpu_s = {time.process_time():.1f}")
 
     def search_sign(self):
         """The calibration search with a known offset of each sign injected on column 0. A code that leaves
         the read path further from balance than code 0 counts as a wrong code."""
-        started = time.process_time()
         self.prepare()
         untrimmed = self.point(0, 0, 0.0)
         wrong = 0
@@ -243,7 +272,7 @@ class Bench:
             print(f"search_{name}_residual_ratio = {after / self.minimum:.4f}")
         print(f"search_wrong_codes = {wrong}")
         print(f"transients = {self.transients}")
-        print(f"cpu_s = {time.process_time() - started:.1f}")
+        print(f"cpu_s = {time.process_time():.1f}")
 
 
 if __name__ == "__main__":

@@ -59,6 +59,8 @@ def bisect(decide, low, high, resolution, max_steps):
 
 # SWITCHING POINT FROM DECISIONS AND MARGINS
 
+MAX_JUMP = 32            # steps, longest move from a trial on an estimate
+
 
 @dataclass(frozen=True)
 class Trial:
@@ -86,15 +88,59 @@ def regula_falsi(low, high, saturation):
     return None
 
 
-def switching_point(read, guess, resolution, step, trials=(), max_runs=8, saturation=0.3):
+def margin_gain(first, second, saturation=0.3):
+    """Fall of the margin per unit of current between two trials at each grid time, nan where either margin is
+    missing or saturated. The trials may come in either order."""
+    if first.current == second.current:
+        raise InputError(f"two trials at {first.current:g} give no gain")
+    low, high = sorted((first, second), key=lambda trial: trial.current)
+    gain = []
+    for m_low, m_high in zip(low.margins, high.margins):
+        usable = all(math.isfinite(value) and abs(value) < saturation for value in (m_low, m_high))
+        gain.append((m_low - m_high) / (high.current - low.current) if usable else math.nan)
+    return tuple(gain)
+
+
+def typical_gain(gains):
+    """Median gain at each grid time over earlier switching points, positive values only."""
+    gains = [tuple(gain) for gain in gains]
+    if not gains:
+        return None
+    if len({len(gain) for gain in gains}) != 1:
+        raise InputError("gains of unequal length")
+    result = []
+    for values in zip(*gains):
+        usable = sorted(value for value in values if math.isfinite(value) and value > 0)
+        count = len(usable)
+        result.append(math.nan if not count else
+                      usable[count // 2] if count % 2 else 0.5 * (usable[count // 2 - 1] + usable[count // 2]))
+    return tuple(result)
+
+
+def extrapolate(trial, gain, saturation=0.3):
+    """Switching point from one trial's margin and a gain, at the latest grid time where the margin is below
+    saturation and has the sign of the decision; None where there is none."""
+    if gain is None:
+        return None
+    sign = 1 if parse_bit(trial.decision) else -1
+    for index in range(min(len(trial.margins), len(gain)) - 1, -1, -1):
+        margin, slope = trial.margins[index], gain[index]
+        if math.isfinite(margin) and 0 < sign * margin < saturation and math.isfinite(slope) and slope > 0:
+            return trial.current + margin / slope
+    return None
+
+
+def switching_point(read, guess, resolution, step, trials=(), max_runs=8, saturation=0.3, gain=None):
     """Current at which a decision falls from 1 to 0, bracketed to within resolution.
 
-    read(current) returns a Trial. Until both decisions are seen, each trial moves away from the nearest one
-    by step, doubled for every trial of the same decision. Inside a bracket the margins give a regula falsi
-    estimate, and the next trial is placed beside it so that two decisions a resolution apart can close
-    the bracket. Where the margins give nothing, or the bracket fails to
-    halve in two trials, the midpoint is taken. Trials passed in are used first, and at most max_runs new
-    ones are taken.
+    read(current) returns a Trial. Until both decisions are seen, the margin of the trial nearest the switch
+    and a gain (the one given, else one from two trials of that decision) place the next trial half a
+    resolution short of the estimate, or one resolution on where the estimate is closer. Without an
+    estimate each trial moves away from the nearest one by step, doubled for every trial of the same
+    decision. Inside a bracket the margins give a regula falsi estimate, and the next trial is placed
+    beside it so that two decisions a resolution apart can close the bracket. Where the margins give
+    nothing, or the bracket fails to halve in two trials, the midpoint is taken. Trials passed in are used
+    first, and at most max_runs new ones are taken.
     """
     if not resolution > 0 or not step > 0:
         raise InputError("resolution and step must be positive")
@@ -123,8 +169,16 @@ def switching_point(read, guess, resolution, step, trials=(), max_runs=8, satura
             current = float(guess)
         elif not (low and high):
             near = low or high
-            tries = sum(trial.decision == near.decision for trial in known)
-            current = near.current + (1 if low else -1) * step * 2 ** (tries - 1)
+            side = 1 if low else -1
+            same = sorted((trial for trial in known if trial.decision == near.decision),
+                          key=lambda trial: abs(trial.current - near.current))
+            local = margin_gain(same[0], same[1], saturation) if gain is None and len(same) > 1 else None
+            estimate = extrapolate(near, gain if gain is not None else local, saturation)
+            if estimate is None or side * (estimate - near.current) <= 0:
+                current = near.current + side * step * 2 ** (len(same) - 1)
+            else:
+                distance = min(abs(estimate - near.current), MAX_JUMP * step)
+                current = near.current + side * max(resolution, distance - 0.5 * resolution)
         else:
             middle = 0.5 * (low.current + high.current)
             estimate = regula_falsi(low, high, saturation)

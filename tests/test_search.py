@@ -3,8 +3,8 @@ import math
 import pytest
 
 from numsense import InputError, MeasureError
-from numsense.search import (Trial, best_code, bisect, final_code, next_code, offset_figures, predicted_point,
-                             regula_falsi, switching_point, trial_codes)
+from numsense.search import (Trial, best_code, bisect, extrapolate, final_code, margin_gain, next_code, offset_figures,
+                             predicted_point, regula_falsi, switching_point, trial_codes, typical_gain)
 
 
 def test_bisection_known_point():
@@ -169,6 +169,71 @@ def test_regula_falsi_uses_margins_of_the_right_sign():
     assert regula_falsi(low, high, 0.3) == pytest.approx(1.5)
     assert regula_falsi(high, low, 0.3) is None
     assert regula_falsi(Trial(1.0, 1, (-0.01,)), high, 0.3) is None
+
+
+# MARGIN GAIN AND ESTIMATES
+
+GAIN = tuple(2e3 * math.exp(index / 6.0) for index in range(30))   # the gain of reader()
+
+
+def test_margin_gain_known_in_both_orders():
+    read, _ = reader(5e-6)
+    near, far = read(4.9e-6), read(3.0e-6)
+    for first, second in ((near, far), (far, near)):
+        gain = margin_gain(first, second)
+        assert gain[0] == pytest.approx(2e3)
+        assert gain[6] == pytest.approx(2e3 * math.e)
+        assert math.isnan(gain[-1])          # far read saturated, near read stopped
+
+
+def test_margin_gain_same_current_fails():
+    with pytest.raises(InputError):
+        margin_gain(Trial(1.0, 1, (0.1,)), Trial(1.0, 0, (-0.1,)))
+
+
+def test_typical_gain_median_in_both_orders():
+    gains = [(1.0, 4.0, -1.0), (3.0, math.nan, -2.0), (2.0, 5.0, 7.0)]
+    assert typical_gain(gains)[:2] == (2.0, 4.5)
+    assert typical_gain(gains)[2] == 7.0
+    assert typical_gain(gains[::-1]) == typical_gain(gains)
+    assert typical_gain([]) is None
+    with pytest.raises(InputError):
+        typical_gain([(1.0,), (1.0, 2.0)])
+
+
+def test_extrapolate_known_and_sign():
+    read, _ = reader(3e-6)
+    assert extrapolate(read(2.5e-6), GAIN) == pytest.approx(3e-6)
+    assert extrapolate(read(3.2e-6), GAIN) == pytest.approx(3e-6)
+    assert extrapolate(read(2.5e-6), None) is None
+    assert extrapolate(Trial(0.0, 1, (-0.01, -0.02)), GAIN) is None      # margin against the decision
+    assert extrapolate(Trial(0.0, 1, (0.02, -0.01)), GAIN) == pytest.approx(1e-5)
+    with pytest.raises(InputError):
+        extrapolate(Trial(0.0, 3, (0.01,)), GAIN)
+
+
+@pytest.mark.parametrize("point", [7.31e-6, -12.4e-6])
+def test_switching_with_gain_closes_far_point_in_three_reads(point):
+    read, reads = reader(point)
+    result = switching_point(read, 0.0, 0.5e-6, 0.5e-6, gain=GAIN)
+    assert result.low < point < result.high
+    assert result.high - result.low <= 0.5e-6 * (1 + 1e-9)
+    assert len(reads) == 3
+
+
+@pytest.mark.parametrize("scale", [0.4, 2.5])
+def test_switching_with_wrong_gain_still_brackets(scale):
+    read, reads = reader(9.87e-6)
+    result = switching_point(read, 0.0, 0.5e-6, 0.5e-6, max_runs=12, gain=tuple(scale * g for g in GAIN))
+    assert result.low < 9.87e-6 < result.high
+    assert result.high - result.low <= 0.5e-6 * (1 + 1e-9)
+
+
+def test_switching_local_gain_beats_doubling():
+    read, reads = reader(-15.37e-6)
+    result = switching_point(read, 0.0, 0.5e-6, 0.5e-6, max_runs=12)
+    assert result.low < -15.37e-6 < result.high
+    assert len(reads) == 4      # 0, one step, then half a resolution short of the estimate and one beyond
 
 
 # OFFSET FIGURES
