@@ -35,3 +35,19 @@ select = np.interp(time, [0, 1.0e-9, 1.1e-9, 4.9e-9, 5.0e-9, 6.0e-9, 6.1e-9, 9.9
                    [VDD, VDD, 0, 0, VDD, VDD, 0, 0, VDD])
 data = np.interp(time, [0, 2.4e-9, 2.6e-9, 7.9e-9, 8.1e-9, 10e-9], [0, 0, VDD, VDD, 0, 0])
 write("reads_two.txt", time, select, time, data)
+
+# LATCH SPLIT
+# A and B rise together towards 0.45 V after sae at 1 ns, with a 40 mV dip
+# against A at 1.1 ns. A - B then grows from 2 mV with a 0.2 ns time
+# constant, so it reaches 0.1 V at 1.782 ns, and the inverter on A switches
+# once A passes 0.6 V. The flat case never splits.
+time = np.round(np.arange(0.0, 3.0001e-9, 10e-12), 15)
+common = 0.07 + 0.38 * np.clip((time - 1e-9) / 0.5e-9, 0, 1)
+split = np.where(time > 1e-9, 2e-3 * np.exp((time - 1e-9) / 0.2e-9), 0.0)
+split -= 0.04 * np.exp(-(((time - 1.1e-9) / 0.03e-9) ** 2))
+a = np.clip(common + split / 2, 0, VDD)
+b = np.clip(common - split / 2, 0, VDD)
+write("latch_split.txt", time, a, b, inverter(a, 0.6, 20.0), inverter(b, 0.6, 20.0))
+time = np.round(np.arange(0.0, 6.0001e-9, 20e-12), 15)
+flat = np.full(time.shape, 0.4)
+write("latch_flat.txt", time, flat, flat, np.full(time.shape, VDD), np.full(time.shape, VDD))
