@@ -120,6 +120,22 @@ Trim and offset testbench
   the direct iteration (noopiter), which gives the same solution in half
   the time. Loading the read deck again after the cell deck cost 0.5 s, so
   the session now keeps both circuits and switches back.
+- The offset testbench took 27 to 38 CPU-s a sample at tt (19 to 31 reads,
+  3 samples, commit e312293), against the 15 s that CI on two cores allows.
+  A read costs about 1.1 s at tt and 1.7 s at ss. The operating point is
+  about 15% of it (110 gmin-stepping iterations, and no stepping option we
+  tried was shorter with the same solution), and the rest is the 10 ps step
+  over the 0.85 ns up to sae (1.28 ns at ss) and the slow regeneration after
+  it. The next read is now placed from the margin of the nearest read and
+  the median margin gain of the brackets closed so far, and a read stops
+  once A or B has passed 0.35 V and A - B has reached 0.1 V, which saves 12
+  to 14% of the time points. In 137 reads at the five corners run on to the
+  output inverters, A - B never moved more than 42 mV against the final
+  decision after sae. The bench now takes a mean of 18 to 22 reads and of
+  19 (ff) to 38 (ss) CPU-s a sample (20 samples a corner, commit c390e37,
+  whole process). That is still over 15 s, because each of the seven switching
+  points of a sample needs two reads a resolution apart, on top of the three
+  search reads.
 
 .. list-table:: First trim, offset and search testbenches at commit df1a43f
    (20 samples a corner for offset; worst sample, or three sigma)
