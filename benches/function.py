@@ -116,6 +116,10 @@ def main():
 
     session = Session()
     session.load(path)
+
+    # The trapezoidal rule, the default reltol and a 200 ps maximum step give the bit errors and search codes
+    # of the fine settings at tt in a quarter of the time (the run is named in the README).
+    session.command("option method=trap reltol=1e-3")
     stop_ns = schedule.cycles[-1]["end"] + 0.2
 
     # SEARCH
@@ -127,7 +131,7 @@ def main():
         idle = schedule.cycles[2 * trial + 1]
         change_ns = (idle["start"] + idle["end"]) / 2
         session.command(f"stop when time > {change_ns}n")
-        session.command(f"tran 50p {stop_ns}n uic" if trial == 0 else "resume")
+        session.command(f"tran 200p {stop_ns}n 0 200p uic" if trial == 0 else "resume")
         session.command("delete all")
         print(f"search trial {trial} done at {change_ns:.1f} ns, {time.process_time() - started:.0f} s", file=sys.stderr)
         levels = sample(session, idle["start"])
