@@ -5,7 +5,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BLOCKS := chain conveyor outbuf trim readpath
 GDS := $(BLOCKS:%=build/gds/%.gds)
 
-.PHONY: all netlists layout rules array test pytest signoff clean
+.PHONY: all netlists layout rules array crossings test pytest signoff clean
 
 all: netlists
 
@@ -40,6 +40,10 @@ rules: layout
 # Main job: the whole macro at the typical corner
 array: netlists
 	signoff sim signoff/numsense.toml array --corner tt
+
+# Shortest bench of each block at the crossings of the ranges, two simulations at a time, outside CI
+crossings: netlists layout
+	$(PYTHON) scripts/crossings.py -j 2
 
 test: pytest rules signoff
 
