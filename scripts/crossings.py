@@ -27,12 +27,14 @@ BENCHES = {
     "stability": ["gm_rg", "hysteresis_ratio"],
     "readpath": ["t_access_ns", "t_eq_ns", "t_sae_ns", "ab_peak_v", "vab_sae"],
     "search": ["search_positive_code", "search_negative_code", "search_wrong_codes"],
-    "access": ["t_access_ns", "ab_peak_v", "ab_margin_v", "bl_change_pct"],
+    "access": ["t_access_ns", "t_access_heavy_ns", "bl_change_pct", "ab_peak_v", "vth_n_v", "ab_margin_v"],
 }
 DEFAULT = ["snm", "column", "leakage", "decoders", "stability", "readpath", "search"]
 
 FIGURES = re.compile(r"^(\w+) (\w+)( mismatch)?: (.*)$")
 ROW = re.compile(r"^row (\w+), ([^:]*): (.*)$")
+MORE = re.compile(r"^(.*) and \d+ more$")
+VALUE = re.compile(r"^(\w+)\s*=\s*([-+]?\d[\d.]*(?:[eE][-+]?\d+)?)")
 
 
 def stretch_rows(path=CONFIG):
@@ -73,15 +75,27 @@ def run(bench, corner, out):
     return record
 
 
-def parse(bench, corner, text):
+def logged(folder, names):
+    """Figures that signoff left off its summary line, from the simulator logs of a one-sample run."""
+    found = {}
+    for log in sorted(folder.glob("*/*/*.log")):
+        for line in log.read_text(errors="replace").splitlines():
+            if (match := VALUE.match(line)) and match.group(1) in names:
+                found[match.group(1)] = f"{float(match.group(2)):.5g}"
+    return found
+
+
+def parse(bench, corner, text, folder=None):
     """Figures and row verdicts of one run. A run without a full figure line for its corner is an error
     and never a pass, whatever signoff's exit code says."""
-    figures, rows = None, {}
+    figures, rows, truncated = None, {}, False
     for line in text.splitlines():
         if match := FIGURES.match(line):
             if match.group(1) == bench and match.group(2) == corner:
                 items = match.group(4).split(", ")
-                if not all(re.fullmatch(r"\w+=\S+", item) for item in items):
+                if more := MORE.match(items[-1]):
+                    items[-1], truncated = more.group(1), True
+                if not all(re.fullmatch(r"\w+=[^=]+", item) for item in items):
                     raise RuntimeError(f"{bench} at {corner}: {match.group(4)}")
                 figures = dict(item.split("=", 1) for item in items)
         elif match := ROW.match(line):
@@ -89,6 +103,11 @@ def parse(bench, corner, text):
     if figures is None:
         tail = text.strip().splitlines()[-3:]
         raise RuntimeError(f"{bench} at {corner}: no figure line: {' / '.join(tail)}")
+
+    # Signoff prints 30 figures at most, so a long deck leaves the rest in its log.
+    missing = [name for name in BENCHES[bench] if name not in figures]
+    if truncated and folder is not None:
+        figures |= logged(folder, missing)
     missing = [name for name in BENCHES[bench] if figures.get(name, "none") == "none"]
     if missing:
         raise RuntimeError(f"{bench} at {corner}: no value for {', '.join(missing)}")
@@ -104,7 +123,8 @@ def collect(out):
     for record in records:
         text = (out / f"{record['bench']}.{record['corner']}.log").read_text()
         try:
-            figures, rows = parse(record["bench"], record["corner"], text)
+            folder = out / f"{record['bench']}.{record['corner']}" / "spec"
+            figures, rows = parse(record["bench"], record["corner"], text, folder)
         except RuntimeError as error:
             failures.append(str(error))
             figures, rows = {}, {}
@@ -112,12 +132,12 @@ def collect(out):
     return results, failures
 
 
-def table(results):
+def table(results, stretch):
     lines = [".. list-table::", "   :header-rows: 1", "", "   * - Bench", "     - Corner", "     - Figures",
              "     - Rows", "     - CPU (s)"]
     for record, figures, rows in results:
         shown = [f"{name} = {figures[name]}" for name in BENCHES[record["bench"]] if name in figures]
-        verdicts = [f"{name} {verdict}" for name, (verdict, _) in rows.items()]
+        verdicts = [f"{name}{' (stretch)' * (name in stretch)} {verdict}" for name, (verdict, _) in rows.items()]
         lines += [f"   * - {record['bench']}", f"     - {record['corner']}",
                   f"     - {', '.join(shown) or 'no figures'}", f"     - {', '.join(verdicts) or 'none'}",
                   f"     - {record['cpu_s']}"]
@@ -171,7 +191,7 @@ def main():
         print(f"no recorded runs in {out}", file=sys.stderr)
         return 1
     stretch = stretch_rows()
-    text = summary(results, failures, stretch) + "\n" + table(results)
+    text = summary(results, failures, stretch) + "\n" + table(results, stretch)
     (out / "crossings.rst").write_text(text)
     print(text)
     missed = any(verdict != "met" and name not in stretch
