@@ -26,7 +26,8 @@ BENCHES = {
     "decoders": ["decode_errors", "precharge_after_deselect_ns", "csb_sense_skew_ns"],
     "stability": ["gm_rg", "hysteresis_ratio"],
     "readpath": ["t_access_ns", "t_eq_ns", "t_sae_ns", "ab_peak_v", "vab_sae"],
-    "search": ["search_positive_code", "search_negative_code", "search_wrong_codes"],
+    "search": ["search_positive_code", "search_positive_residual_ratio", "search_negative_code",
+               "search_negative_residual_ratio", "search_wrong_codes"],
     "access": ["t_access_ns", "t_access_heavy_ns", "bl_change_pct", "ab_peak_v", "vth_n_v", "ab_margin_v"],
 }
 DEFAULT = ["snm", "column", "leakage", "decoders", "stability", "readpath", "search"]
@@ -137,7 +138,8 @@ def table(results, stretch):
              "     - Rows", "     - CPU (s)"]
     for record, figures, rows in results:
         shown = [f"{name} = {figures[name]}" for name in BENCHES[record["bench"]] if name in figures]
-        verdicts = [f"{name}{' (stretch)' * (name in stretch)} {verdict}" for name, (verdict, _) in rows.items()]
+        verdicts = [f"{name}{' (stretch)' * (name in stretch)} {verdict} at {text.split(' (')[0]}"
+                    for name, (verdict, text) in rows.items()]
         lines += [f"   * - {record['bench']}", f"     - {record['corner']}",
                   f"     - {', '.join(shown) or 'no figures'}", f"     - {', '.join(verdicts) or 'none'}",
                   f"     - {record['cpu_s']}"]

@@ -1,0 +1,400 @@
+Crossings of the ranges
+=======================
+
+The specification holds numsense to sg13_lv devices from 1.08 to 1.32 V and
+from -40 to 105 C. The five corners of the lock fix the supply and temperature
+of each process corner (ss at 1.08 V and -40 C, ff at 1.32 V and 105 C, sf
+and fs at 1.08 V and 105 C, tt at 1.2 V and 27 C), and only ss and ff move
+the passives (wcs and bcs). Before the corners count as closed, we ran the
+shortest testbench of each block once at eleven more corners that cross the
+ranges the other way. They are defined in ``crossings/crossings.toml``, which
+includes ``signoff/numsense.toml``, so every bench, cell and row is the one CI
+runs.
+
+.. list-table:: Crossing corners
+   :header-rows: 1
+
+   * - Corner
+     - Process
+     - vdd (V)
+     - Temperature (C)
+     - Passives
+     - Crossing
+   * - ff_low
+     - ff
+     - 1.08
+     - 105
+     - bcs
+     - fast and hot at low supply
+   * - ss_bcs
+     - ss
+     - 1.08
+     - -40
+     - bcs
+     - slow transistors with fast passives
+   * - ff_wcs
+     - ff
+     - 1.32
+     - 105
+     - wcs
+     - fast transistors with slow passives
+   * - sf_wcs, fs_wcs
+     - sf, fs
+     - 1.08
+     - 105
+     - wcs
+     - mixed transistors with slow passives
+   * - tt_low, tt_high
+     - tt
+     - 1.08, 1.32
+     - 27
+     - typical
+     - both supply ends at typical
+   * - tt_cold, tt_hot
+     - tt
+     - 1.2
+     - -40, 105
+     - typical
+     - both temperature ends at typical
+   * - sf_cold, fs_cold
+     - sf, fs
+     - 1.08
+     - -40
+     - typical
+     - mixed transistors, low supply and cold
+
+Every supply and temperature in the file is an end of its range or the
+typical value, and the passives are the kit's bcs or wcs, so no definition
+was changed. ``signoff validate crossings/crossings.toml`` reads the file
+without error.
+
+Run
+---
+
+``make crossings`` builds the netlists and the drawn cells and runs
+``scripts/crossings.py -j 2``. The script runs each bench at each crossing
+with ``signoff sim -j 1 crossings/crossings.toml BENCH --corner C --out
+build/crossings/BENCH.C``, two such runs at a time, so at most two
+simulations share the machine. It records the exit code and the CPU time of
+each run (signoff and every simulator under it), writes every figure and row
+verdict to ``build/crossings/crossings.rst``, and exits 1 when a run gives no
+figures or a row that is not a stretch row is missed. ``--table-only``
+rebuilds the table from the recorded runs, and a bench named on the command
+line with ``--corners`` runs alone (the access bench runs only that way).
+
+The run recorded here is ``make crossings`` at commit 2625aed, on
+2026-12-24 from 19:10 to 19:26 UTC, on 8 cores shared with other work. The
+access bench was run at commit 3195fc9 the same day (19:28 UTC) with
+``python3 scripts/crossings.py --corners ff_low,ss_bcs access``, which issues
+``signoff sim -j 1 crossings/crossings.toml access --corner ff_low`` and the
+same at ss_bcs. Between the two commits only the runner script changed.
+Settings are those of CI: ``method=gear reltol=1e-4``, one ngspice thread, the
+read path and its four blocks extracted (C only) from the GDS of ``make
+layout``, and the array, decoders, column mux, bitline loads and write driver
+as schematics with estimated wire loads. Only the snm testbench takes
+mismatch (30 fixed-seed samples, the read_snm row's own count).
+
+.. list-table:: Testbenches
+   :header-rows: 1
+
+   * - Bench
+     - Block
+     - Rows judged at each crossing
+   * - snm
+     - bit cell, half-selected, bitlines at the clamp level
+     - read_snm (at least 90 mV at 3 sigma)
+   * - column
+     - column write and hold through the mux and write driver
+     - column_write, column_hold
+   * - leakage
+     - array current into vssa, word lines off
+     - leakage_stretch (stretch, at most 1 nA a bit)
+   * - decoders
+     - rowdec, coldec, trimsel
+     - decoders, break_before_make
+   * - stability
+     - conveyor in sensing mode, swept up and down
+     - sense_stability (at most 0.05)
+   * - readpath
+     - read path with clamps, column mux and two cell stand-ins
+     - none (figures only)
+   * - search
+     - successive-approximation search on the read path, 0.5 of the minimum
+       cell current injected with each sign
+     - search_sign (0)
+   * - access
+     - whole column to dl, three bitline loads (ff_low and ss_bcs only)
+     - access, access_slow_stretch, bitline_sensitivity, ab_margin
+
+Results
+-------
+
+The seven short benches gave figures at all eleven crossings (77 runs), and
+every row they carry was met except the stretch row on leakage at the two
+fast and hot crossings. The access bench met all its rows at ff_low and gave
+no figures at ss_bcs.
+
+.. list-table:: Array, column and decoders
+   :header-rows: 1
+
+   * - Corner
+     - read_snm, 3 sigma of 30 (mV)
+     - leakage (nA a bit)
+     - flip_ns
+     - precharge_after_deselect_ns
+     - decode_errors
+   * - ff_low
+     - 132.4
+     - 3.19
+     - 0.311
+     - 0.147
+     - 0
+   * - ss_bcs
+     - 190.4
+     - 0.000602
+     - 0.480
+     - 0.161
+     - 0
+   * - ff_wcs
+     - 162.1
+     - 3.68
+     - 0.256
+     - 0.117
+     - 0
+   * - sf_wcs
+     - 175.4
+     - 0.428
+     - 0.525
+     - 0.187
+     - 0
+   * - fs_wcs
+     - 125.2
+     - 0.804
+     - 0.377
+     - 0.169
+     - 0
+   * - tt_low
+     - 166.4
+     - 0.0136
+     - 0.399
+     - 0.159
+     - 0
+   * - tt_high
+     - 207.0
+     - 0.024
+     - 0.257
+     - 0.112
+     - 0
+   * - tt_cold
+     - 198.0
+     - 0.00424
+     - 0.311
+     - 0.118
+     - 0
+   * - tt_hot
+     - 166.8
+     - 0.429
+     - 0.327
+     - 0.145
+     - 0
+   * - sf_cold
+     - 201.4
+     - 0.00184
+     - 0.494
+     - 0.157
+     - 0
+   * - fs_cold
+     - 153.7
+     - 0.00399
+     - 0.350
+     - 0.135
+     - 0
+
+.. list-table:: Conveyor stability and read path
+   :header-rows: 1
+
+.. list-table:: Access bench
+   :header-rows: 1
+
+   * - Figure
+     - ff_low
+     - ss_bcs
+   * - t_access_ns (0.2 pF bitlines)
+     - 1.755
+     - no figure
+   * - t_access_heavy_ns (0.4 pF)
+     - 1.641
+     - no figure
+   * - bl_change_pct
+     - 7.94
+     - no figure
+   * - ab_peak_v
+     - 0.112
+     - no figure
+   * - vth_n_v
+     - 0.259
+     - no figure
+   * - ab_margin_v
+     - 0.146
+     - no figure
+   * - Rows
+     - access, access_slow_stretch, bitline_sensitivity and ab_margin met
+     - not measured
+   * - CPU time (s)
+     - 242
+     - 1634
+
+The whole run took 2,034 CPU-s for the 77 short runs (34 CPU-minutes, about
+16 minutes on two slots) and 1,875 CPU-s for the two access runs, 3,909
+CPU-s in all.
+
+Met and missed
+--------------
+
+- read_snm, column_write, column_hold, decoders, break_before_make,
+  sense_stability and search_sign were met at every crossing.
+- leakage_stretch was missed at ff_low (3.19 nA a bit) and ff_wcs (3.68 nA a
+  bit). It is a stretch row and gates nothing. The leakage follows
+  temperature and the NMOS corner: 0.43 to 0.80 nA at the other 105 C
+  crossings and below 0.03 nA at 27 C and -40 C. At ff the lower supply
+  takes off 13 %, which is far from the factor of three the row needs.
+- The access bench at ss_bcs stopped without a figure, so its four rows were
+  not measured there. The operating point of the deck failed for the
+  threshold sweep and for each of the three bitline loads: dynamic gmin,
+  true gmin and source stepping and the transient operating point all
+  failed, every node ended as NaN, and ngspice named ``xdclk.mid`` only
+  because it is the first node.
+
+The access failure is not caused by the crossing. A copy of the same deck
+reduced to one ``op`` at ss (wcs passives, the lock's own corner) failed in
+the same way after about 22 minutes, and the same copy with a ``.nodeset``
+on every cell of the group (q at 0 V, qb at vdd) converged by dynamic gmin
+stepping in 8 s. The deck leaves its 64 cells as free latches, and at
+ss and -40 C the solver does not find a state for them. The whole-macro
+testbench met the same problem and starts from set cell values, so the
+access bench needs its cells set as well (a ``.nodeset`` keeps the
+threshold sweep, which also needs the operating point). Until then the
+access, bitline_sensitivity and ab_margin rows cannot be shown at ss at
+the present commit, and CI will fail them there.
+
+Other observations, none of them against a row:
+
+- The read noise margin is lowest at fs_wcs (125.2 mV, the fs transistors at
+  105 C, where passives do not enter the deck) and next at ff_low
+  (132.4 mV against 162.1 mV for the same transistors at 1.32 V). Both are
+  above the 110 mV design target.
+- gm Rg is at most 0.536 (sf_cold), inside the 0.8 design target.
+- The readpath bench is slowest at ss_bcs (2.929 ns from column select to
+  dl). The same bench at ss and the same commit gives 2.961 ns
+  (``signoff sim -j 1 crossings/crossings.toml readpath --corner ss``), so
+  fast passives do not slow the read path.
+- break_before_make keeps at least 0.112 ns (tt_high).
+- Every search with the positive offset ran to full scale (code 15) and
+  left 0.11 to 0.24 of the minimum cell current, and every search with the
+  negative offset ended on code 7 (6 at sf_wcs) and left 0.01 to 0.18 of it.
+  The trim range on B is therefore below half the minimum cell current at
+  every crossing. No row covers this here, because the trim_cover rows
+  compare the range with the untrimmed offset of the offset bench, which
+  was not run.
+
+Not run
+-------
+
+- The offset bench (rows offset, offset_residual, offset_search,
+  trim_cover_positive and trim_cover_negative) takes 20 samples at 20 to
+  50 CPU-s each, about 2 to 3 CPU-hours over the eleven crossings. The
+  search bench stands in for the trim's direction at each crossing.
+- The whole-macro bench (rows function_tt and function) takes 42 to 48
+  CPU-minutes a corner.
+- The power bench has its row at tt only.
+- The access bench ran at ff_low and ss_bcs only, because of its CPU time.
+- ss at 105 C and ff at -40 C are not among the crossings.
+- Mismatch was taken in the snm bench only.
+
+CPU time
+--------
+
+   * - Corner
+     - gm_rg
+     - hysteresis_ratio
+     - readpath t_access_ns
+     - t_eq_ns
+     - t_sae_ns
+     - ab_peak_v
+   * - ff_low
+     - 0.446
+     - 4.4e-09
+     - 1.800
+     - 0.471
+     - 0.212
+     - 0.075
+   * - ss_bcs
+     - 0.494
+     - 1.3e-08
+     - 2.929
+     - 0.705
+     - 0.346
+     - 0.057
+   * - ff_wcs
+     - 0.462
+     - 1.7e-09
+     - 1.310
+     - 0.340
+     - 0.164
+     - 0.104
+   * - sf_wcs
+     - 0.474
+     - 8.8e-09
+     - 2.289
+     - 0.590
+     - 0.278
+     - 0.081
+   * - fs_wcs
+     - 0.396
+     - 3.6e-09
+     - 2.282
+     - 0.582
+     - 0.292
+     - 0.065
+   * - tt_low
+     - 0.439
+     - 6.2e-09
+     - 2.291
+     - 0.576
+     - 0.269
+     - 0.064
+   * - tt_high
+     - 0.433
+     - 2.1e-09
+     - 1.517
+     - 0.380
+     - 0.191
+     - 0.085
+   * - tt_cold
+     - 0.467
+     - 4.4e-09
+     - 1.772
+     - 0.441
+     - 0.200
+     - 0.073
+   * - tt_hot
+     - 0.430
+     - 3.1e-09
+     - 1.858
+     - 0.476
+     - 0.241
+     - 0.081
+   * - sf_cold
+     - 0.536
+     - 1.5e-08
+     - 2.293
+     - 0.575
+     - 0.244
+     - 0.072
+   * - fs_cold
+     - 0.443
+     - 5.0e-09
+     - 2.276
+     - 0.563
+     - 0.250
+     - 0.057
