@@ -213,107 +213,6 @@ no figures at ss_bcs.
 .. list-table:: Conveyor stability and read path
    :header-rows: 1
 
-.. list-table:: Access bench
-   :header-rows: 1
-
-   * - Figure
-     - ff_low
-     - ss_bcs
-   * - t_access_ns (0.2 pF bitlines)
-     - 1.755
-     - no figure
-   * - t_access_heavy_ns (0.4 pF)
-     - 1.641
-     - no figure
-   * - bl_change_pct
-     - 7.94
-     - no figure
-   * - ab_peak_v
-     - 0.112
-     - no figure
-   * - vth_n_v
-     - 0.259
-     - no figure
-   * - ab_margin_v
-     - 0.146
-     - no figure
-   * - Rows
-     - access, access_slow_stretch, bitline_sensitivity and ab_margin met
-     - not measured
-   * - CPU time (s)
-     - 242
-     - 1634
-
-The whole run took 2,034 CPU-s for the 77 short runs (34 CPU-minutes, about
-16 minutes on two slots) and 1,875 CPU-s for the two access runs, 3,909
-CPU-s in all.
-
-Met and missed
---------------
-
-- read_snm, column_write, column_hold, decoders, break_before_make,
-  sense_stability and search_sign were met at every crossing.
-- leakage_stretch was missed at ff_low (3.19 nA a bit) and ff_wcs (3.68 nA a
-  bit). It is a stretch row and gates nothing. The leakage follows
-  temperature and the NMOS corner: 0.43 to 0.80 nA at the other 105 C
-  crossings and below 0.03 nA at 27 C and -40 C. At ff the lower supply
-  takes off 13 %, which is far from the factor of three the row needs.
-- The access bench at ss_bcs stopped without a figure, so its four rows were
-  not measured there. The operating point of the deck failed for the
-  threshold sweep and for each of the three bitline loads: dynamic gmin,
-  true gmin and source stepping and the transient operating point all
-  failed, every node ended as NaN, and ngspice named ``xdclk.mid`` only
-  because it is the first node.
-
-The access failure is not caused by the crossing. A copy of the same deck
-reduced to one ``op`` at ss (wcs passives, the lock's own corner) failed in
-the same way after about 22 minutes, and the same copy with a ``.nodeset``
-on every cell of the group (q at 0 V, qb at vdd) converged by dynamic gmin
-stepping in 8 s. The deck leaves its 64 cells as free latches, and at
-ss and -40 C the solver does not find a state for them. The whole-macro
-testbench met the same problem and starts from set cell values, so the
-access bench needs its cells set as well (a ``.nodeset`` keeps the
-threshold sweep, which also needs the operating point). Until then the
-access, bitline_sensitivity and ab_margin rows cannot be shown at ss at
-the present commit, and CI will fail them there.
-
-Other observations, none of them against a row:
-
-- The read noise margin is lowest at fs_wcs (125.2 mV, the fs transistors at
-  105 C, where passives do not enter the deck) and next at ff_low
-  (132.4 mV against 162.1 mV for the same transistors at 1.32 V). Both are
-  above the 110 mV design target.
-- gm Rg is at most 0.536 (sf_cold), inside the 0.8 design target.
-- The readpath bench is slowest at ss_bcs (2.929 ns from column select to
-  dl). The same bench at ss and the same commit gives 2.961 ns
-  (``signoff sim -j 1 crossings/crossings.toml readpath --corner ss``), so
-  fast passives do not slow the read path.
-- break_before_make keeps at least 0.112 ns (tt_high).
-- Every search with the positive offset ran to full scale (code 15) and
-  left 0.11 to 0.24 of the minimum cell current, and every search with the
-  negative offset ended on code 7 (6 at sf_wcs) and left 0.01 to 0.18 of it.
-  The trim range on B is therefore below half the minimum cell current at
-  every crossing. No row covers this here, because the trim_cover rows
-  compare the range with the untrimmed offset of the offset bench, which
-  was not run.
-
-Not run
--------
-
-- The offset bench (rows offset, offset_residual, offset_search,
-  trim_cover_positive and trim_cover_negative) takes 20 samples at 20 to
-  50 CPU-s each, about 2 to 3 CPU-hours over the eleven crossings. The
-  search bench stands in for the trim's direction at each crossing.
-- The whole-macro bench (rows function_tt and function) takes 42 to 48
-  CPU-minutes a corner.
-- The power bench has its row at tt only.
-- The access bench ran at ff_low and ss_bcs only, because of its CPU time.
-- ss at 105 C and ff at -40 C are not among the crossings.
-- Mismatch was taken in the snm bench only.
-
-CPU time
---------
-
    * - Corner
      - gm_rg
      - hysteresis_ratio
@@ -398,3 +297,312 @@ CPU time
      - 0.563
      - 0.250
      - 0.057
+
+.. list-table:: Calibration search with 0.5 of the minimum cell current injected
+   :header-rows: 1
+
+   * - Corner
+     - code (+)
+     - residual (+)
+     - code (-)
+     - residual (-)
+     - search_wrong_codes
+   * - ff_low
+     - 15
+     - 0.175
+     - 7
+     - 0.081
+     - 0
+   * - ss_bcs
+     - 15
+     - 0.209
+     - 7
+     - 0.150
+     - 0
+   * - ff_wcs
+     - 15
+     - 0.136
+     - 7
+     - 0.010
+     - 0
+   * - sf_wcs
+     - 15
+     - 0.108
+     - 6
+     - 0.087
+     - 0
+   * - fs_wcs
+     - 15
+     - 0.220
+     - 7
+     - 0.134
+     - 0
+   * - tt_low
+     - 15
+     - 0.191
+     - 7
+     - 0.150
+     - 0
+   * - tt_high
+     - 15
+     - 0.192
+     - 7
+     - 0.097
+     - 0
+   * - tt_cold
+     - 15
+     - 0.186
+     - 7
+     - 0.118
+     - 0
+   * - tt_hot
+     - 15
+     - 0.188
+     - 7
+     - 0.088
+     - 0
+   * - sf_cold
+     - 15
+     - 0.119
+     - 7
+     - 0.050
+     - 0
+   * - fs_cold
+     - 15
+     - 0.241
+     - 7
+     - 0.182
+     - 0
+
+.. list-table:: Access bench
+   :header-rows: 1
+
+   * - Figure
+     - ff_low
+     - ss_bcs
+     - ss_bcs, cells set by ``.nodeset``
+   * - t_access_ns (0.2 pF bitlines)
+     - 1.755
+     - no figure
+     - 2.925
+   * - t_access_heavy_ns (0.4 pF)
+     - 1.641
+     - no figure
+     - 2.986
+   * - bl_change_pct
+     - 7.94
+     - no figure
+     - 5.67
+   * - ab_peak_v
+     - 0.112
+     - no figure
+     - 0.072
+   * - vth_n_v
+     - 0.259
+     - no figure
+     - 0.486
+   * - ab_margin_v
+     - 0.146
+     - no figure
+     - 0.414
+   * - Rows
+     - access, access_slow_stretch, bitline_sensitivity and ab_margin met
+     - not measured
+     - access, bitline_sensitivity and ab_margin within their limits,
+       access_slow_stretch (2.0 ns) not
+   * - CPU time (s)
+     - 242
+     - 1634
+     - 245
+
+The third column is not a signoff run. It comes from a copy of the ss_bcs
+deck that signoff wrote, with a ``.nodeset`` added on every cell of the
+group (q at 0 V, qb at vdd), run by ngspice alone and measured by
+``benches/access_post.py``. The reason for it is given below.
+
+The whole run took 2,034 CPU-s for the 77 short runs (34 CPU-minutes, about
+16 minutes on two slots) and 1,875 CPU-s for the two access runs, 3,910
+CPU-s in all. The copies of the access deck described below are not
+counted.
+
+Met and missed
+--------------
+
+- read_snm, column_write, column_hold, decoders, break_before_make,
+  sense_stability and search_sign were met at every crossing.
+- leakage_stretch was missed at ff_low (3.19 nA a bit) and ff_wcs (3.68 nA a
+  bit). It is a stretch row and gates nothing. The leakage follows
+  temperature and the NMOS corner: 0.43 to 0.80 nA at the other 105 C
+  crossings and below 0.03 nA at 27 C and -40 C. At ff the lower supply
+  takes off 13 %, which is far from the factor of three the row needs.
+- The access bench at ss_bcs stopped without a figure, so its four rows were
+  not measured there. The operating point of the deck failed for the
+  threshold sweep and for each of the three bitline loads: dynamic gmin,
+  true gmin and source stepping and the transient operating point all
+  failed, every node ended as NaN, and ngspice named ``xdclk.mid`` only
+  because it is the first node.
+
+The access failure is not caused by the crossing. A copy of the same deck
+reduced to one ``op`` at ss (wcs passives, the lock's own corner) failed in
+the same way after about 22 minutes, and the same copy with a ``.nodeset``
+on every cell of the group (q at 0 V, qb at vdd) converged by dynamic gmin
+stepping in 8 s. The deck leaves its 64 cells as free latches, and at ss and
+-40 C the solver does not find a state for them. The whole-macro testbench
+met the same problem and starts from set cell values, so the access bench
+needs its cells set as well (a ``.nodeset`` also serves the threshold sweep,
+which needs the operating point too). Until then the access,
+bitline_sensitivity and ab_margin rows cannot be shown at ss at the present
+commit, and a CI run is expected to stop there in the same way.
+
+With the cells set, the access time at ss_bcs is 2.925 ns, 75 ps inside
+the 3.0 ns limit. The same copy at ss gives 2.973 ns (3.070 ns with 0.4 pF
+bitlines, 6.77 % bitline change, ab_margin_v 0.413 V, 232 CPU-s), so the
+crossing is not the slowest case, but the lock's slow corner now has 27 ps
+of margin against the 2.533 ns that the extracted read path gave at commit
+0f42472.
+
+Other observations, none of them against a row:
+
+- The read noise margin is lowest at fs_wcs (125.2 mV, the fs transistors at
+  105 C, where passives do not enter the deck) and next at ff_low
+  (132.4 mV against 162.1 mV for the same transistors at 1.32 V). Both are
+  above the 110 mV design target.
+- gm Rg is at most 0.536 (sf_cold), inside the 0.8 design target.
+- The readpath bench is slowest at ss_bcs (2.929 ns from column select to
+  dl). The same bench at ss and the same commit gives 2.961 ns
+  (``signoff sim -j 1 crossings/crossings.toml readpath --corner ss``), so
+  fast passives do not slow the read path.
+- break_before_make keeps at least 0.112 ns (tt_high).
+- Every search ran to full scale on the side it chose: code 15 for the
+  positive offset and code 7 for the negative one, except code 6 at sf_wcs.
+  They left 0.11 to 0.24 (positive) and 0.01 to 0.18 (negative) of the
+  minimum cell current. A search that keeps every bit never saw the
+  decision flip, so the trim range on B falls short of half the minimum
+  cell current at every crossing, and the range on A at every crossing but
+  sf_wcs. No row covers this here, because the trim_cover rows compare the
+  range with the untrimmed offset of the offset bench, which was not run.
+
+Not run
+-------
+
+- The offset bench (rows offset, offset_residual, offset_search,
+  trim_cover_positive and trim_cover_negative) takes 20 samples at 20 to
+  50 CPU-s each, about 1 to 3 CPU-hours over the eleven crossings. The
+  search bench stands in for the trim's direction at each crossing.
+- The whole-macro bench (rows function_tt and function) takes 42 to 48
+  CPU-minutes a corner.
+- The power bench has its row at tt only.
+- The access bench ran at ff_low and ss_bcs only, because of its CPU time.
+- ss at 105 C and ff at -40 C are not among the crossings.
+- Mismatch was taken in the snm bench only.
+
+CPU time
+--------
+
+.. list-table:: CPU time of each run (s)
+   :header-rows: 1
+
+   * - Corner
+     - snm
+     - column
+     - leakage
+     - decoders
+     - stability
+     - readpath
+     - search
+   * - ff_low
+     - 24.5
+     - 2.9
+     - 9.9
+     - 62.0
+     - 27.3
+     - 14.2
+     - 26.8
+   * - ss_bcs
+     - 26.7
+     - 3.4
+     - 33.4
+     - 65.3
+     - 26.9
+     - 19.7
+     - 42.8
+   * - ff_wcs
+     - 28.3
+     - 3.7
+     - 9.6
+     - 68.7
+     - 26.4
+     - 14.8
+     - 22.3
+   * - sf_wcs
+     - 23.1
+     - 2.8
+     - 10.8
+     - 62.7
+     - 28.1
+     - 21.0
+     - 34.0
+   * - fs_wcs
+     - 25.9
+     - 2.9
+     - 9.4
+     - 66.3
+     - 26.8
+     - 18.2
+     - 35.1
+   * - tt_low
+     - 23.3
+     - 3.5
+     - 10.0
+     - 68.7
+     - 31.4
+     - 15.7
+     - 41.5
+   * - tt_high
+     - 24.2
+     - 4.9
+     - 9.8
+     - 61.1
+     - 25.4
+     - 14.8
+     - 33.3
+   * - tt_cold
+     - 23.9
+     - 4.1
+     - 9.9
+     - 68.9
+     - 25.9
+     - 13.9
+     - 39.1
+   * - tt_hot
+     - 24.9
+     - 3.0
+     - 11.3
+     - 60.3
+     - 23.4
+     - 14.2
+     - 36.3
+   * - sf_cold
+     - 25.3
+     - 3.1
+     - 10.8
+     - 64.5
+     - 24.2
+     - 14.6
+     - 35.9
+   * - fs_cold
+     - 25.7
+     - 3.5
+     - 9.7
+     - 69.8
+     - 25.0
+     - 14.3
+     - 54.5
+   * - all corners
+     - 276
+     - 38
+     - 135
+     - 718
+     - 291
+     - 175
+     - 402

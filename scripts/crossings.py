@@ -17,8 +17,8 @@ CORNERS = ["ff_low", "ss_bcs", "ff_wcs", "sf_wcs", "fs_wcs", "tt_low", "tt_high"
            "sf_cold", "fs_cold"]
 
 # FIGURES SHOWN IN THE TABLE
-# The first seven are the shortest bench of each block and run by default. The access bench runs only when
-# named, because it takes ten times longer than the rest together.
+# The access bench runs only when named, because one run of it takes longer than the seven short benches
+# of a corner together.
 BENCHES = {
     "snm": ["read_snm_mv"],
     "column": ["write_ok", "hold_ok", "flip_ns"],
@@ -53,8 +53,10 @@ def commit():
 
 
 def run(bench, corner, out):
-    """One signoff sim on one core; CPU time is that of signoff and every simulator under it."""
+    """One signoff sim. Its CPU time covers signoff and every simulator under it."""
     name = f"{bench}.{corner}"
+
+    # Without -j 1, signoff spreads the mismatch samples of a row over every core.
     command = ["signoff", "sim", "-j", "1", CONFIG, bench, "--corner", corner, "--out",
                str((out / name).relative_to(ROOT))]
     started = datetime.now(timezone.utc)
@@ -179,7 +181,6 @@ def main():
         parser.error(f"unknown bench or corner: {', '.join(unknown)}")
 
     # RUNS
-    # Jobs are taken in bench order, so the two slots hold at most two simulations of one core each.
     if not arguments.table_only:
         jobs = [(bench, corner) for bench in arguments.benches for corner in corners]
         with ThreadPoolExecutor(arguments.j) as pool:
