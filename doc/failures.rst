@@ -72,6 +72,20 @@ Read path
   line now falls faster. The decoders testbench then gives 0.13 ns (tt),
   0.17 ns (ss), 0.11 ns (ff), 0.18 ns (sf) and 0.16 ns (fs) from deselect
   to precharge (schematic, commit 7e5c5e0).
+- With the new trim, the operating point of the access testbench failed at
+  ss (-40 C): gmin and source stepping both failed, and every node ended as
+  NaN. Trim variants run on the operating point alone showed the cause in
+  the PMOS stacks of the enable gates, whose inner nodes carry only leakage
+  at -40 C (the deck converged with those gates removed, at 27 C, or with a
+  nodeset on the inner nodes). A 1 pA shunt on every node (rshunt of
+  1e12 ohm) makes it converge, and the access at ss is then 2.924 ns on the
+  extracted read path (commit 3580a66).
+- The new trim and the wider hold devices slowed the extracted read path at
+  ss from 2.49 ns to 2.93 ns (readpath_access). A and B ran on neighbouring
+  Metal2 tracks across the trim and coupled by 5.9 fF. With a unit track
+  between them the coupling is 4.1 fF and the access 2.88 ns; removing ten
+  of the twelve hold fingers from the extracted netlist gave 2.82 ns, so the
+  hold devices cost about 0.1 ns.
 - In the stability bench a sweep of plus or minus 40 mV found no balance
   point for an unstable conveyor, because its hysteresis was wider than the
   sweep. The sweep now spans plus or minus 0.3 V in 0.25 mV steps, and the
