@@ -132,7 +132,8 @@ Results
 The seven short benches gave figures at all eleven crossings (77 runs), and
 every row they carry was met except the stretch row on leakage at the two
 fast and hot crossings. The access bench met all its rows at ff_low and gave
-no figures at ss_bcs.
+no figures at ss_bcs in this run; a later run with a shunt in the access
+bench met them there too (see below).
 
 .. list-table:: Array, column and decoders
    :header-rows: 1
@@ -435,8 +436,9 @@ Met and missed
   temperature and the NMOS corner: 0.43 to 0.80 nA at the other 105 C
   crossings and below 0.03 nA at 27 C and -40 C. At ff the lower supply
   takes off 13 %, which is far from the factor of three the row needs.
-- The access bench at ss_bcs stopped without a figure, so its four rows were
-  not measured there. The operating point of the deck failed for the
+- In the recorded run the access bench at ss_bcs stopped without a figure,
+  so its four rows were not measured there (met in the later run with the
+  shunt). The operating point of the deck failed for the
   threshold sweep and for each of the three bitline loads: dynamic gmin,
   true gmin and source stepping and the transient operating point all
   failed, every node ended as NaN, and ngspice named ``xdclk.mid`` only
@@ -446,20 +448,39 @@ The access failure is not caused by the crossing. A copy of the same deck
 reduced to one ``op`` at ss (wcs passives, the lock's own corner) failed in
 the same way after about 22 minutes, and the same copy with a ``.nodeset``
 on every cell of the group (q at 0 V, qb at vdd) converged by dynamic gmin
-stepping in 8 s. The deck leaves its 64 cells as free latches, and at ss and
--40 C the solver does not find a state for them. The whole-macro testbench
-met the same problem and starts from set cell values, so the access bench
-needs its cells set as well (a ``.nodeset`` also serves the threshold sweep,
-which needs the operating point too). Until then the access,
-bitline_sensitivity and ab_margin rows cannot be shown at ss at the present
-commit, and a CI run is expected to stop there in the same way.
+stepping in 8 s. Further copies reduced to the operating point showed that
+the free cells alone are not the cause: with the trim of the first macro
+the deck converges at ss with its cells free, and with the present trim it
+converges once the PMOS stacks of the trim's enable gates are removed, at
+27 C, with a nodeset on their inner nodes, or with a 1 pA shunt on every
+node. The inner nodes of those stacks carry only leakage at -40 C. The
+access bench now sets ``rshunt`` to 1e12 ohm (commit 3580a66).
 
-With the cells set, the access time at ss_bcs is 2.925 ns, 75 ps inside
-the 3.0 ns limit. The same copy at ss gives 2.973 ns (3.070 ns with 0.4 pF
-bitlines, 6.77 % bitline change, ab_margin_v 0.413 V, 232 CPU-s), so the
-crossing is not the slowest case, but the lock's slow corner now has 27 ps
-of margin against the 2.533 ns that the extracted read path gave at commit
-0f42472.
+.. list-table:: Access bench at ss_bcs with the shunt
+   (``signoff sim -j 1 crossings/crossings.toml access --corner ss_bcs``,
+   commit 6e992a6, 2026-12-24 20:50 UTC)
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - t_access_ns (0.2 pF bitlines)
+     - 2.880
+   * - t_access_heavy_ns (0.4 pF)
+     - 2.928
+   * - bl_change_pct
+     - 4.59
+   * - ab_margin_v
+     - 0.414
+   * - Rows
+     - access, bitline_sensitivity and ab_margin met, access_slow_stretch
+       (2.0 ns) missed
+   * - CPU time (s)
+     - 241
+
+The access time at ss_bcs is 120 ps inside the 3.0 ns limit, and the
+locked ss corner has less margin (2.924 ns on the same design, access
+testbench at commit 3580a66), against the 2.533 ns that the extracted read
+path gave at commit 0f42472.
 
 Other observations, none of them against a row:
 

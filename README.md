@@ -20,7 +20,7 @@ The first macro built on it is a 16 x 16 6T array with a 4:1 column mux and four
                 readpath j: conveyor + trim + chain + outbuf --> dl[j] (1 pF, held)
 ```
 
-Three engineering notes sit in doc/. Design notes gives the net names, the port order of every block, the data polarity, the trim code table and the input timing. Design review keeps the cases found in the plan, with the fix and the testbench that covers each one. Design failures lists every failure met so far, with its cause and fix.
+Four engineering notes sit in doc/. Design notes gives the net names, the port order of every block, the data polarity, the trim code table, the input timing and the layout of the read path. Design review keeps the cases found in the plan and in the review of the first macro, with the fix and the testbench that covers each one. Design failures lists every failure met so far, with its cause and fix. Crossings gives the short testbenches at the crossings of the ranges.
 
 ## Results
 
@@ -85,6 +85,10 @@ The read path and its four blocks are drawn by `layout/readpath.py` from the PDK
     make layout
     make rules
 
+Each block's shortest testbench also runs at the crossings of the specification's ranges (slow and cold, fast and hot at low supply, each corner's passives against its transistors, both supply ends at typical). This is a long run outside CI, and its results are in the crossings note in doc/.
+
+    make crossings
+
 The tests run the pytest suite of the project's own measurement code, the rule measurement on the drawn cells, and then `signoff run` on each configuration in signoff/, and they fail on SIGNOFF FAIL. CI (`.ci/run`) installs what it needs and runs this command.
 
     make test
@@ -92,6 +96,8 @@ The tests run the pytest suite of the project's own measurement code, the rule m
 ## Sign-off
 
 The project needs the `signoff` command, which is installed on the design machines and in CI. It judges every figure against the specification's rows, and only a run whose last line is SIGNOFF PASS is signed off. While any row or part stands in signoff/pending the verdict is SIGNOFF OPEN, and no release is cut. CI prints that list before the tests.
+
+signoff/readpath.toml signs off the drawn read path and its four blocks (DRC, LVS, C-only extraction) and holds the extracted read path alone to the access limit at tt, ss and ff (row readpath_access, at most 3.0 ns from sense to dl).
 
 signoff/numsense.limits.toml is the locked copy of the specification's rows, and signoff/numsense.toml adds the blocks, the testbenches and the project's own rows:
 
@@ -103,12 +109,21 @@ signoff/numsense.limits.toml is the locked copy of the specification's rows, and
 | offset_search | offset.offset_search_ratio | at most 0.25 in every sample | the code that the search finds from zero input trims column 0 as well as the offset row asks |
 | search_sign | search.search_wrong_codes | 0 | the search moves the code the right way for an offset of each sign (R3) |
 | decoders | decoders.decode_errors | 0 | decoders and trim select |
+| break_before_make | decoders.precharge_after_deselect_ns | at least 0 ns | the precharge comes on only after the column is deselected (RV4) |
 | column_write, column_hold | column.write_ok, column.hold_ok | 1 | one column writes both values and the other cells hold |
+
+## Planted faults
+
+Each fault is a patch in tests/faults/ that signoff applies to a copy of the project, and each must turn a passing item into a failing one.
+
+| Patch | Slip | Caught by |
+|---|---|---|
+| conveyor_equalizer_gate.patch | the NMOS bitline equalizer of the conveyor drawn with the gate net of the PMOS one (eqb for eq) | LVS of the conveyor and the read path (signoff/readpath.toml) |
+| chain_long_buildup.patch | the build-up inverters of the chain at 0.44 um instead of 0.22 um, in the schematic and the layout alike | readpath_access at ss (3.163 ns against 2.925 ns clean, sense to sae 1.305 ns against 1.040 ns, extracted, commit 29ff410) |
+| colmux_narrow_write_select.patch | the write select of blb in column 0 typed at a tenth of its width | column_write at tt, ss, sf and fs (signoff/numsense.toml) |
+
+The chain fault moves the sense-to-sae delay, which the read path model will take as a parameter, so the model bench must show it too once the model is built.
 
 ## Not built or not met
 
-signoff/pending lists every row that is not met yet and every part of the specification that is not built yet, each with its reason. In short:
-
-- The read path is not drawn yet, so every figure is from schematics with estimated wire loads, and the specification's extracted rows (access and read power) are judged on the schematic for now. The analog configuration, the own layout rule script and the layout fault come with the drawing.
-- The real-number model, the calibration controller RTL, its testbench and its OpenROAD flow are not built yet, so their rows (model_access, logic_bench, logic_reset, flow_violations, flow_setup, flow_hold) are pending.
-- No planted fault and no datasheet exist yet.
+signoff/pending lists every row that is not met yet and every part of the specification that is not built yet, each with its reason. The real-number model, the calibration controller RTL, its testbench, its OpenROAD flow, the logic fault and the datasheet are not built yet, so their rows (model_access, logic_bench, logic_reset, flow_violations, flow_setup, flow_hold) are pending.
