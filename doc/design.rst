@@ -258,27 +258,33 @@ extracted blocks inside the schematic read path, whose nets between blocks
 have neither layout nor wire load (readpath bench at tt, 1.670 ns against
 1.706 ns with the whole cell extracted).
 
-The figures below are from commit 0f42472: ``signoff run
+The figures below are from the CI run of commit 953e282: ``signoff run
 signoff/readpath.toml`` (SIGNOFF PASS, DRC clean, LVS matched on all five
-cells), the extracted netlist of ``signoff extract``, and ``signoff sim
-signoff/numsense.toml access --corner tt`` and ``--corner ss`` (mismatch off).
-The schematic access figures are those of the CI run of commit 2f2cbdd, with
-estimated wire loads.
+cells), its extracted netlist, and the access and power testbenches of
+``signoff/numsense.toml`` (mismatch off). The first drawn read path, with
+the first trim and 2 um hold devices, is given for comparison (commit
+0f42472).
 
 .. list-table:: Drawn cells
    :header-rows: 1
 
    * - Cell
      - Area (um2)
+     - First drawing
    * - chain
+     - 222
      - 188
    * - conveyor
+     - 306
      - 259
    * - trim
+     - 409
      - 377
    * - outbuf
+     - 461
      - 389
    * - readpath (with the ptap ring)
+     - 1500
      - 1322
 
 .. list-table:: Extracted wiring capacitance of the read path (fF)
@@ -291,43 +297,45 @@ estimated wire loads.
      - eq
      - dl
    * - Total
+     - 19.8
+     - 20.3
+     - 16.8
+     - 10.7
+     - 21.1
+   * - First drawing
      - 16.8
      - 17.4
      - 10.1
      - 8.6
      - 21.1
-   * - Estimated wire load in the schematic
-     - 5
-     - 5
-     - 6
-     - 5
-     - 10
 
-A and B couple to each other by 4.3 fF of that.
+A and B couple to each other by 4.1 fF of that. Their Metal2 tracks across
+the trim are kept one track apart for this reason (5.9 fF when they were
+neighbours).
 
-.. list-table:: Read access (ns)
+.. list-table:: Read access on the extracted read path (ns)
    :header-rows: 1
 
    * - Run
      - tt
      - ss
      - ff
-   * - access bench, extracted read path
+   * - access bench
+     - 1.768
+     - 2.924
+     - 1.235
+   * - read path alone, sense to dl
+     - 1.763
+     - 2.877
+     - 1.250
+   * - access bench, first drawing
      - 1.580
      - 2.533
      -
-   * - access bench, schematic
-     - 1.30
-     - 2.07
-     -
-   * - read path alone, sense to dl, extracted
-     - 1.569
-     - 2.486
-     - 1.155
 
-The access bench gives ab_margin_v of 0.246 V (tt) and 0.406 V (ss) on the
-extracted read path. The power bench at tt (same layout, commit 2d75f88)
-gives 0.447 mW of read power, against 0.436 mW on the schematic.
+The read path alone at ss splits into 1.04 ns from sense to sae, 0.89 ns
+of regeneration to A or B at vdd/2, and 0.9 to 1.0 ns through the output
+buffer into 1 pF. The power testbench at tt gives 0.446 mW of read power.
 
 Own rule measurement
 --------------------

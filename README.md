@@ -24,55 +24,62 @@ Four engineering notes sit in doc/. Design notes gives the net names, the port o
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of commit 2f2cbdd (2026-12-24, 8 cores), and every one is simulated from the schematics with estimated wire loads, since nothing is drawn yet. The CI wall time of that run was 2,954 s (49 minutes). Worst means the worst corner, or mean minus three sigma where a row takes mismatch samples.
+Every figure below comes from one run of `.ci/run` on a clean clone of commit 953e282 (2026-12-24, 8 cores, HOME empty). The read path (conveyor, trim, chain and output buffer) is drawn, and every testbench that uses it simulates its extracted netlist (C only); the array, decoders, bitline loads, column mux and write driver are schematics with estimated wire loads. signoff prints "on the schematic" for all of them, because the array is not drawn. CI took 1,133 s of wall time and 133.1 CPU-minutes (user 7,940 s, system 48 s, from `times` at its end). Worst means the worst corner, or mean minus three sigma where a row takes mismatch samples.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| access (read access, 1 pF dl, 0.2 pF bitlines) | at most 3.0 ns | 2.071 ns | ss | met |
-| access_slow_stretch | at most 2.0 ns | 2.071 ns | ss | missed (stretch) |
-| bitline_sensitivity (0.1 to 0.4 pF) | at most 10 % | 2.02 % | ss | met |
+| access (read access, 1 pF dl, 0.2 pF bitlines; extracted read path) | at most 3.0 ns | 2.924 ns | ss | met |
+| access_slow_stretch | at most 2.0 ns | 2.924 ns | ss | missed (stretch) |
+| bitline_sensitivity (0.1 to 0.4 pF) | at most 10 % | 5.65 % | ss | met |
 | function_tt (checkerboard and inverse, rows 0, 7, 8, 15) | 0 bit errors | 0 | tt | met |
 | function | 0 bit errors | 0 | all five corners | met |
-| offset (after trim, share of minimum cell current) | at most 0.25 | 0.130 | ss, sample 18 of 20 | met |
-| read_snm | at least 90 mV | 125 mV | fs, 3 sigma of 30 | met (design target 110 mV) |
-| read_power (200 MHz) | at most 0.6 mW | 0.436 mW | tt | met |
-| leakage_stretch | at most 1 nA a bit | 3.68 nA | ff | missed (stretch) |
-| sense_stability (hysteresis, share of cell current) | at most 0.05 | 1.6e-8 | ss | met |
+| offset (after trim, share of minimum cell current) | at most 0.25 | 0.107 | ss, sample 12 of 20 | met |
+| read_snm (schematic) | at least 90 mV | 125 mV | fs, 3 sigma of 30 | met (design target 110 mV) |
+| read_power (200 MHz, extracted read path) | at most 0.6 mW | 0.446 mW | tt | met |
+| leakage_stretch (schematic) | at most 1 nA a bit | 3.68 nA | ff | missed (stretch) |
+| sense_stability (hysteresis, share of cell current) | at most 0.05 | 1.3e-8 | ss | met |
 | model_access, logic_bench, logic_reset, flow_violations, flow_setup, flow_hold | | | | not built yet |
-| ab_margin (project) | at least 0.1 V | 0.036 V | ff | missed, listed |
-| trim_cover_positive (project) | at least 0 | 0.248 | ff, 3 sigma of 20 | met |
-| trim_cover_negative (project) | at least 0 | 0.200 | ff, 3 sigma of 20 | met |
+| ab_margin (project) | at least 0.1 V | 0.108 V | ff | met |
+| trim_cover_positive (project) | at least 0 | 0.283 | fs, 3 sigma of 20 | met |
+| trim_cover_negative (project) | at least 0 | 0.219 | fs, 3 sigma of 20 | met |
+| offset_residual (project, trim steps) | at most 1 | 0.846 | tt, sample 4 | met |
+| offset_search (project) | at most 0.25 | 0.099 | ss, sample 4 | met |
 | search_sign (project) | 0 | 0 | all five corners | met |
 | decoders (project) | 0 | 0 | all five corners | met |
+| break_before_make (project) | at least 0 ns | 0.110 ns | ff | met |
 | column_write, column_hold (project) | 1 | 1 | all five corners | met |
+| readpath_access (read path alone, extracted, signoff/readpath.toml) | at most 3.0 ns | 2.877 ns | ss | met |
 
-Access time at each corner, from the access testbench of that run, at 0.2 pF bitlines:
+DRC, LVS and extraction of the five drawn cells pass, and so does the project's own measurement of LU.b and the wide-metal spacing. signoff/readpath.toml ends in SIGNOFF PASS. signoff/numsense.toml ends in SIGNOFF OPEN, since the rows of the model, the controller and its flow stand in signoff/pending, and all three planted faults are caught.
+
+Access at each corner, from the access testbench of that run (0.2 pF bitlines, extracted read path):
 
 | Corner | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|
-| t_access_ns | 1.30 | 2.07 | 0.94 | 1.67 | 1.65 |
-| ab_peak_v | 0.145 | 0.081 | 0.223 | 0.156 | 0.105 |
+| t_access_ns | 1.77 | 2.92 | 1.24 | 2.27 | 2.23 |
+| ab_peak_v | 0.111 | 0.073 | 0.151 | 0.113 | 0.090 |
 | NMOS threshold (V) | 0.380 | 0.486 | 0.259 | 0.348 | 0.288 |
+| readpath_access, read path alone (ns) | 1.763 | 2.877 | 1.250 | | |
 
-The whole-macro testbench of that run found trim code 8 on all four read paths at tt, ss, ff and sf, and code 15 at fs (an open finding, listed). Its worst access over the 104 timed reads was 1.31 ns at tt and 2.09 ns at ss.
+The access at ss is 76 ps inside its limit. It was 2.53 ns on the first drawn read path, and the new trim and the wider A and B hold devices took most of that margin (see the design failures). The offset testbench of that run gives an untrimmed offset of 0.046 of the minimum cell current (sigma over all 100 samples) and a trim step of 0.060. The whole-macro testbench found code 0 on all four read paths at every corner (no unit on, as code 8), and its worst access over the timed reads was 1.85 ns at tt and 2.91 ns at ss.
 
-CPU time of each testbench in that run, one thread a simulation:
+CPU time of each testbench in that run, one thread a simulation, from `scripts/cpu_table.py` on its run folders. The Python testbenches report their own process time; a deck is timed from its start to its last file, which is its CPU time while every run has a core of its own (one other simulation ran beside it for its first four minutes).
 
-| Testbench | Runs | CPU time a run |
-|---|---|---|
-| array (whole macro, about 300 ns) | 5 corners | 42 to 48 min |
-| access (three bitline loads) | 5 corners | 6 to 14 min |
-| offset | 100 samples | 41 to 72 s |
-| power | tt | 5.5 min |
-| decoders | 5 corners | 108 to 137 s |
-| stability | 5 corners | 21 to 31 s |
-| search | 5 corners | 25 to 29 s |
-| leakage | ff | 19 s |
-| column | 5 corners | 5 to 6 s |
-| snm | 150 samples | 1 to 2 s |
+| Testbench | Runs | CPU a run (s) | CPU in all (min) |
+|---|---|---|---|
+| array (whole macro, about 300 ns) | 5 corners | 551 to 631 | 49.3 |
+| offset | 100 samples | 15 to 50 | 44.2 |
+| access (three bitline loads) | 5 corners | 260 to 286 | 22.7 |
+| decoders | 5 corners | 57 to 72 | 5.4 |
+| power | tt | 184 | 3.1 |
+| stability | 5 corners | 29 to 37 | 2.8 |
+| search | 5 corners | 21 to 40 | 2.4 |
+| snm | 150 samples | 1 | 2.2 |
+| column | 5 corners | 2 to 4 | 0.2 |
+| leakage | ff | 11 | 0.2 |
+| readpath_access (signoff/readpath.toml) | 3 corners | 11 to 12 | 0.6 |
 
-The plan budgeted about 12 minutes a corner for the whole-macro testbench and 20 s a sample for the offset testbench (DR6, DR7). Both take longer, because one PSP device evaluation costs about 8 us here. The run fits in CI's limit on 8 cores, but a 2-core machine would need about 3 hours.
-
+The whole-macro testbench alone runs at a relaxed setting: the trapezoidal rule, the default reltol (1e-3) and a 200 ps maximum step. One run at tt against the fine settings (gear, reltol 1e-4, `tran 50p`) on commit e312293 gave the same figure for its only rows, 0 bit errors, and the same search codes (8 on all four read paths), with a worst access of 1.860 ns against 1.796 ns (no row takes it) in 548 CPU-s against 2,025 CPU-s. The access testbench stays at the fine settings, because the default reltol with a 50 ps step moved ab_margin_v at ff from 0.1077 V to 0.1216 V, more than 5% of its limit, and bl_change_pct at ss from 5.65% to 4.93% (access runs at ss and ff, commit 3580a66). The offset, search and decoders testbenches keep the fine settings, since rows with a limit of 0 on a continuous figure leave no room for a move. On a 2-core machine the 133 CPU-minutes of that run would take roughly 70 minutes of wall time, an estimate from the CPU time that was not run there.
 
 ## Commands
 
