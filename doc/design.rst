@@ -333,9 +333,10 @@ neighbours).
      - 2.533
      -
 
-The read path alone at ss splits into 1.04 ns from sense to sae, 0.89 ns
-of regeneration to A or B at vdd/2, and 0.9 to 1.0 ns through the output
-buffer into 1 pF. The power testbench at tt gives 0.446 mW of read power.
+Before the trim tracks were moved apart (commit e312293, 2.925 ns), the
+read path alone at ss split into 1.04 ns from sense to sae, 0.89 ns of
+regeneration to A or B at vdd/2, and 0.9 to 1.0 ns through the output
+buffer into 1 pF (readpath_access deck with added measures). The power testbench at tt gives 0.446 mW of read power.
 
 Own rule measurement
 --------------------
