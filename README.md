@@ -24,7 +24,7 @@ Four engineering notes sit in doc/. Design notes gives the net names, the port o
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of commit 953e282 (2026-12-24, 8 cores, HOME empty). The read path (conveyor, trim, chain and output buffer) is drawn, and every testbench that uses it simulates its extracted netlist (C only); the array, decoders, bitline loads, column mux and write driver are schematics with estimated wire loads. signoff prints "on the schematic" for all of them, because the array is not drawn. CI took 1,133 s of wall time and 133.1 CPU-minutes (user 7,940 s, system 48 s, from `times` at its end). Worst means the worst corner, or mean minus three sigma where a row takes mismatch samples.
+Every figure below comes from one run of `.ci/run` on a clean clone of commit 953e282 (2026-12-24, 8 cores, HOME empty). The read path (conveyor, trim, chain and output buffer) is drawn, and every testbench that uses it simulates its extracted netlist (C only); the array, decoders, bitline loads, column mux and write driver are schematics with estimated wire loads. signoff marks all of them "on the schematic", because every one of these testbenches also holds blocks that are not drawn. CI took 1,133 s of wall time and 133.1 CPU-minutes (user 7,940 s, system 48 s, from `times` at its end). Worst means the worst corner, or mean minus three sigma where a row takes mismatch samples.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
