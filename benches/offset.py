@@ -8,8 +8,8 @@ import numpy as np
 from numsense import MeasureError
 from numsense.edges import first_crossing
 from numsense.ngspice import Session, SimulationError
-from numsense.search import (Trial, best_code, final_code, margin_gain, next_code, offset_figures, predicted_point,
-                             switching_point, typical_gain)
+from numsense.search import (UNITS, Trial, best_code, final_code, margin_gain, next_code, offset_figures,
+                             predicted_point, switching_point, typical_gain)
 
 ROOT = Path(__file__).resolve().parent.parent
 COLUMNS = 4
@@ -127,8 +127,8 @@ class Bench:
         raise SimulationError(f"no circuit '{title}' is loaded")
 
     def read(self, code, column, current):
-        """One read with the trim code and the current on one column. The run stops once an output inverter
-        has switched, which sets the output latch."""
+        """One read with the trim code and the current on one column. The run stops once the latch has
+        decided (see decide)."""
         # Code 8 sets trim3 with no unit on, which leaves the circuit of code 0.
         code = 0 if code == 8 else code
         key = (code, column, current)
@@ -228,7 +228,7 @@ class Bench:
         # BEST CODE
         # The code that the search found is measured first. Where it lands over half a step from zero, the
         # two codes predicted nearest zero are measured as well.
-        step = abs(full_b - full_a) / 14
+        step = abs(full_b - full_a) / (2 * UNITS)
 
         def predicted(code):
             return predicted_point(untrimmed, full_a, full_b, code)

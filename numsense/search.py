@@ -1,6 +1,7 @@
 import argparse
 import math
 import shlex
+import statistics
 import subprocess
 import sys
 from dataclasses import dataclass, field
@@ -110,10 +111,8 @@ def typical_gain(gains):
         raise InputError("gains of unequal length")
     result = []
     for values in zip(*gains):
-        usable = sorted(value for value in values if math.isfinite(value) and value > 0)
-        count = len(usable)
-        result.append(math.nan if not count else
-                      usable[count // 2] if count % 2 else 0.5 * (usable[count // 2 - 1] + usable[count // 2]))
+        usable = [value for value in values if math.isfinite(value) and value > 0]
+        result.append(statistics.median(usable) if usable else math.nan)
     return tuple(result)
 
 
