@@ -188,12 +188,14 @@ table of the numsense front page.
 
 Before the new trim was built, its proposal was read against the
 specification and the design notes, and its access and offset were run at
-tt, ss and fs on the read path. The proposal placed the long device on A or
-B with its gate on vdd and the switch below it. That loads A and B with
-fourteen long-device drains whatever the code, and slowed the access at ss
-from 2.07 ns to 2.41 ns. With the switch on the node and the long device
-below it, the access at ss was 2.28 ns and at tt 1.35 ns, so the units were
-built that way. The same reading found that the enable nets needed their
-wire loads and a release aligned with the conveyor's saeb (at ss, ena2 fell
-131 ps after sae against 97 ps for saeb), so the sae pull-downs of the
-enable gates are sized for the gates that each one drives.
+tt, ss and fs on the read path (schematic runs of the access and offset
+testbenches on commit d9e9588 with each form of the unit). The proposal
+placed the long device on A or B with its gate on vdd and the switch below
+it. That loads A and B with fourteen long-device drains whatever the code,
+and slowed the access at ss from 2.07 ns to 2.41 ns. With the switch on the
+node and the long device below it, the access at ss was 2.28 ns and at tt
+1.35 ns, so the units were built that way. The same reading found that the
+enable nets needed their wire loads and a release aligned with the
+conveyor's saeb (at ss, ena2 fell 131 ps after sae against 97 ps for saeb),
+so the sae pull-downs of the enable gates are sized for the gates that each
+one drives.

@@ -58,12 +58,14 @@ Read path
   still drew mismatched current from cbl and cblb after eq fell. Over five
   samples at ff the untrimmed offset spread went from 2.3 uA to 6.6 uA
   (sigma) and trim_cover_negative fell to -0.044, so the bypass was
-  dropped.
+  dropped. These are schematic runs of the access deck and of the offset
+  testbench (five samples) with the bypass added to commit 7e5c5e0.
 - The third attempt, which stands, widens the hold devices of A and B from
   2 um to 12 um. The access testbench (schematic, commit 0070903)
   gives ab_margin 0.122 V at ff, 0.269 V at tt and 0.413 V at ss, and the
   access at ss grew from 2.07 ns to 2.17 ns through the extra drain
-  capacitance on A and B. A 10 um hold left only 0.103 V at ff.
+  capacitance on A and B. A 10 um hold left only 0.103 V at ff (access deck
+  at ff on commit 7e5c5e0).
 - Once coldec broke before make, the precharge came on later, after csb,
   wcs and the word line had fallen, and the first such decoder left a
   decode error at ss in the decoders testbench. The precharge pair and the
