@@ -24,7 +24,7 @@ Four engineering notes sit in doc/. Design notes gives the net names, the port o
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of commit 953e282 (2026-12-24, 8 cores, HOME empty). The read path (conveyor, trim, chain and output buffer) is drawn, and every testbench that uses it simulates its extracted netlist (C only); the array, decoders, bitline loads, column mux and write driver are schematics with estimated wire loads. signoff marks all of them "on the schematic", because every one of these testbenches also holds blocks that are not drawn. CI took 1,133 s of wall time and 133.1 CPU-minutes (user 7,940 s, system 48 s, from `times` at its end). Worst means the worst corner, or mean minus three sigma where a row takes mismatch samples.
+Every figure below comes from one run of `.ci/run` on a clean clone of commit 99860e7 beside the shared folder, so that the lock was compared and passed (2026-12-24, 8 cores, HOME empty). A run of commit 953e282 gave the same figures. The read path (conveyor, trim, chain and output buffer) is drawn, and every testbench that uses it simulates its extracted netlist (C only); the array, decoders, bitline loads, column mux and write driver are schematics with estimated wire loads. signoff marks all of them "on the schematic", because every one of these testbenches also holds blocks that are not drawn. CI took 1,183 s of wall time and 140.4 CPU-minutes (user 8,375 s, system 51 s, from `times` at its end). Worst means the worst corner, or mean minus three sigma where a row takes mismatch samples.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
@@ -61,25 +61,25 @@ Access at each corner, from the access testbench of that run (0.2 pF bitlines, e
 | NMOS threshold (V) | 0.380 | 0.486 | 0.259 | 0.348 | 0.288 |
 | readpath_access, read path alone (ns) | 1.763 | 2.877 | 1.250 | | |
 
-The access at ss is 76 ps inside its limit. It was 2.53 ns on the first drawn read path, and the new trim and the wider A and B hold devices took most of that margin (see the design failures). The offset testbench of that run gives an untrimmed offset of 0.046 of the minimum cell current (sigma over all 100 samples) and a trim step of 0.060. The whole-macro testbench found code 0 on all four read paths at every corner (no unit on, as code 8), and its worst access over the timed reads was 1.85 ns at tt and 2.91 ns at ss.
+The access at ss is 76 ps inside its limit. It was 2.53 ns on the first drawn read path (commit 0f42472), and the new trim and the wider A and B hold devices took most of that margin (see the design failures). The offset testbench of that run gives an untrimmed offset of 0.046 of the minimum cell current (sigma over all 100 samples) and a trim step of 0.060. The whole-macro testbench found code 0 on all four read paths at every corner (no unit on, as code 8), and its worst access over the timed reads was 1.85 ns at tt and 2.91 ns at ss.
 
-CPU time of each testbench in that run, one thread a simulation, from `scripts/cpu_table.py` on its run folders. The Python testbenches report their own process time; a deck is timed from its start to its last file, which is its CPU time while every run has a core of its own (one other simulation ran beside it for its first four minutes).
+CPU time of each testbench in that run, one thread a simulation, from `scripts/cpu_table.py` on its run folders. The Python testbenches report their own process time; a deck is timed from its start to its last file, which is its CPU time while every run has a core of its own (nothing else ran on the machine).
 
 | Testbench | Runs | CPU a run (s) | CPU in all (min) |
 |---|---|---|---|
-| array (whole macro, about 300 ns) | 5 corners | 551 to 631 | 49.3 |
-| offset | 100 samples | 15 to 50 | 44.2 |
-| access (three bitline loads) | 5 corners | 260 to 286 | 22.7 |
-| decoders | 5 corners | 57 to 72 | 5.4 |
-| power | tt | 184 | 3.1 |
-| stability | 5 corners | 29 to 37 | 2.8 |
-| search | 5 corners | 21 to 40 | 2.4 |
-| snm | 150 samples | 1 | 2.2 |
+| array (whole macro, about 300 ns) | 5 corners | 566 to 667 | 52.4 |
+| offset | 100 samples | 14 to 49 | 46.7 |
+| access (three bitline loads) | 5 corners | 263 to 295 | 23.0 |
+| decoders | 5 corners | 61 to 77 | 5.7 |
+| power | tt | 198 | 3.3 |
+| stability | 5 corners | 24 to 29 | 2.2 |
+| search | 5 corners | 18 to 28 | 1.9 |
+| snm | 150 samples | 1 | 2.1 |
 | column | 5 corners | 2 to 4 | 0.2 |
-| leakage | ff | 11 | 0.2 |
-| readpath_access (signoff/readpath.toml) | 3 corners | 11 to 12 | 0.6 |
+| leakage | ff | 9 | 0.1 |
+| readpath_access (signoff/readpath.toml) | 3 corners | 11 to 13 | 0.6 |
 
-The whole-macro testbench alone runs at a relaxed setting: the trapezoidal rule, the default reltol (1e-3) and a 200 ps maximum step. One run at tt against the fine settings (gear, reltol 1e-4, `tran 50p`) on commit e312293 gave the same figure for its only rows, 0 bit errors, and the same search codes (8 on all four read paths), with a worst access of 1.860 ns against 1.796 ns (no row takes it) in 548 CPU-s against 2,025 CPU-s. The access testbench stays at the fine settings, because the default reltol with a 50 ps step moved ab_margin_v at ff from 0.1077 V to 0.1216 V, more than 5% of its limit, and bl_change_pct at ss from 5.65% to 4.93% (access runs at ss and ff, commit 3580a66). The offset, search and decoders testbenches keep the fine settings, since rows with a limit of 0 on a continuous figure leave no room for a move. On a 2-core machine the 133 CPU-minutes of that run would take roughly 70 minutes of wall time, an estimate from the CPU time that was not run there.
+The whole-macro testbench alone runs at a relaxed setting: the trapezoidal rule, the default reltol (1e-3) and a 200 ps maximum step. One run at tt against the fine settings (gear, reltol 1e-4, `tran 50p`) on commit e312293 gave the same figure for its only rows, 0 bit errors, and the same search codes (8 on all four read paths), with a worst access of 1.860 ns against 1.796 ns (no row takes it) in 548 CPU-s against 2,025 CPU-s. The access testbench stays at the fine settings, because the default reltol with a 50 ps step moved ab_margin_v at ff from 0.1077 V to 0.1216 V, more than 5% of its limit, and bl_change_pct at ss from 5.65% to 4.93% (access runs at ss and ff, commit 3580a66). The offset, search and decoders testbenches keep the fine settings, since rows with a limit of 0 on a continuous figure leave no room for a move. On a 2-core machine the 140 CPU-minutes of that run would take roughly 70 minutes of wall time, an estimate from the CPU time that was not run there.
 
 ## Commands
 
