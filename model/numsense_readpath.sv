@@ -13,7 +13,8 @@ module numsense_readpath #(
     parameter real T_FALL    = 0.2e-9,
     parameter real R_FALL    = 300.0,
     parameter real OFFSET    = 0.0,      // input offset current, positive toward dl = 1, A
-    parameter real TRIM_STEP = 0.5e-6,   // one trim unit, A
+    parameter real TRIM_STEP_A = 0.5e-6, // one trim unit on A, A
+    parameter real TRIM_STEP_B = 0.5e-6, // one trim unit on B, A
     parameter real DV_FLOOR  = 1.0e-6    // smallest V(A) - V(B) that the latch resolves, V
 ) (
     input  logic       sense,
@@ -36,7 +37,7 @@ module numsense_readpath #(
   function automatic real trim_current(input logic [3:0] code);
     real units;
     units = code[2:0];
-    return code[3] ? units * TRIM_STEP : -units * TRIM_STEP;
+    return code[3] ? units * TRIM_STEP_B : -units * TRIM_STEP_A;
   endfunction
 
   // READ
