@@ -3,10 +3,9 @@
 
 module numsense_readpath #(
     parameter real T_SAE     = 1.0e-9,   // sense to sae, s
-    parameter real T_BUILD   = 0.4e-9,   // eq release to sae, s
-    parameter real R_GATE    = 2.0e3,    // settled V(A) - V(B) per input current, ohm
-    parameter real R_IN      = 2.0e3,    // input resistance that the bitline load sees, ohm
-    parameter real TAU       = 0.1e-9,   // latch regeneration, s
+    parameter real R_GATE    = 700.0,    // V(A) - V(B) at sae per input current, ohm
+    parameter real TAU_0     = 0.2e-9,   // latch regeneration with no bitline load, s
+    parameter real TAU_BL    = -50.0,    // and its change per farad of bitline load, s/F
     parameter real SWING     = 0.6,      // V(A) - V(B) at which the output inverters switch, V
     parameter real T_RISE    = 0.2e-9,   // output delay of a rising dl, unloaded, s
     parameter real R_RISE    = 300.0,    // and its growth with the data-line load, ohm
@@ -27,7 +26,7 @@ module numsense_readpath #(
 
   localparam real PS = 1.0e12;
 
-  real  input_current, dv0, regeneration, output_delay;
+  real  input_current, dv0, tau, regeneration, output_delay;
   logic value;
 
   initial dl = 1'b0;
@@ -44,13 +43,14 @@ module numsense_readpath #(
   always @(posedge sense) begin
     input_current = i_read + OFFSET + trim_current(trim);
 
-    // build-up: the input current settles on the bitline load through R_IN until sae
-    dv0 = R_GATE * input_current * (1.0 - $exp(-T_BUILD / (R_IN * c_bl)));
+    // The conveyor holds both bitlines at one level, so the difference at sae does not depend on their load.
+    dv0 = R_GATE * input_current;
 
-    // regeneration: exponential growth from dv0 to the output inverters' threshold
+    // The latch draws its current from the bitlines, so their load sets the regeneration time constant.
     // An exact tie resolves to 0 after the longest regeneration time.
+    tau          = TAU_0 + TAU_BL * c_bl;
     value        = dv0 > 0.0;
-    regeneration = TAU * $ln(SWING / ($abs(dv0) > DV_FLOOR ? $abs(dv0) : DV_FLOOR));
+    regeneration = tau * $ln(SWING / ($abs(dv0) > DV_FLOOR ? $abs(dv0) : DV_FLOOR));
     if (regeneration < 0.0)
       regeneration = 0.0;
 
