@@ -19,6 +19,7 @@ module numsense_cal (
   logic [1:0] step;            // 0 reads at code 0, then trim2, trim1, trim0
   logic [3:0] decision;        // dl of the last read
   logic [3:0] first;           // dl at code 0
+  logic       start_last;      // cal_start at the last falling edge
 
   // DECISION SAMPLE
   // A read's dl is valid at the end of its cycle, so it is taken on the rising edge that starts the
@@ -38,15 +39,20 @@ module numsense_cal (
       state    <= IDLE;
       step     <= '0;
       first    <= '0;
+      start_last <= 1'b0;
       wloff    <= 1'b0;
       cal_re   <= 1'b0;
       cal_code <= '0;
       cal_busy <= 1'b0;
       cal_done <= 1'b0;
     end else begin
+      start_last <= cal_start;
+
+      // A search starts on a rising cal_start only. A held cal_start would otherwise restart the search
+      // as soon as it ends and keep the word lines off.
       case (state)
         IDLE:
-          if (cal_start) begin
+          if (cal_start && !start_last) begin
             state    <= READ;
             step     <= '0;
             wloff    <= 1'b1;
