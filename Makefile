@@ -5,7 +5,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BLOCKS := chain conveyor outbuf trim readpath
 GDS := $(BLOCKS:%=build/gds/%.gds)
 
-.PHONY: all netlists layout rules array crossings test pytest signoff clean
+.PHONY: all netlists layout rules array crossings calibration test pytest signoff clean
 
 all: netlists
 
@@ -44,6 +44,13 @@ array: netlists
 # Shortest bench of each block at the crossings of the ranges, two simulations at a time, outside CI
 crossings: netlists layout
 	$(PYTHON) scripts/crossings.py -j 2
+
+# Calibration search of 1,000 offsets a corner on the read path model, outside CI
+OFFSET_RUNS ?= build/signoff/numsense/spec/offset
+OFFSET_SOURCE ?= the signoff run in $(OFFSET_RUNS)
+
+calibration:
+	$(PYTHON) scripts/calibration.py $(OFFSET_RUNS) --source "$(OFFSET_SOURCE)" --note doc/calibration.rst
 
 test: pytest rules signoff
 
