@@ -114,7 +114,8 @@ table of the numsense front page.
      - cal_code, cal_re and wloff change only on the falling edge, and dl is
        sampled on the rising edge after each read, with no read in that
        cycle.
-     - array bench follows this timing; the controller is not built yet
+     - array bench follows this timing, and the logic bench checks the
+       controller (row logic_bench)
    * - R3
      - A trim sign reversed in the controller and its model passes every row,
        because the offset row picks its own best code and nominal devices
@@ -124,8 +125,9 @@ table of the numsense front page.
        search testbench runs the successive approximation on the transistor
        read path with a known offset of each sign injected, and counts a
        final code that adds to the offset.
-     - search testbench, project row search_sign; the controller and model
-       are not built yet, so their side is listed as open
+     - search testbench, project row search_sign; the logic bench counts a
+       controller code that adds to the offset on the model (row
+       logic_bench, planted fault cal_trim_sign.patch)
    * - R4
      - No row compares the trim range with the three-sigma untrimmed offset,
        so a range that covers only two sigma passes at 20 samples.

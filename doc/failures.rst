@@ -271,3 +271,28 @@ testbenches, at the commits named.
   but the extracted chain still lengthens the eq hold and the build-up time
   (readpath bench at tt: teq 0.342 ns and tsae 0.329 ns, against 0.306 ns and
   0.252 ns on the schematic with its estimated wire loads).
+
+Calibration controller
+----------------------
+
+The runs named here are the logic testbench (``benches/cal_tb.sv`` in Icarus
+13) at the commits named.
+
+- The first controller started a search on every falling edge that found
+  cal_start high in its idle state. With cal_start held high it restarted
+  the search on the falling edge after each search ended, so cal_done was
+  high for one cycle at a time, the code went back to 0 and wloff kept the
+  word lines off almost all the time. A cal_start raised during a search and
+  held past its end started a second search too. The testbench gave 162
+  failures on commit 14106ef (three sequences on each of its 54 macros). The
+  controller now keeps cal_start of the last falling edge and starts only
+  when it was low there, so a held cal_start runs exactly one search and the
+  testbench gives 0 (commit 04e4e14).
+- In the first testbench rst_n started low as a declared value, so the
+  asynchronous reset saw no falling edge and the outputs stayed unknown
+  until the first clock edge. The testbenches now assert rst_n 1 ns after
+  the start, as a power-on reset does from an undriven level.
+- ``$isunknown`` on a concatenation of the controller's outputs returned 1
+  in Icarus 13 while every bit was 0 or 1, which counted 8,370 false
+  failures. The testbench reduces the concatenation with ``^`` and compares
+  the result with ``1'bx`` instead.
