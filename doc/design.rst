@@ -160,6 +160,83 @@ and the read that follows a code change must leave one idle cycle before
 it in which dl of the last decision is sampled. The array testbench drives
 its codes this way.
 
+Calibration controller
+----------------------
+
+numsense_cal (``rtl/numsense_cal.sv``) searches the four read paths at once
+with every word line off. It reads at code 0 and sets trim3 to the inverse
+of that decision, then tries trim2, trim1 and trim0 in turn and keeps each
+one unless the decision flips from the one at code 0. Every decision takes
+two cycles, a read cycle and an idle cycle whose rising edge samples dl, so
+a search takes 8 cycles from the falling edge that starts it to cal_done.
+
+.. list-table:: Ports of numsense_cal
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - clk
+     - in
+     - the macro clock (200 MHz)
+   * - rst_n
+     - in
+     - asynchronous reset, active low, clears every output
+   * - cal_start
+     - in
+     - a search starts on the falling edge that finds it high after it was
+       low on the falling edge before
+   * - dl[3:0]
+     - in
+     - data lines of the four read paths
+   * - wloff
+     - out
+     - high through the search, holds every word line off
+   * - cal_re
+     - out
+     - re of the macro for each search read
+   * - cal_code[15:0]
+     - out
+     - trim code, bits 4j to 4j+3 for read path j
+   * - cal_busy
+     - out
+     - high from the falling edge that starts a search to the one that ends it
+   * - cal_done
+     - out
+     - high from the end of a search until the next search starts or a reset
+
+wloff, cal_re and cal_code change only on the falling edge, and dl is
+sampled in the controller on the rising edge. A cal_start held high runs
+one search, and a cal_start raised during a search is ignored. The code
+stays unchanged while cal_done is high.
+
+The logic testbench (``benches/logic.py``) runs two Icarus testbenches and
+gives the rows logic_bench and logic_reset. ``cal_tb.sv`` places 54 copies of
+the controller, each with four read path models (216 offsets at the trim
+steps of the typical, slow and fast corners). The offsets take both signs,
+lie on every step boundary and 10 nA to each side of it, and run out to
+20 steps. Every copy holds offsets of both signs on its four paths. The testbench drives the reset,
+start and wait sequences of a user, with a reset during a search, a held
+cal_start and a cal_start during a search. It counts these failures:
+
+- a code that differs from the ideal search of the model's offset and steps
+  (either neighbour is accepted within 1 nA of a decision boundary), or that
+  adds to the offset
+- wloff low in a search read, a read in the cycle that samples dl, or a read
+  outside a search
+- a change of cal_code, cal_re or wloff away from a falling edge, other than
+  under reset
+- an output away from its reset value under reset, or unknown after it
+- cal_busy and cal_done together, a search that is not 4 reads, ends
+  without cal_done or passes 12 cycles, a code that moves while cal_done is
+  high, and a count of ended searches that differs from the sequence
+
+``cal_reset_tb.sv`` counts unknown output bits on both clock edges from the
+assertion of rst_n, through its release and the first search, with dl
+unknown until the first read. ``make calibration`` runs the same controller
+on 1,000 drawn offsets a corner, and the note on calibration gives the
+result.
+
 Changes to the block ports
 --------------------------
 
