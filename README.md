@@ -20,7 +20,7 @@ The first macro built on it is a 16 x 16 6T array with a 4:1 column mux and four
                 readpath j: conveyor + trim + chain + outbuf --> dl[j] (1 pF, held)
 ```
 
-Four engineering notes sit in doc/. Design notes gives the net names, the port order of every block, the data polarity, the trim code table, the input timing and the layout of the read path. Design review keeps the cases found in the plan and in the review of the first macro, with the fix and the testbench that covers each one. Design failures lists every failure met so far, with its cause and fix. Crossings gives the short testbenches at the crossings of the ranges.
+Five engineering notes sit in doc/. Design notes gives the net names, the port order of every block, the data polarity, the trim code table, the input timing, the calibration controller and the layout of the read path. Design review keeps the cases found in the plan and in the review of the first macro, with the fix and the testbench that covers each one. Design failures lists every failure met so far, with its cause and fix. Crossings gives the short testbenches at the crossings of the ranges, and Calibration gives the controller's search over 1,000 offsets a corner on the read path model.
 
 ## Results
 
@@ -38,7 +38,9 @@ Every figure below comes from one run of `.ci/run` on a clean clone of commit 99
 | read_power (200 MHz, extracted read path) | at most 0.6 mW | 0.446 mW | tt | met |
 | leakage_stretch (schematic) | at most 1 nA a bit | 3.68 nA | ff | missed (stretch) |
 | sense_stability (hysteresis, share of cell current) | at most 0.05 | 1.3e-8 | ss | met |
-| model_access, logic_bench, logic_reset, flow_violations, flow_setup, flow_hold | | | | not built yet |
+| logic_bench (calibration controller on the model, Icarus) | 0 failures | 0 | no corner | met |
+| logic_reset (Icarus) | 0 unknown output bits | 0 | no corner | met |
+| model_access, flow_violations, flow_setup, flow_hold | | | | not built yet |
 | ab_margin (project) | at least 0.1 V | 0.108 V | ff | met |
 | trim_cover_positive (project) | at least 0 | 0.283 | fs, 3 sigma of 20 | met |
 | trim_cover_negative (project) | at least 0 | 0.219 | fs, 3 sigma of 20 | met |
@@ -50,7 +52,9 @@ Every figure below comes from one run of `.ci/run` on a clean clone of commit 99
 | column_write, column_hold (project) | 1 | 1 | all five corners | met |
 | readpath_access (read path alone, extracted, signoff/readpath.toml) | at most 3.0 ns | 2.877 ns | ss | met |
 
-DRC, LVS and extraction of the five drawn cells pass, and so does the project's own measurement of LU.b and the wide-metal spacing. signoff/readpath.toml ends in SIGNOFF PASS. signoff/numsense.toml ends in SIGNOFF OPEN, since the rows of the model, the controller and its flow stand in signoff/pending, and all three planted faults are caught.
+The logic rows came after that run. Their figures are from `signoff sim signoff/numsense.toml logic --corner tt` on commit 0d55814, which ran no CI.
+
+DRC, LVS and extraction of the five drawn cells pass, and so does the project's own measurement of LU.b and the wide-metal spacing. signoff/readpath.toml ends in SIGNOFF PASS. signoff/numsense.toml ends in SIGNOFF OPEN, since the rows of the model, the controller and its flow stood in signoff/pending in that run, and all three planted faults of that run are caught. The logic fault came later and has been shown only on a patched copy with `signoff sim` (below).
 
 Access at each corner, from the access testbench of that run (0.2 pF bitlines, extracted read path):
 
@@ -96,6 +100,10 @@ Each block's shortest testbench also runs at the crossings of the specification'
 
     make crossings
 
+The calibration controller runs its search on the read path model in Icarus for 1,000 offsets a corner, drawn with the untrimmed offset sigma that the offset testbench of a signoff run measured. It is outside CI, and its results are in the calibration note in doc/.
+
+    make calibration OFFSET_RUNS=build/signoff/numsense/spec/offset
+
 The tests run the pytest suite of the project's own measurement code, the rule measurement on the drawn cells, and then `signoff run` on each configuration in signoff/, and they fail on SIGNOFF FAIL. CI (`.ci/run`) installs what it needs and runs this command.
 
     make test
@@ -128,9 +136,10 @@ Each fault is a patch in tests/faults/ that signoff applies to a copy of the pro
 | conveyor_equalizer_gate.patch | the NMOS bitline equalizer of the conveyor drawn with the gate net of the PMOS one (eqb for eq) | LVS of the conveyor and the read path (signoff/readpath.toml) |
 | chain_long_buildup.patch | the build-up inverters of the chain at 0.44 um instead of 0.22 um, in the schematic and the layout alike | readpath_access at ss (3.163 ns against 2.925 ns clean, sense to sae 1.305 ns against 1.040 ns, extracted, commit 29ff410) |
 | colmux_narrow_write_select.patch | the write select of blb in column 0 typed at a tenth of its width | column_write at tt, ss, sf and fs (signoff/numsense.toml) |
+| cal_trim_sign.patch | trim3 of the calibration search set to dl at code 0 in place of its inverse | logic_bench (failures = 2982 against 0 clean, `signoff sim` of the logic bench on a patched copy of commit 6c3b790) |
 
 The chain fault moves the sense-to-sae delay, which the read path model will take as a parameter, so the model bench must show it too once the model is built.
 
 ## Not built or not met
 
-signoff/pending lists every row that is not met yet and every part of the specification that is not built yet, each with its reason. The real-number model, the calibration controller RTL, its testbench, its OpenROAD flow, the logic fault and the datasheet are not built yet, so their rows (model_access, logic_bench, logic_reset, flow_violations, flow_setup, flow_hold) are pending.
+signoff/pending lists every row that is not met yet and every part of the specification that is not built yet, each with its reason. The real-number model's comparison bench, the controller's OpenROAD flow and the datasheet are not built yet, so their rows (model_access, flow_violations, flow_setup, flow_hold) are pending.
