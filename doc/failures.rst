@@ -292,7 +292,9 @@ The runs named here are the logic testbench (``benches/cal_tb.sv`` in Icarus
   asynchronous reset saw no falling edge and the outputs stayed unknown
   until the first clock edge. The testbenches now assert rst_n 1 ns after
   the start, as a power-on reset does from an undriven level.
-- ``$isunknown`` on a concatenation of the controller's outputs returned 1
-  in Icarus 13 while every bit was 0 or 1, which counted 8,370 false
-  failures. The testbench reduces the concatenation with ``^`` and compares
-  the result with ``1'bx`` instead.
+- ``$isunknown`` on a concatenation of the controller's outputs, in the
+  clocked check of the testbench, returned 1 in Icarus 13 while every bit
+  was 0 or 1, which counted 8,370 false failures. A small module with the
+  same concatenation did not show it, so the cause is not known. The
+  testbench reduces the concatenation with ``^`` and compares the result
+  with ``1'bx`` instead.
