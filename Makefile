@@ -5,7 +5,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BLOCKS := chain conveyor outbuf trim readpath
 GDS := $(BLOCKS:%=build/gds/%.gds)
 
-.PHONY: all netlists layout rules array crossings test pytest signoff clean
+.PHONY: all netlists layout rules array crossings flow test pytest signoff clean
 
 all: netlists
 
@@ -40,6 +40,13 @@ rules: layout
 # Main job: the whole macro at the typical corner
 array: netlists
 	signoff sim signoff/numsense.toml array --corner tt
+
+# Calibration controller through ORFS to detailed routing, with its slacks at the slow and fast corners
+flow:
+	$(PYTHON) flow/run.py build/flow
+
+doc/calibration_flow.png: flow/render.py
+	KLAYOUT_PATH=$(KLAYOUT_PATH) $(PYTHON_EXE) flow/render.py build/flow/results/ihp-sg13g2/numsense_cal/base/6_final.gds $@
 
 # Shortest bench of each block at the crossings of the ranges, two simulations at a time, outside CI
 crossings: netlists layout
