@@ -366,3 +366,124 @@ cannot read.
      - 8/0, 10/0, 30/0, 50/0, 67/0
    * - TopMetal2
      - 134/0
+
+Calibration controller layout
+-----------------------------
+
+The controller (rtl/numsense_cal.sv) goes through the kit's stock ORFS flow
+($FLOW_HOME, platform ihp-sg13g2) from synthesis (Yosys with the slang front
+end) to detailed routing and the final database. ``flow/run.py`` runs the
+flow's own make file on flow/config.mk into one output folder, and then times
+the routed database in sessions of its own. Nothing is written under
+$FLOW_HOME. ``make flow`` uses build/flow, and the bench flow of
+signoff/numsense.toml uses its run folder.
+
+.. list-table:: Flow settings that differ from the platform
+   :header-rows: 1
+
+   * - Setting
+     - Value
+     - Why
+   * - CORNERS
+     - slow fast
+     - the flow repairs setup and hold at the two Liberty corners that the
+       rows judge
+   * - HOLD_SLACK_MARGIN
+     - 0.05 ns
+     - hold is repaired with some room
+   * - CTS_CLUSTER_SIZE, CTS_BUF_DISTANCE
+     - 8, 100 um
+     - the Liberty fanout limit of 8 holds on the clock tree too
+   * - MAKE_TRACKS
+     - x pitch 0.48 um, y pitch 0.42 um on Metal1 to Metal5
+     - the platform's tracks miss the 0.48 x 3.78 um site
+   * - FASTROUTE_TCL
+     - layer adjustment 0.3
+     - room for the detailed router
+   * - FILL_CELLS
+     - sg13g2_fill_1, sg13g2_fill_2
+     - no decap cells
+   * - CORE_UTILIZATION, PLACE_DENSITY
+     - 30 %, 0.60
+     -
+   * - NUM_CORES
+     - 1
+     - one thread for OpenROAD
+
+The library has no falling-edge flip-flop, so Yosys puts an inverter in the
+clock of each register that the RTL clocks on the falling edge, and the clock
+tree builder clones one beside each register.
+
+Constraints
+~~~~~~~~~~~
+
+flow/constraint.sdc holds one clock, clk, with a 5 ns period, 0.10 ns of
+setup and 0.05 ns of hold uncertainty, 5 % early and late derates, a
+sg13g2_buf_4 driving every input and 20 fF on every output. The port budgets
+count from the clock at the port.
+
+.. list-table:: Port budgets
+   :header-rows: 1
+
+   * - Port
+     - Budget
+     - Why
+   * - dl[3:0]
+     - input delay 4.0 ns max, 1.0 ns min
+     - the output latch settles within the 3.0 ns access limit after the
+       rising edge that starts a read, 1 ns is kept for the wire, and the
+       fastest read (1.24 ns at ff) moves it no sooner than 1.0 ns
+   * - cal_start, rst_n
+     - input delay 1.25 ns max, 0.2 ns min
+     - system registers on the rising edge, given half of the high phase
+   * - all outputs
+     - output delay 1.0 ns max, against the rising edge
+     - each output changes on the falling edge and must settle 1.0 ns before
+       the rising edge that starts the read (trimsel, row decoder, wire)
+   * - all outputs
+     - output delay 0 min, against the falling edge
+     - the macro samples through the high phase, so no output may move
+       before the falling edge
+
+Timing of the routed layout
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+flow/sta.tcl opens one OpenROAD session for each corner, so that no clock
+latency mixes the two libraries. It reads the corner's Liberty, the final
+database and the SDC, propagates the clock, sets the 0.95 and 1.05 derates
+again, extracts the wires with OpenRCX and the platform's rules, and reads
+them back through a SPEF. The platform has one set of extraction rules, so
+both corners time nominal wires. The figures are the worst setup and hold
+slack over the two sessions, recovery and removal included, and the
+violation count at the end of detailed routing.
+
+The script stops with an error and prints no figure when a make stage or a
+session fails, when the route report and the flow's own metric disagree or
+either is missing, when a summary line is missing or is not a number, when a
+driver with a net has no parasitics, when check_setup reports anything, or
+when no path is constrained. numsense/flow.py reads the reports, and
+tests/test_flow.py holds its tests.
+
+.. list-table:: Routed controller (signoff sim of the flow bench, commit 2a70e05)
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - route_violations
+     - 0 (50 after the first iteration, 0 after the fourth)
+   * - setup_slack_ns
+     - 0.358 at slow, cal_start into cal_code[6], a half-cycle path to the
+       falling edge
+   * - hold_slack_ns
+     - 0.080 at fast, state[2] into state[1], both on the falling edge
+   * - cells
+     - 216 (32 flip-flops, 28 clock inverters, 16 clock buffers, 46 repair
+       buffers), 3,230 um2, 38 % of the core
+   * - die, core
+     - 16,658 um2, 8,491 um2
+   * - CPU time
+     - 96.7 s a run (cpu_s of the bench), 93 s of wall time
+
+The flow's own final report, with both corners in one session, gave 0.358 ns
+of setup and 0.078 ns of hold slack on the same database. doc/calibration_flow.png
+shows the routed layout (``make doc/calibration_flow.png`` after ``make flow``).

@@ -271,3 +271,16 @@ testbenches, at the commits named.
   but the extracted chain still lengthens the eq hold and the build-up time
   (readpath bench at tt: teq 0.342 ns and tsae 0.329 ns, against 0.306 ns and
   0.252 ns on the schematic with its estimated wire loads).
+
+Calibration controller flow
+---------------------------
+
+- The first timing sessions on the routed controller reported 223 drivers
+  without parasitics, because OpenRCX writes its result into the database
+  only. On the trial database before commit 2a70e05 the setup slack at slow
+  read 0.422 ns without wire parasitics and 0.372 ns with them. The session
+  now writes a SPEF and reads it back, and the script stops when a driver
+  with a net is left without parasitics.
+- The check for drivers without parasitics then counted the seven dummy loads
+  of the clock tree, whose outputs drive no net. OpenSTA gives the string NULL
+  for a pin without a net, and that is what the check now compares.

@@ -13,7 +13,8 @@ RUN = Path(__file__).resolve().parent.parent / "flow" / "run.py"
 
 # ROUTE VIOLATIONS
 def test_route_report_known_count(cases):
-    # Detailed route of the controller stopped after its first iteration: four shorts and four spacings.
+    # Detailed route of a trial controller database, stopped after two iterations: four shorts and four
+    # spacings.
     assert count_route_violations(cases / "flow_drc_eight.rpt") == 8
 
 

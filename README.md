@@ -96,6 +96,11 @@ Each block's shortest testbench also runs at the crossings of the specification'
 
     make crossings
 
+The calibration controller goes through the kit's stock ORFS flow from synthesis to detailed routing, and the script then times the routed layout at the slow and fast corners (see the design notes). It prints the detailed-route violations and the worst setup and hold slack, and writes into build/flow. The second command draws the routed layout into doc/.
+
+    make flow
+    make doc/calibration_flow.png
+
 The tests run the pytest suite of the project's own measurement code, the rule measurement on the drawn cells, and then `signoff run` on each configuration in signoff/, and they fail on SIGNOFF FAIL. CI (`.ci/run`) installs what it needs and runs this command.
 
     make test
