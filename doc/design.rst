@@ -458,11 +458,13 @@ slack over the two sessions, recovery and removal included, and the
 violation count at the end of detailed routing.
 
 The script stops with an error and prints no figure when a make stage or a
-session fails, when the route report and the flow's own metric disagree or
+session fails, when a session logs a warning, when the route report and the flow's own metric disagree or
 either is missing, when a summary line is missing or is not a number, when a
 driver with a net has no parasitics, when check_setup reports anything, or
-when no path is constrained. numsense/flow.py reads the reports, and
-tests/test_flow.py holds its tests.
+when no path is constrained. A warning is enough, because OpenSTA only warns
+about an SDC name that matches nothing: with cal_start misspelt, the port lost
+its budget and the setup slack at slow read 0.469 ns in place of 0.358 ns.
+numsense/flow.py reads the reports, and tests/test_flow.py holds its tests.
 
 .. list-table:: Routed controller (signoff sim of the flow bench, commit 2a70e05)
    :header-rows: 1

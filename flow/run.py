@@ -12,7 +12,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from numsense import InputError, MeasureError  # noqa: E402
-from numsense.flow import check_setup_clean, route_violations, worst_slacks  # noqa: E402
+from numsense.flow import check_setup_clean, route_violations, session_clean, worst_slacks  # noqa: E402
 
 DESIGN = "numsense_cal"
 PLATFORM = "ihp-sg13g2"
@@ -62,6 +62,7 @@ def run_timing(work, flow_home, results):
         )
         command = ["openroad", "-no_init", "-no_splash", "-exit", str(ROOT / "flow" / "sta.tcl")]
         run_logged(command, work / f"sta_{corner}.log", env=env, cwd=work)
+        session_clean(work / f"sta_{corner}.log")
         check_setup_clean(work / f"sta_{corner}.check_setup.rpt")
         summaries[corner] = work / f"sta_{corner}.rpt"
     return worst_slacks(summaries)

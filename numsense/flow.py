@@ -112,6 +112,13 @@ def check_setup_clean(path):
         raise MeasureError(f"{path}: {lines[0]}")
 
 
+def session_clean(path):
+    """A timing session's log without a warning or an error (an SDC name that matches nothing, for one)."""
+    for number, line in enumerate(_read_text(path).splitlines(), start=1):
+        if re.search(r"\b(warning|error)\b", line, re.IGNORECASE):
+            raise MeasureError(f"{path}:{number}: {line.strip()}")
+
+
 def worst_slacks(summaries):
     """Worst setup and hold slack over the corners, from {corner: summary file}."""
     if not summaries:

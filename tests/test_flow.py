@@ -6,7 +6,7 @@ import pytest
 
 from numsense import InputError, MeasureError
 from numsense.flow import (check_setup_clean, count_route_violations, read_route_metric,
-                           read_slack_summary, route_violations, worst_slacks)
+                           read_slack_summary, route_violations, session_clean, worst_slacks)
 
 RUN = Path(__file__).resolve().parent.parent / "flow" / "run.py"
 
@@ -90,6 +90,15 @@ def test_check_setup(cases):
         check_setup_clean(cases / "flow_check_setup_open.rpt")
     with pytest.raises(InputError):
         check_setup_clean(cases / "missing.rpt")
+
+
+def test_session_log(cases):
+    session_clean(cases / "flow_session_clean.log")
+    # The SDC named cal_strt for cal_start, so the port lost its input budget.
+    with pytest.raises(MeasureError, match="cal_strt"):
+        session_clean(cases / "flow_session_typo.log")
+    with pytest.raises(InputError):
+        session_clean(cases / "missing.log")
 
 
 # SCRIPT
