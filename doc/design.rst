@@ -486,6 +486,7 @@ numsense/flow.py reads the reports, and tests/test_flow.py holds its tests.
    * - CPU time
      - 96.7 s a run (cpu_s of the bench), 93 s of wall time
 
-The flow's own final report, with both corners in one session, gave 0.358 ns
+A second run on commit 3502224 gave the same three figures in 94.3 s of CPU
+time. The flow's own final report, with both corners in one session, gave 0.358 ns
 of setup and 0.078 ns of hold slack on the same database. doc/calibration_flow.png
 shows the routed layout (``make doc/calibration_flow.png`` after ``make flow``).
