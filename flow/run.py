@@ -36,6 +36,8 @@ def run_logged(command, log, env=None, cwd=None):
 def run_flow(work, flow_home):
     # A stale result of an earlier run must never be read, so the folder starts empty.
     if work.exists():
+        if any(work.iterdir()) and not (work / "make.log").is_file():
+            raise InputError(f"{work} is not empty and holds no earlier flow run")
         shutil.rmtree(work)
     work.mkdir(parents=True)
     command = [

@@ -108,3 +108,13 @@ def test_script_without_flow_prints_no_figures(tmp_path):
                             capture_output=True, text=True, env=env)
     assert result.returncode != 0
     assert "=" not in result.stdout
+
+
+def test_script_keeps_a_foreign_folder(tmp_path):
+    (tmp_path / "notes.txt").write_text("kept\n")
+    env = {"PATH": "/usr/bin:/bin", "FLOW_HOME": str(tmp_path)}
+    (tmp_path / "Makefile").write_text("finish:\n")
+    result = subprocess.run([sys.executable, str(RUN), str(tmp_path)], capture_output=True, text=True, env=env)
+    assert result.returncode != 0
+    assert (tmp_path / "notes.txt").is_file()
+    assert "=" not in result.stdout
