@@ -298,3 +298,16 @@ The runs named here are the logic testbench (``benches/cal_tb.sv`` in Icarus
   same concatenation did not show it, so the cause is not known. The
   testbench reduces the concatenation with ``^`` and compares the result
   with ``1'bx`` instead.
+
+Calibration controller flow
+---------------------------
+
+- The first timing sessions on the routed controller reported 223 drivers
+  without parasitics, because OpenRCX writes its result into the database
+  only. On the trial database before commit 2a70e05 the setup slack at slow
+  read 0.422 ns without wire parasitics and 0.372 ns with them. The session
+  now writes a SPEF and reads it back, and the script stops when a driver
+  with a net is left without parasitics.
+- The check for drivers without parasitics then counted the seven dummy loads
+  of the clock tree, whose outputs drive no net. OpenSTA gives the string NULL
+  for a pin without a net, and that is what the check now compares.
