@@ -128,6 +128,15 @@ def fit(low, high, i_cell, vdd):
     return parameters
 
 
+def access_error_pct(predicted, measured):
+    """Largest model error over both edges, in % of the transistors' access. Both map a read value to s."""
+    if set(predicted) != {0, 1} or set(measured) != {0, 1}:
+        raise MeasureError("the comparison needs a rising and a falling read from both the model and the transistors")
+    if not all(value > 0 for value in [*predicted.values(), *measured.values()]):
+        raise MeasureError("an access time is not positive")
+    return max(abs(predicted[value] - measured[value]) / measured[value] * 100 for value in (0, 1))
+
+
 # MODEL
 def run_model(parameters, i_cell, points, folder):
     """Access of the model (s) for a rising and a falling dl at each (c_bl, c_dl) point, from Icarus."""
@@ -166,13 +175,24 @@ def run_model(parameters, i_cell, points, folder):
     subprocess.run(["iverilog", "-g2012", "-o", str(binary), str(ROOT / "model/numsense_readpath.sv"), str(bench)],
                    check=True, capture_output=True, text=True)
     result = subprocess.run(["vvp", "-n", str(binary)], check=True, capture_output=True, text=True)
+    return parse_model(result.stdout, points)
+
+
+def parse_model(text, points):
+    """Access (s) keyed by (c_bl, c_dl, value) from the model testbench's lines, one for each point and value."""
     access = {}
-    for line in result.stdout.splitlines():
+    for line in text.splitlines():
         fields = line.split()
         if fields and fields[0] == "undecided":
             raise MeasureError(f"the model did not decide: {line}")
         if fields and fields[0] == "access":
-            access[(float(fields[1]), float(fields[2]), int(fields[3]))] = float(fields[4])
+            try:
+                c_bl, c_dl, value, delay = float(fields[1]), float(fields[2]), int(fields[3]), float(fields[4])
+            except (IndexError, ValueError):
+                raise MeasureError(f"unparsed line of the model testbench: {line!r}") from None
+            if len(fields) != 5 or value not in (0, 1):
+                raise MeasureError(f"unparsed line of the model testbench: {line!r}")
+            access[(c_bl, c_dl, value)] = delay
     wanted = [(c_bl, c_dl, value) for c_bl, c_dl in points for value in (1, 0)]
     found = {}
     for key in wanted:
@@ -243,16 +263,14 @@ def main():
     # FIGURES
     kind = netlist_kind()
     print(f"# transistor figures: {kind} read path; model figures: Icarus, parameters from the transistors at the two fit loads")
-    errors = []
+    measured = {value: reads["compare"][value]["access"] for value in (0, 1)}
+    predicted = {value: model[(*COMPARE, value)] for value in (0, 1)}
     for value, edge in ((1, "rise"), (0, "fall")):
-        measured = reads["compare"][value]["access"]
-        predicted = model[(*COMPARE, value)]
-        errors.append(abs(predicted - measured) / measured * 100)
-        print(f"transistor_access_{edge}_ns = {measured * 1e9:.4f}")
-        print(f"model_access_{edge}_ns = {predicted * 1e9:.4f}")
+        print(f"transistor_access_{edge}_ns = {measured[value] * 1e9:.4f}")
+        print(f"model_access_{edge}_ns = {predicted[value] * 1e9:.4f}")
     print(f"transistor_access_ns = {max(r['access'] for r in reads['compare'].values()) * 1e9:.4f}")
     print(f"model_access_ns = {max(model[(*COMPARE, v)] for v in (0, 1)) * 1e9:.4f}")
-    print(f"access_error_pct = {max(errors):.3f}")
+    print(f"access_error_pct = {access_error_pct(predicted, measured):.3f}")
     for value, edge in ((1, "rise"), (0, "fall")):
         for tag, point in (("low", FIT_LOW), ("high", FIT_HIGH)):
             print(f"fit_{tag}_{edge}_error_pct = {abs(model[(*point, value)] - reads[tag][value]['access']) / reads[tag][value]['access'] * 100:.3f}")
