@@ -19,7 +19,9 @@ module cal_macro #(
     parameter real STEP_A = 2.4e-6,    // trim unit on A, A
     parameter real STEP_B = 2.2e-6,    // trim unit on B, A
     parameter real CELL = 45.0e-6,     // read current of a stored 1, A
-    parameter real TOLERANCE = 1.0e-9, // offsets this close to a decision boundary may end on either side, A
+    // Within the 2.5 ns high phase the model resolves about 33 nA at its typical parameters, and a read
+    // it cannot resolve leaves dl as it was, so offsets this close to a boundary may end on either side.
+    parameter real TOLERANCE = 0.1e-6, // A
     parameter int  BOUND = 12          // cycles that a search may take from cal_busy to cal_done
 ) (
     input  logic        clk,
@@ -72,6 +74,10 @@ module cal_macro #(
     return {1'b1, units > 7.0 ? 3'd7 : 3'(int'(units))};
   endfunction
 
+  function automatic logic [3:0] same_zero(input logic [3:0] code);
+    return code == 4'd8 ? 4'd0 : code;
+  endfunction
+
   function automatic real path_offset(input int path);
     case (path)
       0: return OFFSET0;
@@ -84,12 +90,13 @@ module cal_macro #(
   task automatic check_codes();
     logic [3:0] code, low, middle, high;
     real        offset;
+    // Code 8 leaves every unit off, as code 0 does, so the two count as one.
     for (int path = 0; path < PATHS; path++) begin
-      code   = cal_code[4 * path +: 4];
+      code   = same_zero(cal_code[4 * path +: 4]);
       offset = path_offset(path);
-      low    = ideal_code(offset - TOLERANCE);
-      middle = ideal_code(offset);
-      high   = ideal_code(offset + TOLERANCE);
+      low    = same_zero(ideal_code(offset - TOLERANCE));
+      middle = same_zero(ideal_code(offset));
+      high   = same_zero(ideal_code(offset + TOLERANCE));
       if ($test$plusargs("codes"))
         $display("code %m path %0d offset %.6e step_a %.6e step_b %.6e code %0d", path, offset, STEP_A, STEP_B, code);
 

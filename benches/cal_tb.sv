@@ -6,7 +6,7 @@ module cal_tb;
   localparam int  CASE_GROUPS = 18;         // four offsets a group
   localparam int  GROUPS = SETS * CASE_GROUPS;
   localparam int  WAIT_BOUND = 12;          // cycles from the cal_start pulse to cal_done
-  localparam real NUDGE = 10.0e-9;          // beside a decision boundary, ten times the tolerance, A
+  localparam real NUDGE = 0.2e-6;           // beside a decision boundary, twice the tolerance, A
 
   // OFFSET CASES
   function automatic real step_a(input int set);

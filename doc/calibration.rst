@@ -6,7 +6,7 @@ Calibration over many offsets
 We run the calibration controller (rtl/numsense_cal.sv) on four real-number
 read path models in Icarus, for 1,000 offsets at each corner. The offsets are
 drawn with a fixed seed (20261224 plus the place of the corner in the list tt,
-ss, ff, sf, fs) from a normal distribution with zero mean and the sigma of the
+ss, ff, sf, fs) from a normal distribution with the mean and the sigma of the
 untrimmed offset that the offset testbench measured at that corner. The unit
 steps are the mean trim ranges of A and B over seven. The figures come from
 the offset testbench of the CI run of commit 99860e7, 20 mismatch samples a
@@ -15,8 +15,12 @@ corner.
 The residual is the offset left at the code that the search ends on, given as
 a share of the smallest minimum cell current (Imin) among the samples of the
 corner. Its limit is the specification's offset row (0.25 Imin). A search
-inside the trim range leaves less than one step of the side that it loads, so
-a residual above one step marks an offset beyond the range.
+inside the trim range leaves less than one step of the side that it loads,
+unless one of its reads lies so close to a decision boundary that the latch
+does not resolve it within the 2.5 ns high phase (about 33 nA at the model's
+typical parameters). Such a read leaves dl as it was, and the search can end
+one code away, a little over one step from balance. A residual well above one
+step marks an offset beyond the range.
 
 .. list-table:: Calibration of 1,000 offsets a corner
    :header-rows: 1
@@ -36,28 +40,28 @@ a residual above one step marks an offset beyond the range.
      - 1.678
      - 2.686
      - 2.161
-     - 0.0283
-     - 0.0646
+     - 0.0278
+     - 0.0656
      - 0
-     - 0
+     - 1
      - 0
    * - ss
      - 20.99
      - 1.387
      - 1.550
      - 1.353
-     - 0.0352
-     - 0.0726
+     - 0.0365
+     - 0.0754
      - 0
-     - 0
+     - 9
      - 0
    * - ff
      - 58.77
      - 2.030
      - 4.208
      - 3.259
-     - 0.0278
-     - 0.0712
+     - 0.0280
+     - 0.0709
      - 0
      - 0
      - 0
@@ -66,29 +70,30 @@ a residual above one step marks an offset beyond the range.
      - 1.451
      - 1.991
      - 1.618
-     - 0.0365
-     - 0.0836
+     - 0.0383
+     - 0.0847
      - 0
-     - 0
+     - 1
      - 0
    * - fs
      - 31.62
      - 1.247
      - 1.892
      - 1.494
-     - 0.0262
-     - 0.0595
+     - 0.0270
+     - 0.0606
      - 0
-     - 0
+     - 7
      - 0
 
-Over the five corners, 0 of 5,000 searches leave more than 0.25 Imin and 0
+Over the five corners, 0 of 5,000 searches leave more than 0.25 Imin and 18
 leave more than one step. The testbench counted 0 failures of the controller,
 which are codes that differ from the ideal search and errors of the read
 timing or the handshake.
 
-The draw leaves out the mean of the measured untrimmed offset, which lies
-between 0.16 uA and 0.50 uA at the five corners. The model has one step a
-side, so a spread of the trim units within a read path is not covered here.
+The mean of the measured untrimmed offset lies between 0.16 uA and 0.50 uA at
+the five corners. The model keeps its typical timing parameters at every
+corner, so the window of unresolved reads is the typical one. It has one step
+a side, so a spread of the trim units within a read path is not covered here.
 The other three columns of a group are covered on transistors by the offset
 testbench only.

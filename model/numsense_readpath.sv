@@ -2,19 +2,20 @@
 `timescale 1ps / 1fs
 
 module numsense_readpath #(
-    parameter real T_SAE     = 1.0e-9,   // sense to sae, s
-    parameter real R_GATE    = 700.0,    // V(A) - V(B) at sae per input current, ohm
-    parameter real TAU_0     = 0.2e-9,   // latch regeneration with no bitline load, s
-    parameter real TAU_BL    = -50.0,    // and its change per farad of bitline load, s/F
-    parameter real SWING     = 0.6,      // V(A) - V(B) at which the output inverters switch, V
-    parameter real T_RISE    = 0.2e-9,   // output delay of a rising dl, unloaded, s
-    parameter real R_RISE    = 300.0,    // and its growth with the data-line load, ohm
-    parameter real T_FALL    = 0.2e-9,
-    parameter real R_FALL    = 300.0,
-    parameter real OFFSET    = 0.0,      // input offset current, positive toward dl = 1, A
-    parameter real TRIM_STEP_A = 0.5e-6, // one trim unit on A, A
-    parameter real TRIM_STEP_B = 0.5e-6, // one trim unit on B, A
-    parameter real DV_FLOOR  = 1.0e-6    // smallest V(A) - V(B) that the latch resolves, V
+    // Defaults are the typical corner's fit of the model testbench on the extracted read path.
+    parameter real T_SAE       = 0.674e-9, // sense to sae, s
+    parameter real R_GATE      = 666.0,    // V(A) - V(B) at sae per input current, ohm
+    parameter real TAU_0       = 0.192e-9, // latch regeneration with no bitline load, s
+    parameter real TAU_BL      = -65.6,    // and its change per farad of bitline load, s/F
+    parameter real SWING       = 0.6,      // V(A) - V(B) at which the output inverters switch, V
+    parameter real T_RISE      = 0.423e-9, // output delay of a rising dl, unloaded, s
+    parameter real R_RISE      = 37.3,     // and its growth with the data-line load, ohm
+    parameter real T_FALL      = 0.496e-9,
+    parameter real R_FALL      = 35.9,
+    parameter real OFFSET      = 0.0,      // input offset current, positive toward dl = 1, A
+    parameter real TRIM_STEP_A = 2.39e-6,  // one trim unit on A, A
+    parameter real TRIM_STEP_B = 2.22e-6,  // one trim unit on B, A
+    parameter real DV_FLOOR    = 1.0e-6    // smallest V(A) - V(B) that the latch resolves, V
 ) (
     input  logic       sense,
     input  logic [3:0] trim,
