@@ -214,14 +214,17 @@ The logic testbench (``benches/logic.py``) runs two Icarus testbenches and
 gives the rows logic_bench and logic_reset. ``cal_tb.sv`` places 54 copies of
 the controller, each with four read path models (216 offsets at the trim
 steps of the typical, slow and fast corners). The offsets take both signs,
-lie on every step boundary and 10 nA to each side of it, and run out to
-20 steps. Every copy holds offsets of both signs on its four paths. The testbench drives the reset,
-start and wait sequences of a user, with a reset during a search, a held
-cal_start and a cal_start during a search. It counts these failures:
+lie on every step boundary and 0.2 uA to each side of it, and run out to
+20 steps. Every copy holds offsets of both signs on its four paths. The
+testbench drives the reset, start and wait sequences of a user, with a reset
+during a search, a held cal_start and a cal_start during a search. It counts
+these failures:
 
-- a code that differs from the ideal search of the model's offset and steps
-  (either neighbour is accepted within 1 nA of a decision boundary), or that
-  adds to the offset
+- a code that differs from the ideal search of the model's offset and steps,
+  or that adds to the offset. Code 8 counts as code 0. Either neighbour is
+  accepted within 0.1 uA of a decision boundary, because the model does not
+  resolve an input of less than about 33 nA within the 2.5 ns high phase
+  (typical parameters), and such a read leaves dl as it was.
 - wloff low in a search read, a read in the cycle that samples dl, or a read
   outside a search
 - a change of cal_code, cal_re or wloff away from a falling edge, other than
