@@ -5,7 +5,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BLOCKS := chain conveyor outbuf trim readpath
 GDS := $(BLOCKS:%=build/gds/%.gds)
 
-.PHONY: all netlists layout rules array crossings calibration flow test pytest signoff clean
+.PHONY: all netlists layout rules array crossings calibration flow datasheet-plots test pytest signoff clean
 
 all: netlists
 
@@ -58,6 +58,11 @@ OFFSET_SOURCE ?= the signoff run in $(OFFSET_RUNS)
 
 calibration:
 	$(PYTHON) scripts/calibration.py $(OFFSET_RUNS) --source "$(OFFSET_SOURCE)" --note doc/calibration.rst
+
+# Plots of the datasheet from a signoff run (matplotlib, from requirements-doc.txt)
+SIGNOFF_RUN ?= build/signoff/numsense/spec
+datasheet-plots:
+	$(PYTHON) scripts/datasheet_plots.py $(SIGNOFF_RUN) --out doc
 
 test: pytest rules signoff
 
