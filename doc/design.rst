@@ -240,6 +240,64 @@ unknown until the first read. ``make calibration`` runs the same controller
 on 1,000 drawn offsets a corner, and the note on calibration gives the
 result.
 
+Read path model
+---------------
+
+``model/numsense_readpath.sv`` is a real-number model of one read path from
+sense to dl. A read starts when sense rises. The chain raises sae after
+T_SAE, and the latch then regenerates from the difference that the input
+current has built between A and B.
+
+.. list-table:: Model equations
+   :header-rows: 1
+
+   * - Quantity
+     - Equation
+   * - input current
+     - i = i_read + OFFSET - n STEP_A (trim3 = 0) or + n STEP_B (trim3 = 1),
+       n = 4 trim2 + 2 trim1 + trim0
+   * - difference at sae
+     - dv0 = R_GATE i
+   * - regeneration
+     - t_regen = (TAU_0 + TAU_BL c_bl) ln(SWING / abs(dv0))
+   * - output
+     - T_RISE + R_RISE c_dl for a rising dl, T_FALL + R_FALL c_dl for a
+       falling one
+   * - access
+     - T_SAE + t_regen + output delay, and dl takes the sign of dv0
+
+A read that has not regenerated when sense falls is lost, since the chain
+resets the latch, and dl keeps its value. An exact tie resolves to 0. The
+parameters are given at elaboration, and the defaults are the typical
+corner's fit.
+
+The difference at sae does not depend on the bitline load, because the
+conveyor holds both bitlines at one level and the cell current flows into
+A and B without moving them. At tt it was 32 mV at 0.1 pF and 35 mV at
+0.4 pF (model testbench, commit 174f96c). The bitline load acts on the
+regeneration instead, because the latch draws its current from the
+bitlines, and the model takes that as a time constant that is a straight
+line in the bitline load.
+
+The model testbench (``benches/model.py``) runs one column of a group (two
+cells, bitline load, column mux) and the read path with the bench drivers,
+as the readpath_access testbench does, and times a rising and a falling dl
+from sense. It fits the model at 0.1 pF on the bitlines with 0.5 pF on dl
+and at 0.4 pF with 2 pF, runs the model in Icarus, and compares both edges
+at 0.2 pF and 1 pF with the transistors (row model_access, the worst edge).
+SWING is vdd/2, R_GATE is the mean difference at sae over the cell current
+of one half cell at the bitline level, each fit point gives its regeneration
+time constant, and each edge's output delay is a line through its two
+data-line loads. The read path in this testbench is the extracted layout,
+and the testbench says so in its log. The project row model_access_time
+holds the model's own access at the compared point to 3.0 ns.
+
+The planted chain fault (build-up inverters at twice their length) moves
+the model with the transistors. In its signoff fault run on commit 174f96c
+the sense-to-sae delay at ss went from 1.040 ns to 1.305 ns, and the model's
+access from 2.816 ns to 3.076 ns (transistors 2.877 ns to 3.120 ns), so the
+row model_access_time fails at ss.
+
 Changes to the block ports
 --------------------------
 
