@@ -94,6 +94,10 @@ xrest15 wl15 0 cparasitic c=7f
 .ic v(xcells.xr15c0.qb)=0 v(xcells.xr15c1.q)=0 v(xcells.xr15c2.qb)=0 v(xcells.xr15c3.q)=0
 
 .save v(vdd) v(dl) i(vread) i(vload)
+* The stacked PMOS nodes of the trim's enable gates carry only leakage at
+* -40 C, where the operating point fails without a shunt. It draws 1 pA a
+* node, far below any current that the bench measures.
+.option rshunt=1e12
 .tran 10p 67.2n
 
 * SUPPLY ENERGY
