@@ -87,9 +87,11 @@ xrdl rdl 0 cparasitic c=1p
 .meas tran ra0 find v(xrr.a) when v(xrr.sae)='vdd/2' rise=1 td=10n
 .meas tran rb0 find v(xrr.b) when v(xrr.sae)='vdd/2' rise=1 td=10n
 .meas tran sae_margin_v param='min(ra1-rb1,rb0-ra0)'
+.meas tran ab_at_sae_v param='max(max(ra1,rb1),max(ra0,rb0))'
 .meas tran ca1 find v(xrp.a) when v(xrp.sae)='vdd/2' rise=1 td=5n
 .meas tran cb1 find v(xrp.b) when v(xrp.sae)='vdd/2' rise=1 td=5n
 .meas tran ca0 find v(xrp.a) when v(xrp.sae)='vdd/2' rise=1 td=10n
 .meas tran cb0 find v(xrp.b) when v(xrp.sae)='vdd/2' rise=1 td=10n
 .meas tran sae_margin_chain_v param='min(ca1-cb1,cb0-ca0)'
+.meas tran ab_at_sae_chain_v param='max(max(ca1,cb1),max(ca0,cb0))'
 .end
