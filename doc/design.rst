@@ -567,3 +567,135 @@ A second run on commit 3502224 gave the same three figures in 94.3 s of CPU
 time. The flow's own final report, with both corners in one session, gave 0.358 ns
 of setup and 0.078 ns of hold slack on the same database. doc/calibration_flow.png
 shows the routed layout (``make doc/calibration_flow.png`` after ``make flow``).
+
+Replica-bitline timing (schematic only)
+---------------------------------------
+
+The chain fires sae a fixed number of inverter delays after sense, so it
+fires on whatever signal the cell current has built by then. In the second
+mode a replica column takes the place of the chain's build-up delay. Four half
+cells of the array (``halfcell``, inner node tied to vdd, so each always reads
+a 0) discharge a replica bitline rbl from vdd while sense is high. A skewed
+inverter detects the fall and its output det replaces d2 in the sae gate. The
+eq hold is the chain's own (two 0.18 um inverters and the eq gate), so the
+common-mode settling and ab_margin are unchanged.
+
+- The replica word line is sense through two inverters, so the discharge runs
+  alongside the eq hold and stops as soon as sense falls.
+- rbl carries the other twelve half cells of a column with their word line
+  off, a 2 um precharge PMOS on pcb and 85 fF of the PDK's wire capacitor
+  (crbl, 0.43 of the 0.2 pF bitline). In this read path the real bitline
+  does not swing, so crbl is a time setting and not a charge ratio. It was
+  chosen so that the margin at sae meets the row below at ss and ff.
+- The detector (1.2 um PMOS over 0.3 um NMOS) trips above vdd/2, so rbl swings
+  less. The NMOS of the sae gate are 1.2 um instead of 0.6 um, because det
+  comes late in the read and sn must fall fast.
+
+The drawn read path, spice/readpath.spice, spice/chain.spice and the layout
+are unchanged. The second mode is a separate schematic variant.
+
+.. list-table:: Ports of the replica mode
+   :header-rows: 1
+
+   * - Block
+     - Ports
+   * - replica
+     - sense pcb det vdd vss (parameter crbl, default 85 fF)
+   * - chain_replica
+     - sense det sae eq vdd vss
+   * - readpath_replica
+     - cbl cblb sense pcb trim0..trim3 dl vdd vss
+
+The replica and chain_replica are listed as schematic cells in
+signoff/numsense.toml, and readpath_replica is included by the testbench.
+Its conveyor, trim and output buffer are the extracted cells. Nets between
+blocks have estimated wire loads, taken as the extracted read path less its
+three extracted blocks (A 2.4 fF, B 2.5 fF, sae 4.8 fF, eq 4.2 fF, cbl
+3.6 fF, cblb 3.4 fF, sense 3.9 fF), and the chain's inner nets carry the
+loads of the extracted chain.
+
+The testbench ``benches/replica_access.sp`` holds two copies of the column of
+``benches/readpath_access.sp`` (two cells, the bitline load at 0.2 pF, the
+column mux, 1 pF on dl) with the same timing. One copy has the drawn read
+path with its chain and the other the replica variant, and each copy has its
+own bench drivers. Both reads of each copy are timed after a precharge. The
+margin at sae is V(A) - V(B) toward the stored value at the moment sae crosses
+vdd/2, the worse of the two reads.
+
+.. list-table:: Rows of the replica mode
+   :header-rows: 1
+
+   * - Row
+     - Figure
+     - Limit
+   * - replica_access
+     - replica_access.t_access_ns
+     - at most 3.0 ns
+   * - replica_margin
+     - replica_access.sae_margin_v
+     - at least 23 mV
+
+The margin limit is the chain's own worst margin at sae (23.4 mV at ss), so
+at no corner does the replica mode decide on less signal than the signed-off
+chain does at its worst corner.
+
+.. list-table:: Replica mode against the chain (signoff sim of replica_access, five corners, commit 7af2bc6, mismatch off)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - sf
+     - fs
+   * - access, replica (ns)
+     - 1.668
+     - 2.911
+     - 1.144
+     - 2.164
+     - 2.068
+   * - access, chain (ns)
+     - 1.763
+     - 2.877
+     - 1.249
+     - 2.262
+     - 2.215
+   * - sense to sae, replica (ns)
+     - 0.597
+     - 1.112
+     - 0.399
+     - 0.788
+     - 0.744
+   * - sense to sae, chain (ns)
+     - 0.674
+     - 1.040
+     - 0.502
+     - 0.863
+     - 0.867
+   * - margin at sae, replica (mV)
+     - 29.7
+     - 25.8
+     - 25.8
+     - 27.8
+     - 26.5
+   * - margin at sae, chain (mV)
+     - 30.9
+     - 23.4
+     - 39.2
+     - 28.1
+     - 28.7
+
+The chain figures in the same run equal the readpath_access row of
+signoff/readpath.toml to 1 ps. The replica holds the margin at sae between
+25.8 and 29.7 mV, where the chain spreads from 23.4 to 39.2 mV. Its sae
+comes 2.79 times later at ss than at ff, against 2.07 for the chain. We read
+this as the cell current falling further from ff to ss than the drive of the
+chain's inverters, which was not measured on its own.
+The replica gives back the chain's surplus margin at the fast corners as
+access time (0.11 ns at ff, 0.15 ns at fs) and costs 34 ps at ss, where the
+access is 89 ps inside its limit. The higher of A and B at sae is at most
+78 mV with the replica and 92 mV with the chain (ff), far below the NMOS
+threshold of every corner.
+
+The replica is not drawn, it has had no mismatch run, and the macro does not
+use it yet. signoff/pending lists each of these.

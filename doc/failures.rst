@@ -311,3 +311,29 @@ Calibration controller flow
 - The check for drivers without parasitics then counted the seven dummy loads
   of the clock tree, whose outputs drive no net. OpenSTA gives the string NULL
   for a pin without a net, and that is what the check now compares.
+
+Replica timing
+--------------
+
+The runs named here are ``signoff sim`` of replica_access at the named
+corner on the working tree before commit b149daf, and ngspice on the deck
+that signoff wrote for that corner with crbl or one device width edited.
+
+- The first replica started its word line as eq fell, with 60 fF on rbl, a
+  0.6 um over 0.3 um detector and the chain's 0.6 um sae gate. Without wire
+  loads it fired sae 0.784 ns after sense at tt (chain 0.674 ns). Once the
+  wire loads estimated from the extracted read path were added it took
+  1.026 ns, and det to sae alone took 0.19 ns. The cause of that 0.24 ns
+  step was not isolated.
+- A 1.2 um detector pull-up and 30 fF brought tt to 0.870 ns, but ss took
+  1.480 ns from sense to sae and 3.256 ns of access, against the 3.0 ns
+  limit. At ss eq fell 0.631 ns after sense, the replica word line rose
+  0.166 ns later, rbl reached vdd/2 after another 0.248 ns, and det and the
+  sae gate took 0.43 ns. Every step of the replica came after the whole eq
+  hold. The word line now follows sense, so the discharge runs alongside
+  the eq hold. The 1.2 um sae gate NMOS took 45 ps off at tt, a run made with
+  the word line still on eq.
+- With the word line on sense and 80 fF on rbl, the margin at sae at ff was
+  22.6 mV (sae at 0.388 ns), below the chain's worst 23.4 mV. At 95 fF the
+  ff margin was 31.6 mV, but the ss access was 2.981 ns. The 85 fF that
+  stands gives 25.8 mV at ff and 2.911 ns at ss (commit 7af2bc6).
