@@ -131,6 +131,8 @@ signoff/numsense.limits.toml is the locked copy of the specification's rows, and
 | decoders | decoders.decode_errors | 0 | decoders and trim select |
 | break_before_make | decoders.precharge_after_deselect_ns | at least 0 ns | the precharge comes on only after the column is deselected (RV4) |
 | column_write, column_hold | column.write_ok, column.hold_ok | 1 | one column writes both values and the other cells hold |
+| replica_access | replica_access.t_access_ns | at most 3.0 ns | the replica-bitline timing mode, a schematic variant of the read path, meets the access limit (design notes, replica-bitline timing) |
+| replica_margin | replica_access.sae_margin_v | at least 23 mV | the replica fires sae on no less signal than the chain does at its worst corner |
 
 ## Planted faults
 
@@ -148,3 +150,5 @@ The chain fault moves the sense-to-sae delay, which the read path model will tak
 ## Not built or not met
 
 signoff/pending lists every row that is not met yet and every part of the specification that is not built yet, each with its reason. The real-number model's comparison bench, the controller's OpenROAD flow and the datasheet are not built yet, so their rows (model_access, flow_violations, flow_setup, flow_hold) are pending.
+
+The replica-bitline timing mode is a schematic variant beside the drawn read path, and the CI run named above predates it. Its layout, its use in the macro, a mismatch run and the crossings are open, each as a row of signoff/pending.
