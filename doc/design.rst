@@ -577,8 +577,9 @@ mode a replica column takes the place of the chain's build-up delay. Four half
 cells of the array (``halfcell``, inner node tied to vdd, so each always reads
 a 0) discharge a replica bitline rbl from vdd while sense is high. A skewed
 inverter detects the fall and its output det replaces d2 in the sae gate. The
-eq hold is the chain's own (two 0.18 um inverters and the eq gate), so the
-common-mode settling and ab_margin are unchanged.
+eq hold keeps the chain's two 0.18 um inverters and its eq gate. Note that d1
+no longer drives the build-up inverters, so eq falls slightly sooner, and
+ab_margin has not been measured in this mode.
 
 - The replica word line is sense through two inverters, so the discharge runs
   alongside the eq hold and stops as soon as sense falls.
@@ -621,6 +622,10 @@ path with its chain and the other the replica variant, and each copy has its
 own bench drivers. Both reads of each copy are timed after a precharge. The
 margin at sae is V(A) - V(B) toward the stored value at the moment sae crosses
 vdd/2, the worse of the two reads.
+
+A run takes 22 to 26 CPU-s at each of the five corners (user and system time
+of ``signoff sim`` at one corner, of which ngspice's analysis is 18 to 21 s),
+so the bench adds about 2 CPU-minutes to CI.
 
 .. list-table:: Rows of the replica mode
    :header-rows: 1
@@ -697,5 +702,139 @@ access is 89 ps inside its limit. The higher of A and B at sae is at most
 78 mV with the replica and 92 mV with the chain (ff), far below the NMOS
 threshold of every corner.
 
-The replica is not drawn, it has had no mismatch run, and the macro does not
-use it yet. signoff/pending lists each of these.
+A mismatch run of 10 samples at ss and at ff (signoff sim of a scratch copy of
+signoff/numsense.toml with samples = 10 on both rows, commit 1eb990e) shows
+the replica's own spread. Every device of both copies takes its draw, so the
+margin also carries the offset of each conveyor.
+
+.. list-table:: Ten mismatch samples a corner (mean, sigma, worst sample)
+   :header-rows: 1
+
+   * - Figure
+     - ss
+     - ff
+   * - sense to sae, replica (ns)
+     - 1.106, 0.030, 1.148
+     - 0.399, 0.006, 0.409
+   * - sense to sae, chain (ns)
+     - 1.034, 0.019, 1.069
+     - 0.500, 0.007, 0.511
+   * - access, replica (ns)
+     - 2.902, 0.040, 2.979
+     - 1.146, 0.009, 1.158
+   * - access, chain (ns)
+     - 2.889, 0.040, 2.934
+     - 1.249, 0.008, 1.264
+   * - margin at sae, replica (mV)
+     - 24.3, 2.5, 20.2
+     - 24.3, 3.3, 19.4
+   * - margin at sae, chain (mV)
+     - 19.3, 2.9, 14.1
+     - 36.9, 1.6, 35.1
+
+Six of the twenty samples fall below the 23 mV of replica_margin, which is
+held without mismatch like ab_margin. The chain falls lower still at ss
+(14.1 mV), so the replica mode is no worse than the chain under mismatch
+either. The replica's sae time spreads half as much again as the chain's at
+ss, and its worst sample reads 2.979 ns of access there, 21 ps inside the
+limit.
+
+The testbench also ran once, outside CI, at the eleven corners of the
+crossings note. Both rows hold at every one of them.
+
+.. list-table:: Replica mode at the crossing corners of crossings/crossings.toml (signoff sim of replica_access, commit 583e2fa, mismatch off)
+   :header-rows: 1
+
+   * - Corner
+     - access, replica (ns)
+     - access, chain (ns)
+     - sense to sae, replica (ns)
+     - sense to sae, chain (ns)
+     - margin, replica (mV)
+     - margin, chain (mV)
+   * - ff_low
+     - 1.611
+     - 1.751
+     - 0.553
+     - 0.679
+     - 23.4
+     - 29.9
+   * - ss_bcs
+     - 2.740
+     - 2.841
+     - 0.976
+     - 1.040
+     - 24.7
+     - 23.5
+   * - ff_wcs
+     - 1.185
+     - 1.242
+     - 0.450
+     - 0.502
+     - 34.3
+     - 39.3
+   * - sf_wcs
+     - 2.215
+     - 2.262
+     - 0.837
+     - 0.863
+     - 29.9
+     - 28.2
+   * - fs_wcs
+     - 2.111
+     - 2.210
+     - 0.789
+     - 0.867
+     - 28.3
+     - 28.8
+   * - tt_low
+     - 2.141
+     - 2.240
+     - 0.763
+     - 0.837
+     - 26.7
+     - 26.5
+   * - tt_high
+     - 1.369
+     - 1.456
+     - 0.494
+     - 0.568
+     - 32.8
+     - 35.3
+   * - tt_cold
+     - 1.637
+     - 1.705
+     - 0.587
+     - 0.637
+     - 30.7
+     - 30.2
+   * - tt_hot
+     - 1.689
+     - 1.805
+     - 0.612
+     - 0.712
+     - 29.5
+     - 32.9
+   * - sf_cold
+     - 2.211
+     - 2.240
+     - 0.814
+     - 0.813
+     - 29.6
+     - 25.9
+   * - fs_cold
+     - 2.107
+     - 2.196
+     - 0.741
+     - 0.804
+     - 26.9
+     - 26.1
+
+The replica's wire capacitor follows the passives corner while its cells
+follow the transistors, so the passives move it apart from the chain. With
+fast passives at ss (ss_bcs) its sae comes 0.14 ns sooner than at ss, and
+with slow passives at ff (ff_wcs) 0.05 ns later than at ff. Its lowest
+margin is 23.4 mV at ff_low, where the fast cells meet the low supply.
+
+The replica is not drawn and the macro does not use it yet. signoff/pending
+lists each of these.

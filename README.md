@@ -151,4 +151,4 @@ The chain fault moves the sense-to-sae delay, which the read path model will tak
 
 signoff/pending lists every row that is not met yet and every part of the specification that is not built yet, each with its reason. The real-number model's comparison bench, the controller's OpenROAD flow and the datasheet are not built yet, so their rows (model_access, flow_violations, flow_setup, flow_hold) are pending.
 
-The replica-bitline timing mode is a schematic variant beside the drawn read path, and the CI run named above predates it. Its layout, its use in the macro, a mismatch run and the crossings are open, each as a row of signoff/pending.
+The replica-bitline timing mode is a schematic variant beside the drawn read path, and the CI run named above predates it. Its layout, its use in the macro and a mismatch row are open, each as a row of signoff/pending.
