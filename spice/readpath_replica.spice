@@ -16,6 +16,6 @@ xweq eq vss cparasitic c=4.2f
 xwcbl cbl vss cparasitic c=3.6f
 xwcblb cblb vss cparasitic c=3.4f
 xwsense sense vss cparasitic c=3.9f
-xwdet det vss cparasitic c=3f
+xwdet det vss cparasitic c=3f  ; estimate for a replica placed beside the chain
 
 .ends readpath_replica
