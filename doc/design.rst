@@ -628,3 +628,274 @@ A second run on commit 3502224 gave the same three figures in 94.3 s of CPU
 time. The flow's own final report, with both corners in one session, gave 0.358 ns
 of setup and 0.078 ns of hold slack on the same database. doc/calibration_flow.png
 shows the routed layout (``make doc/calibration_flow.png`` after ``make flow``).
+
+Replica-bitline timing (schematic only)
+---------------------------------------
+
+The chain fires sae a fixed number of inverter delays after sense, so it
+fires on whatever signal the cell current has built by then. In the second
+mode a replica column takes the place of the chain's build-up delay. Four half
+cells of the array (``halfcell``, inner node tied to vdd, so each always reads
+a 0) discharge a replica bitline rbl from vdd while sense is high. A skewed
+inverter detects the fall and its output det replaces d2 in the sae gate. The
+eq hold keeps the chain's two 0.18 um inverters and its eq gate. Note that d1
+no longer drives the build-up inverters, so eq falls slightly sooner, and
+ab_margin has not been measured in this mode.
+
+- The replica word line is sense through two inverters, so the discharge runs
+  alongside the eq hold and stops as soon as sense falls.
+- rbl carries the other twelve half cells of a column with their word line
+  off, a 2 um precharge PMOS on pcb and 85 fF of the PDK's wire capacitor
+  (crbl, 0.43 of the 0.2 pF bitline). In this read path the real bitline
+  does not swing, so crbl is a time setting and not a charge ratio. It was
+  chosen so that the margin at sae meets the row below at ss and ff.
+- The detector (1.2 um PMOS over 0.3 um NMOS) trips above vdd/2, so rbl swings
+  less. The NMOS of the sae gate are 1.2 um instead of 0.6 um, because det
+  comes late in the read and sn must fall fast.
+
+The drawn read path, spice/readpath.spice, spice/chain.spice and the layout
+are unchanged. The second mode is a separate schematic variant.
+
+.. list-table:: Ports of the replica mode
+   :header-rows: 1
+
+   * - Block
+     - Ports
+   * - replica
+     - sense pcb det vdd vss (parameter crbl, default 85 fF)
+   * - chain_replica
+     - sense det sae eq vdd vss
+   * - readpath_replica
+     - cbl cblb sense pcb trim0..trim3 dl vdd vss
+
+The replica and chain_replica are listed as schematic cells in
+signoff/numsense.toml, and readpath_replica is included by the testbench.
+Its conveyor, trim and output buffer are the extracted cells. Nets between
+blocks have estimated wire loads, taken as the extracted read path less its
+three extracted blocks (A 2.4 fF, B 2.5 fF, sae 4.8 fF, eq 4.2 fF, cbl
+3.6 fF, cblb 3.4 fF, sense 3.9 fF), and the chain's inner nets carry the
+loads of the extracted chain.
+
+The testbench ``benches/replica_access.sp`` holds two copies of the column of
+``benches/readpath_access.sp`` (two cells, the bitline load at 0.2 pF, the
+column mux, 1 pF on dl) with the same timing. One copy has the drawn read
+path with its chain and the other the replica variant, and each copy has its
+own bench drivers. Both reads of each copy are timed after a precharge. The
+margin at sae is V(A) - V(B) toward the stored value at the moment sae crosses
+vdd/2, the worse of the two reads.
+
+A run takes 22 to 26 CPU-s at each of the five corners (user and system time
+of ``signoff sim`` at one corner, of which ngspice's analysis is 18 to 21 s),
+so the bench adds about 2 CPU-minutes to CI.
+
+.. list-table:: Rows of the replica mode
+   :header-rows: 1
+
+   * - Row
+     - Figure
+     - Limit
+   * - replica_access
+     - replica_access.t_access_ns
+     - at most 3.0 ns
+   * - replica_margin
+     - replica_access.sae_margin_v
+     - at least 23 mV
+
+The margin limit is the chain's own worst margin at sae (23.4 mV at ss), so
+at no corner does the replica mode decide on less signal than the signed-off
+chain does at its worst corner.
+
+.. list-table:: Replica mode against the chain (signoff sim of replica_access, five corners, commit 7af2bc6, mismatch off)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - sf
+     - fs
+   * - access, replica (ns)
+     - 1.668
+     - 2.911
+     - 1.144
+     - 2.164
+     - 2.068
+   * - access, chain (ns)
+     - 1.763
+     - 2.877
+     - 1.249
+     - 2.262
+     - 2.215
+   * - sense to sae, replica (ns)
+     - 0.597
+     - 1.112
+     - 0.399
+     - 0.788
+     - 0.744
+   * - sense to sae, chain (ns)
+     - 0.674
+     - 1.040
+     - 0.502
+     - 0.863
+     - 0.867
+   * - margin at sae, replica (mV)
+     - 29.7
+     - 25.8
+     - 25.8
+     - 27.8
+     - 26.5
+   * - margin at sae, chain (mV)
+     - 30.9
+     - 23.4
+     - 39.2
+     - 28.1
+     - 28.7
+
+The chain figures in the same run equal the readpath_access row of
+signoff/readpath.toml to 1 ps. The replica holds the margin at sae between
+25.8 and 29.7 mV, where the chain spreads from 23.4 to 39.2 mV. Its sae
+comes 2.79 times later at ss than at ff, against 2.07 for the chain. We read
+this as the cell current falling further from ff to ss than the drive of the
+chain's inverters, which was not measured on its own.
+The replica gives back the chain's surplus margin at the fast corners as
+access time (0.11 ns at ff, 0.15 ns at fs) and costs 34 ps at ss, where the
+access is 89 ps inside its limit. The higher of A and B at sae is at most
+78 mV with the replica and 92 mV with the chain (ff), far below the NMOS
+threshold of every corner.
+
+A mismatch run of 10 samples at ss and at ff (signoff sim of a scratch copy of
+signoff/numsense.toml with samples = 10 on both rows, commit 1eb990e) shows
+the replica's own spread. Every device of both copies takes its draw, so the
+margin also carries the offset of each conveyor.
+
+.. list-table:: Ten mismatch samples a corner (mean, sigma, worst sample)
+   :header-rows: 1
+
+   * - Figure
+     - ss
+     - ff
+   * - sense to sae, replica (ns)
+     - 1.106, 0.030, 1.148
+     - 0.399, 0.006, 0.409
+   * - sense to sae, chain (ns)
+     - 1.034, 0.019, 1.069
+     - 0.500, 0.007, 0.511
+   * - access, replica (ns)
+     - 2.902, 0.040, 2.979
+     - 1.146, 0.009, 1.158
+   * - access, chain (ns)
+     - 2.889, 0.040, 2.934
+     - 1.249, 0.008, 1.264
+   * - margin at sae, replica (mV)
+     - 24.3, 2.5, 20.2
+     - 24.3, 3.3, 19.4
+   * - margin at sae, chain (mV)
+     - 19.3, 2.9, 14.1
+     - 36.9, 1.6, 35.1
+
+Six of the twenty samples fall below the 23 mV of replica_margin, which is
+held without mismatch like ab_margin. The chain falls lower still at ss
+(14.1 mV), so the replica mode is no worse than the chain under mismatch
+either. The replica's sae time spreads half as much again as the chain's at
+ss, and its worst sample reads 2.979 ns of access there, 21 ps inside the
+limit.
+
+The testbench also ran once, outside CI, at the eleven corners of the
+crossings note. Both rows hold at every one of them.
+
+.. list-table:: Replica mode at the crossing corners of crossings/crossings.toml (signoff sim of replica_access, commit 583e2fa, mismatch off)
+   :header-rows: 1
+
+   * - Corner
+     - access, replica (ns)
+     - access, chain (ns)
+     - sense to sae, replica (ns)
+     - sense to sae, chain (ns)
+     - margin, replica (mV)
+     - margin, chain (mV)
+   * - ff_low
+     - 1.611
+     - 1.751
+     - 0.553
+     - 0.679
+     - 23.4
+     - 29.9
+   * - ss_bcs
+     - 2.740
+     - 2.841
+     - 0.976
+     - 1.040
+     - 24.7
+     - 23.5
+   * - ff_wcs
+     - 1.185
+     - 1.242
+     - 0.450
+     - 0.502
+     - 34.3
+     - 39.3
+   * - sf_wcs
+     - 2.215
+     - 2.262
+     - 0.837
+     - 0.863
+     - 29.9
+     - 28.2
+   * - fs_wcs
+     - 2.111
+     - 2.210
+     - 0.789
+     - 0.867
+     - 28.3
+     - 28.8
+   * - tt_low
+     - 2.141
+     - 2.240
+     - 0.763
+     - 0.837
+     - 26.7
+     - 26.5
+   * - tt_high
+     - 1.369
+     - 1.456
+     - 0.494
+     - 0.568
+     - 32.8
+     - 35.3
+   * - tt_cold
+     - 1.637
+     - 1.705
+     - 0.587
+     - 0.637
+     - 30.7
+     - 30.2
+   * - tt_hot
+     - 1.689
+     - 1.805
+     - 0.612
+     - 0.712
+     - 29.5
+     - 32.9
+   * - sf_cold
+     - 2.211
+     - 2.240
+     - 0.814
+     - 0.813
+     - 29.6
+     - 25.9
+   * - fs_cold
+     - 2.107
+     - 2.196
+     - 0.741
+     - 0.804
+     - 26.9
+     - 26.1
+
+The replica's wire capacitor follows the passives corner while its cells
+follow the transistors, so the passives move it apart from the chain. With
+fast passives at ss (ss_bcs) its sae comes 0.14 ns sooner than at ss, and
+with slow passives at ff (ff_wcs) 0.05 ns later than at ff. Its lowest
+margin is 23.4 mV at ff_low, where the fast cells meet the low supply.
+
+The replica is not drawn and the macro does not use it yet. signoff/pending
+lists each of these.
