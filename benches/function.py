@@ -1,4 +1,5 @@
 import os
+import subprocess
 import sys
 import time
 from pathlib import Path
@@ -7,7 +8,7 @@ from numsense import MeasureError
 from numsense.biterrors import bit_errors, classify
 from numsense.edges import Read, access_time, index_at
 from numsense.ngspice import Session, SimulationError
-from numsense.search import final_code, next_code
+from numsense.search import final_code, trial_codes
 
 ROOT = Path(__file__).resolve().parent.parent
 ROWS = (0, 7, 8, 15)
@@ -15,26 +16,32 @@ PATHS = 4
 READ_NS, WRITE_NS, IDLE_NS = 5.0, 3.0, 5.0
 EDGE_NS = 0.05
 START_NS = 2.0
-INPUTS = ["clk", "re", "we", "wloff", "ovr_en"] + [f"a{bit}" for bit in range(6)] + [f"din{bit}" for bit in range(PATHS)]
+RESET_NS = 1.0
+DELAY_PS = 10            # adc bridges and the controller's outputs
+SEARCH_CYCLES = 8
+INPUTS = ["clk", "user_re", "we", "ovr_en", "cal_start"] + [f"a{bit}" for bit in range(6)] + [f"din{bit}" for bit in range(PATHS)]
+CONTROLLER_IN = ["clk", "rst_n", "cal_start", "user_re"] + [f"dl{j}" for j in reversed(range(PATHS))]
+CONTROLLER_OUT = [f"cal_code{bit}" for bit in reversed(range(16))] + ["re", "wloff", "cal_busy", "cal_done"]
+DRIVEN = [f"cal_code{bit}" for bit in range(16)] + ["re", "wloff"]
 
 
 class Schedule:
     """Cycles of the bench, each starting on the rising clock edge. Inputs for a cycle change on the falling
-    edge before it, as the macro's input timing asks."""
+    edge before it, as the macro's input timing asks. In a search cycle the controller drives re and wloff."""
 
     def __init__(self):
         self.cycles = []
 
-    def add(self, kind, row=0, column=0, value=0, wloff=0, override=0):
+    def add(self, kind, row=0, column=0, value=0, search=0, override=0, start_search=0):
         length = {"read": READ_NS, "write": WRITE_NS, "idle": IDLE_NS}[kind]
         start = self.cycles[-1]["end"] if self.cycles else START_NS
-        self.cycles.append(dict(kind=kind, row=row, column=column, value=value, wloff=wloff, override=override,
-                                start=start, end=start + length))
+        self.cycles.append(dict(kind=kind, row=row, column=column, value=value, search=search, override=override,
+                                start_search=start_search, start=start, end=start + length))
 
     def levels(self, cycle):
         address = cycle["column"] | cycle["row"] << 2
-        level = {"re": int(cycle["kind"] == "read"), "we": int(cycle["kind"] == "write"),
-                 "wloff": cycle["wloff"], "ovr_en": cycle["override"]}
+        level = {"user_re": int(cycle["kind"] == "read" and not cycle["search"]), "we": int(cycle["kind"] == "write"),
+                 "ovr_en": cycle["override"], "cal_start": cycle["start_search"]}
         level |= {f"a{bit}": address >> bit & 1 for bit in range(6)}
         level |= {f"din{bit}": cycle["value"] for bit in range(PATHS)}
         return level
@@ -58,9 +65,13 @@ class Schedule:
 
 def build_schedule():
     schedule = Schedule()
-    for _ in range(4):
-        schedule.add("read", wloff=1)
-        schedule.add("idle", wloff=1)
+
+    # The controller starts on the falling edge of the first cycle, so cal_start is held over the first
+    # search read to keep its fall away from that edge.
+    schedule.add("idle", start_search=1)
+    for trial in range(4):
+        schedule.add("read", search=1, start_search=int(trial == 0))
+        schedule.add("idle", search=1)
     expected = []
     for pattern in (0, 1):
         for column in range(4):
@@ -73,18 +84,31 @@ def build_schedule():
     return schedule, expected
 
 
-def deck(schedule, vdd):
+def deck(schedule, vdd, image):
     lines = ["* array", f'.include "{os.environ["SIGNOFF_HEADER"]}"', f'.include "{os.environ["SIGNOFF_NETLIST"]}"']
     lines += [f'.include "{ROOT}/spice/{name}.spice"' for name in ("numsense", "array", "bitcell")]
     lines += [f'.include "{ROOT}/benches/drivers.spice"', "", f"vdd vdd 0 {vdd}", ""]
 
     lines += ["* INPUTS"]
-    for name, points in schedule.waveforms(vdd).items():
+    waves = schedule.waveforms(vdd) | {"rst_n": [(0, 0), (RESET_NS, 0), (RESET_NS + EDGE_NS, vdd)]}
+    for name, points in waves.items():
         pwl = " ".join(f"{t:.3f}n {v:.4g}" for t, v in points)
         lines += [f"v{name} {name}_in 0 pwl({pwl})", f"xd{name} {name}_in {name} vdd 0 benchdrive"]
-    for bus in ("cal_code", "ovr_code"):
-        for bit in range(16):
-            lines += [f"v{bus}{bit} {bus}{bit}_in 0 dc 0", f"xd{bus}{bit} {bus}{bit}_in {bus}{bit} vdd 0 benchdrive"]
+    for bit in range(16):
+        lines += [f"vovr_code{bit} ovr_code{bit}_in 0 dc 0", f"xdovr_code{bit} ovr_code{bit}_in ovr_code{bit} vdd 0 benchdrive"]
+    lines += [""]
+
+    # CALIBRATION CONTROLLER
+    # numsense_cal runs in Icarus inside this run. Its outputs reach the macro through the bench drivers,
+    # and the bridges and the controller get short delays in place of XSPICE's 1 ns defaults.
+    lines += ["* CALIBRATION CONTROLLER"]
+    lines += [f"aadc [{' '.join(CONTROLLER_IN)}] [{' '.join(f'd_{name}' for name in CONTROLLER_IN)}] tologic",
+              f".model tologic adc_bridge in_low={vdd / 2:.4g} in_high={vdd / 2:.4g} rise_delay={DELAY_PS}p fall_delay={DELAY_PS}p",
+              f"acal [{' '.join(f'd_{name}' for name in CONTROLLER_IN)}] [{' '.join(f'd_{name}' for name in CONTROLLER_OUT)}] controller",
+              f'.model controller d_cosim simulation="ivlng" sim_args=["{image}"] delay={DELAY_PS}p',
+              f"adac [{' '.join(f'd_{name}' for name in CONTROLLER_OUT)}] [{' '.join(f'{name}_in' for name in CONTROLLER_OUT)}] toanalog",
+              f".model toanalog dac_bridge out_low=0 out_high={vdd} out_undef={vdd / 2:.4g} t_rise={EDGE_NS}n t_fall={EDGE_NS}n"]
+    lines += [f"xd{name} {name}_in {name} vdd 0 benchdrive" for name in DRIVEN]
     lines += [""]
 
     lines += ["* MACRO AND LOADS"]
@@ -97,22 +121,60 @@ def deck(schedule, vdd):
     lines += [f".ic v(xtop.xarray.xr{row}c{column}.q)=0 v(xtop.xarray.xr{row}c{column}.qb)={vdd}"
               for row in range(16) for column in range(16)]
     saved = [f"v(dl{j})" for j in range(PATHS)] + [f"v(xtop.csb{k})" for k in range(4)] + ["v(clk)"]
+    saved += [f"v(cal_code{bit})" for bit in range(16)] + ["v(cal_busy_in)", "v(cal_done_in)"]
     lines += [f".save {' '.join(saved)}", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def sample(session, at_ns):
-    index = index_at(session.vector("time"), at_ns * 1e-9)
-    return [session.vector(f"v(dl{j})")[index] for j in range(PATHS)]
+def compile_controller(folder):
+    image = folder / "cal_cosim.vvp"
+    command = ["iverilog", "-g2012", "-o", str(image), str(ROOT / "benches/cal_cosim.sv"), str(ROOT / "rtl/numsense_cal.sv")]
+    result = subprocess.run(command, capture_output=True, text=True)
+    (folder / "cal_cosim_compile.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0 or not image.is_file():
+        raise SimulationError(f"iverilog exited with {result.returncode}: {result.stderr.strip()[:300]}")
+    return image
+
+
+def level_at(time_axis, wave, at_ns):
+    return wave[index_at(time_axis, at_ns * 1e-9)]
+
+
+def bus_code(levels, vdd):
+    """Trim code from the four bit levels of one read path, lowest bit first."""
+    if len(levels) != 4:
+        raise MeasureError(f"{len(levels)} code bits, expected 4")
+    bits = [classify(level, vdd) for level in levels]
+    if None in bits:
+        raise MeasureError(f"code bit between the logic levels: {', '.join(f'{level:.3f} V' for level in levels)}")
+    return sum(bit << index for index, bit in enumerate(bits))
+
+
+def expected_codes(decisions):
+    """Codes of the reference search for one read path, from its four decisions (dl at code 0 first): the code
+    of each of the four reads, then the final code."""
+    if len(decisions) != 4:
+        raise MeasureError(f"{len(decisions)} decisions, the search takes 4")
+    first, trials = decisions[0], decisions[1:]
+    return trial_codes(first, trials) + [final_code(first, trials)]
+
+
+def search_mismatches(found, decisions):
+    """Read paths whose controller codes (the code of each read, then the final one) differ from the reference
+    search on the same decisions."""
+    if len(found) != len(decisions) or not found:
+        raise MeasureError(f"codes of {len(found)} read paths against decisions of {len(decisions)}")
+    return sum(list(codes) != expected_codes(path) for codes, path in zip(found, decisions))
 
 
 def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    folder = Path(os.environ.get("SIGNOFF_DIR", ".")).resolve()
     vdd = float(os.environ["SIGNOFF_VDD"])
     started = time.process_time()
     schedule, expected = build_schedule()
+    image = compile_controller(folder)
     path = folder / "array.sp"
-    path.write_text(deck(schedule, vdd))
+    path.write_text(deck(schedule, vdd, image))
 
     session = Session()
     session.load(path)
@@ -123,28 +185,40 @@ def main():
     stop_ns = schedule.cycles[-1]["end"] + 0.2
 
     # SEARCH
-    # Each read's decision is sampled as the following idle cycle starts, and the next code is applied on that
-    # idle cycle's falling edge, so a code never changes while a read uses it.
+    # The run stops 1 ns after the falling edge that should end the search, well before the first override
+    # read, and the controller's codes are copied to ovr_code from there.
+    search = schedule.cycles[1:1 + SEARCH_CYCLES]
+    reads, idles = search[0::2], search[1::2]
+    end_ns = (idles[-1]["start"] + idles[-1]["end"]) / 2 + 1.0
+    session.command(f"stop when time > {end_ns}n")
+    session.command(f"tran 200p {stop_ns}n 0 200p uic")
+    session.command("delete all")
+    print(f"search done at {end_ns:.1f} ns, {time.process_time() - started:.0f} s", file=sys.stderr)
+
+    time_axis = session.vector("time")
+    busy, done = session.vector("v(cal_busy_in)"), session.vector("v(cal_done_in)")
+    if classify(level_at(time_axis, busy, reads[0]["start"]), vdd) != 1:
+        raise SimulationError("cal_busy is not high in the first search read, so the controller did not start")
+    if classify(done[-1], vdd) != 1 or classify(busy[-1], vdd) != 0:
+        raise SimulationError(f"the controller did not raise cal_done within its {SEARCH_CYCLES} cycles "
+                              f"(cal_done {done[-1]:.3f} V, cal_busy {busy[-1]:.3f} V at {end_ns:.1f} ns)")
+
     decisions = [[] for _ in range(PATHS)]
-    codes = [0] * PATHS
-    for trial in range(4):
-        idle = schedule.cycles[2 * trial + 1]
-        change_ns = (idle["start"] + idle["end"]) / 2
-        session.command(f"stop when time > {change_ns}n")
-        session.command(f"tran 200p {stop_ns}n 0 200p uic" if trial == 0 else "resume")
-        session.command("delete all")
-        print(f"search trial {trial} done at {change_ns:.1f} ns, {time.process_time() - started:.0f} s", file=sys.stderr)
-        levels = sample(session, idle["start"])
-        for j, level in enumerate(levels):
-            if 0.3 * vdd < level < 0.7 * vdd:
+    for trial, idle in enumerate(idles):
+        for j in range(PATHS):
+            level = level_at(time_axis, session.vector(f"v(dl{j})"), idle["start"])
+            if classify(level, vdd) is None:
                 raise SimulationError(f"read path {j} is undecided in search trial {trial} ({level:.3f} V)")
-            decisions[j].append(int(level > vdd / 2))
-            at_zero, trials = decisions[j][0], decisions[j][1:]
-            codes[j] = next_code(at_zero, trials) if trial < 3 else final_code(at_zero, trials)
-        bus = "cal_code" if trial < 3 else "ovr_code"
-        for j, code in enumerate(codes):
-            for bit in range(4):
-                session.command(f"alter v{bus}{4 * j + bit} dc = {vdd if code >> bit & 1 else 0}")
+            decisions[j].append(classify(level, vdd))
+    bits = [session.vector(f"v(cal_code{bit})") for bit in range(16)]
+    found = []
+    for j in range(PATHS):
+        times = [read["start"] for read in reads] + [end_ns]
+        found.append([bus_code([level_at(time_axis, bits[4 * j + bit], at) for bit in range(4)], vdd) for at in times])
+    codes = [path[-1] for path in found]
+    for j, code in enumerate(codes):
+        for bit in range(4):
+            session.command(f"alter vovr_code{4 * j + bit} dc = {vdd if code >> bit & 1 else 0}")
     session.command("resume")
 
     # READS
@@ -155,6 +229,7 @@ def main():
         for row in zip(time_axis, *waves.values()):
             file.write(" ".join(f"{value:.6e}" for value in row) + "\n")
     judge(schedule, expected, codes, time_axis, waves, vdd)
+    print(f"search_mismatches = {search_mismatches(found, decisions)}")
     print(f"cpu_s = {time.process_time() - started:.1f}")
 
 

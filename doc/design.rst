@@ -157,8 +157,8 @@ the decision is held in the output latch and not sampled on the falling edge.
 During calibration the trim code that the read path uses (cal_code, or
 ovr_code with ovr_en high) and wloff must also change only on a falling edge,
 and the read that follows a code change must leave one idle cycle before
-it in which dl of the last decision is sampled. The array testbench drives
-its codes this way.
+it in which dl of the last decision is sampled. The calibration controller
+follows this timing.
 
 Calibration controller
 ----------------------
@@ -236,6 +236,46 @@ assertion of rst_n, through its release and the first search, with dl
 unknown until the first read. ``make calibration`` runs the same controller
 on 1,000 drawn offsets a corner, and the note on calibration gives the
 result.
+
+Controller in the whole-macro testbench
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The array testbench (``benches/function.py``) runs the controller's RTL
+inside its ngspice run, in Icarus through the XSPICE d_cosim model. The
+testbench compiles ``benches/cal_cosim.sv`` and ``rtl/numsense_cal.sv`` with
+``iverilog -g2012`` into its run folder first. cal_cosim packs the ports into
+one input and one output vector, and it also holds the one line that stands
+for the user's wiring: the macro's re is cal_re while cal_busy is high and
+the testbench's own re otherwise.
+
+.. list-table:: Signals between the macro and the controller
+   :header-rows: 1
+
+   * - Signal
+     - Path
+   * - clk, dl0 to dl3, rst_n, cal_start, user re
+     - adc bridges at vdd/2, 10 ps delay
+   * - cal_code0 to cal_code15, re, wloff
+     - controller output delay 10 ps, dac bridges with 50 ps edges, then the
+       bench drivers into the macro pins
+   * - cal_busy, cal_done
+     - dac bridges only, saved for the checks
+
+The run holds rst_n low for its first nanosecond and cal_start high from the
+start to the second falling edge, so the search starts on the falling edge
+of the first clock cycle. It then takes the eight cycles of the search (read and idle, four
+times) with every word line off. The run stops 1 ns after the falling edge
+that should end the search. The testbench fails there unless cal_busy was
+high in the first search read and cal_done is high with cal_busy low. It
+copies the final code from the cal_code nets to ovr_code and resumes, so the
+writes and reads that follow go through the override pins as before.
+
+The Python search (``numsense/search.py``) is kept as a reference. From dl
+at the rising edges that start the idle cycles, the same edges at which the
+controller samples, it computes the code of each of the four reads and the
+final code. search_mismatches counts the read paths on which any of these
+differs from the cal_code nets at the start of each read and at the stop,
+and the project row array_search holds it to 0.
 
 Changes to the block ports
 --------------------------

@@ -1,6 +1,9 @@
 import sys
 
+import pytest
 from conftest import ROOT
+
+from numsense import InputError, MeasureError
 
 sys.path.insert(0, str(ROOT / "benches"))
 import function as bench  # noqa: E402
@@ -31,12 +34,22 @@ def test_each_column_read_first_follows_an_opposite_write_elsewhere():
             assert before["value"] != cycle["value"]
 
 
-def test_search_reads_have_word_lines_off_and_an_idle_cycle_after():
+def test_search_is_four_reads_each_followed_by_an_idle_cycle():
     schedule, _ = bench.build_schedule()
-    search = schedule.cycles[:8]
+    search = schedule.cycles[1:1 + bench.SEARCH_CYCLES]
     assert [cycle["kind"] for cycle in search] == ["read", "idle"] * 4
-    assert all(cycle["wloff"] for cycle in search)
+    assert all(cycle["search"] for cycle in search)
+    assert not any(cycle["search"] for cycle in schedule.cycles[1 + bench.SEARCH_CYCLES:])
     assert all(cycle["column"] == 0 for cycle in search)
+
+
+def test_controller_owns_re_through_the_search():
+    schedule, _ = bench.build_schedule()
+    levels = [schedule.levels(cycle) for cycle in schedule.cycles]
+    assert not any(level["user_re"] for level, cycle in zip(levels, schedule.cycles) if cycle["search"])
+    assert [level["cal_start"] for level in levels[:4]] == [1, 1, 0, 0]
+    assert not any(level["cal_start"] for level in levels[2:])
+    assert schedule.cycles[0]["kind"] == "idle" and not schedule.cycles[0]["search"]
 
 
 def test_inputs_change_only_while_the_clock_is_low():
@@ -84,3 +97,59 @@ def test_judge_counts_a_wrong_read_on_every_path(capsys):
     schedule, expected, time, waves = synthetic(1.5, wrong=5)
     bench.judge(schedule, expected, [0] * 4, time, waves, VDD)
     assert figures(capsys.readouterr().out)["bit_errors"] == 4
+
+
+def test_bus_code_takes_the_lowest_bit_first():
+    assert bench.bus_code([VDD, 0, 0, 0], VDD) == 1
+    assert bench.bus_code([0, 0, 0, VDD], VDD) == 8
+    assert bench.bus_code([VDD, 0.02, 0.01, 0.95 * VDD], VDD) == 9
+
+
+def test_bus_code_refuses_an_undecided_bit_or_a_short_bus():
+    with pytest.raises(MeasureError):
+        bench.bus_code([VDD, VDD / 2, 0, 0], VDD)
+    with pytest.raises(MeasureError):
+        bench.bus_code([VDD, 0, 0], VDD)
+
+
+def test_expected_codes_follow_the_search_on_both_sides():
+    assert bench.expected_codes([1, 1, 1, 1]) == [0, 4, 6, 7, 7]
+    assert bench.expected_codes([1, 0, 0, 0]) == [0, 4, 2, 1, 0]
+    assert bench.expected_codes([0, 0, 0, 0]) == [0, 12, 14, 15, 15]
+    assert bench.expected_codes([0, 1, 0, 1]) == [0, 12, 10, 11, 10]
+
+
+def test_search_mismatches_counts_paths_that_differ():
+    decisions = [[1, 1, 1, 1], [0, 1, 0, 1], [1, 0, 0, 0], [0, 0, 0, 0]]
+    found = [bench.expected_codes(path) for path in decisions]
+    assert bench.search_mismatches(found, decisions) == 0
+    found[1] = [0, 12, 10, 11, 11]
+    assert bench.search_mismatches(found, decisions) == 1
+    found[3] = [0, 4, 6, 7, 7]
+    assert bench.search_mismatches(found, decisions) == 2
+    assert bench.search_mismatches(found[::-1], decisions[::-1]) == 2
+
+
+def test_search_mismatches_refuses_garbled_decisions():
+    with pytest.raises(MeasureError):
+        bench.search_mismatches([[0, 4, 6, 7, 7]], [[1, 1, 1, 1], [0, 0, 0, 0]])
+    with pytest.raises(MeasureError):
+        bench.search_mismatches([[0, 4, 6, 7, 7]], [[1, 1, 1]])
+    with pytest.raises(InputError):
+        bench.search_mismatches([[0, 4, 6, 7, 7]], [[1, 2, 1, 1]])
+
+
+def test_controller_bridges_follow_the_wrapper_vectors(monkeypatch, tmp_path):
+    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
+    schedule, _ = bench.build_schedule()
+    lines = bench.deck(schedule, VDD, tmp_path / "cal_cosim.vvp").splitlines()
+    bridge = next(line for line in lines if line.startswith("acal "))
+    inputs, outputs = [part.split("]")[0].split() for part in bridge.split("[")[1:]]
+    assert inputs == ["d_clk", "d_rst_n", "d_cal_start", "d_user_re", "d_dl3", "d_dl2", "d_dl1", "d_dl0"]
+    assert outputs[0] == "d_cal_code15" and outputs[15] == "d_cal_code0"
+    assert outputs[16:] == ["d_re", "d_wloff", "d_cal_busy", "d_cal_done"]
+    wrapper = (ROOT / "benches/cal_cosim.sv").read_text()
+    assert "assign {clk, rst_n, cal_start, user_re, dl} = in;" in wrapper
+    assert "assign out = {cal_code, cal_busy ? cal_re : user_re, wloff, cal_busy, cal_done};" in wrapper
+    assert not any(line.startswith(("vre ", "vwloff ", "vcal_code")) for line in lines)

@@ -87,7 +87,7 @@ The whole-macro testbench alone runs at a relaxed setting: the trapezoidal rule,
 
 ## Commands
 
-The main job runs the whole macro at the typical corner: the trim search with every word line off on all four read paths, then the checkerboard and its inverse written to rows 0, 7, 8 and 15 and read back through the override pins.
+The main job runs the whole macro at the typical corner: the trim search with every word line off on all four read paths, then the checkerboard and its inverse written to rows 0, 7, 8 and 15 and read back through the override pins. The calibration controller's RTL runs the search in Icarus inside the ngspice run (XSPICE d_cosim), so `iverilog` must be on the path.
 
     make array
 
@@ -128,6 +128,7 @@ signoff/numsense.limits.toml is the locked copy of the specification's rows, and
 | offset_residual | offset.residual_steps | at most 1 in every sample | column 0 at the best code lies within one measured trim step of balance |
 | offset_search | offset.offset_search_ratio | at most 0.25 in every sample | the code that the search finds from zero input trims column 0 as well as the offset row asks |
 | search_sign | search.search_wrong_codes | 0 | the search moves the code the right way for an offset of each sign (R3) |
+| array_search | array.search_mismatches | 0 | the controller's codes in the whole-macro run match the reference search on the same decisions |
 | decoders | decoders.decode_errors | 0 | decoders and trim select |
 | break_before_make | decoders.precharge_after_deselect_ns | at least 0 ns | the precharge comes on only after the column is deselected (RV4) |
 | column_write, column_hold | column.write_ok, column.hold_ok | 1 | one column writes both values and the other cells hold |
