@@ -117,6 +117,19 @@ Measurements and benches
 - ngspice read ``access_$load.txt`` as a variable named ``load.txt``, so the
   access bench wrote no waveforms. The three loads are now written out one
   after the other.
+- With the calibration controller in Icarus inside the whole-macro run
+  (d_cosim, adc and dac bridges), the run at tt took 1,149 CPU-s against
+  608 CPU-s for the bench with the Python search (commit 953e282), and it
+  kept 10,255 time points against 4,801. The step after every clock edge
+  stays near 12 ps for about 0.5 ns, where it was near 40 ps. Runs of the
+  first 30 ns of the deck alone in ngspice show the cause: one adc bridge
+  with all its inputs tied to ground, and no controller or dac bridge, takes
+  704 accepted and 199 rejected time points against 419 and 62 with no
+  XSPICE instance, so the presence of an event-driven instance changes the
+  step control of the whole run, whatever the bridges carry. Shorter bridge
+  delays (10 ps against 100 ps), leaving dl out of the bridges, and taking
+  the clock from its source node changed nothing. This is not fixed. The run
+  stays inside the 20-minute bound at tt.
 
 Trim and offset testbench
 -------------------------
