@@ -17,7 +17,8 @@ READ_NS, WRITE_NS, IDLE_NS = 5.0, 3.0, 5.0
 EDGE_NS = 0.05
 START_NS = 2.0
 RESET_NS = 1.0
-DELAY_PS = 10            # adc bridges and the controller's outputs
+BRIDGE_PS = 10
+OUTPUT_PS = 100
 SEARCH_CYCLES = 8
 INPUTS = ["clk", "user_re", "we", "ovr_en", "cal_start"] + [f"a{bit}" for bit in range(6)] + [f"din{bit}" for bit in range(PATHS)]
 CONTROLLER_IN = ["clk", "rst_n", "cal_start", "user_re"] + [f"dl{j}" for j in reversed(range(PATHS))]
@@ -99,13 +100,15 @@ def deck(schedule, vdd, image):
     lines += [""]
 
     # CALIBRATION CONTROLLER
-    # numsense_cal runs in Icarus inside this run. Its outputs reach the macro through the bench drivers,
-    # and the bridges and the controller get short delays in place of XSPICE's 1 ns defaults.
+    # numsense_cal runs in Icarus inside this run, and its outputs reach the macro through the bench drivers.
+    # The adc bridges get 10 ps in place of XSPICE's 1 ns default. The controller's outputs get 100 ps, so
+    # that an output lands within the analog step after its clock edge and ngspice need not back up behind
+    # Icarus's time, which it did at ss with 10 ps (the shim printed time reversals).
     lines += ["* CALIBRATION CONTROLLER"]
     lines += [f"aadc [{' '.join(CONTROLLER_IN)}] [{' '.join(f'd_{name}' for name in CONTROLLER_IN)}] tologic",
-              f".model tologic adc_bridge in_low={vdd / 2:.4g} in_high={vdd / 2:.4g} rise_delay={DELAY_PS}p fall_delay={DELAY_PS}p",
+              f".model tologic adc_bridge in_low={vdd / 2:.4g} in_high={vdd / 2:.4g} rise_delay={BRIDGE_PS}p fall_delay={BRIDGE_PS}p",
               f"acal [{' '.join(f'd_{name}' for name in CONTROLLER_IN)}] [{' '.join(f'd_{name}' for name in CONTROLLER_OUT)}] controller",
-              f'.model controller d_cosim simulation="ivlng" sim_args=["{image}"] delay={DELAY_PS}p',
+              f'.model controller d_cosim simulation="ivlng" sim_args=["{image}"] delay={OUTPUT_PS}p',
               f"adac [{' '.join(f'd_{name}' for name in CONTROLLER_OUT)}] [{' '.join(f'{name}_in' for name in CONTROLLER_OUT)}] toanalog",
               f".model toanalog dac_bridge out_low=0 out_high={vdd} out_undef={vdd / 2:.4g} t_rise={EDGE_NS}n t_fall={EDGE_NS}n"]
     lines += [f"xd{name} {name}_in {name} vdd 0 benchdrive" for name in DRIVEN]

@@ -256,8 +256,8 @@ the testbench's own re otherwise.
    * - clk, dl0 to dl3, rst_n, cal_start, user re
      - adc bridges at vdd/2, 10 ps delay
    * - cal_code0 to cal_code15, re, wloff
-     - controller output delay 10 ps, dac bridges with 50 ps edges, then the
-       bench drivers into the macro pins
+     - controller output delay 100 ps, dac bridges with 50 ps edges, then
+       the bench drivers into the macro pins
    * - cal_busy, cal_done
      - dac bridges only, saved for the checks
 

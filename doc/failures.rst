@@ -126,10 +126,20 @@ Measurements and benches
   with all its inputs tied to ground, and no controller or dac bridge, takes
   704 accepted and 199 rejected time points against 419 and 62 with no
   XSPICE instance, so the presence of an event-driven instance changes the
-  step control of the whole run, whatever the bridges carry. Shorter bridge
+  step control of the whole run, whatever the bridges carry. Even the first
+  2 ns, before any clock edge, take 85 accepted time points against 54. Shorter bridge
   delays (10 ps against 100 ps), leaving dl out of the bridges, and taking
   the clock from its source node changed nothing. This is not fixed. The run
   stays inside the 20-minute bound at tt.
+- With a 10 ps output delay on the controller, the run at ss printed
+  "time reversal" from the Icarus shim three times after each falling edge
+  on which the controller's outputs change (4.72 ns to 39.72 ns). The
+  controller places an output up to its delay after the event that made
+  it, and where the analog step had already gone further, ngspice backed
+  up to a time behind the one Icarus had reached. With 100 ps the first
+  46 ns of the same deck at ss ran with no such message and cal_done high
+  (ngspice alone on the deck of that run, commit 9ecd379 with the delay
+  changed), and the bench now uses 100 ps.
 
 Trim and offset testbench
 -------------------------
