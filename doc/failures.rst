@@ -133,7 +133,10 @@ Measurements and benches
   stays inside the 20-minute bound at tt.
 - With a 10 ps output delay on the controller, the run at ss printed
   "time reversal" from the Icarus shim three times after each falling edge
-  on which the controller's outputs change (4.72 ns to 39.72 ns). The
+  on which the controller's outputs change (4.72 ns to 39.72 ns), and
+  signoff failed the run on those lines, although it gave 0 bit errors,
+  code 0 on all four read paths, search_mismatches = 0 and a worst access
+  of 2.930 ns in 1,138 CPU-s (``signoff sim`` at ss, commit 9ecd379). The
   controller places an output up to its delay after the event that made
   it, and where the analog step had already gone further, ngspice backed
   up to a time behind the one Icarus had reached. With 100 ps the first
