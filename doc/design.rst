@@ -277,13 +277,15 @@ final code. search_mismatches counts the read paths on which any of these
 differs from the cal_code nets at the start of each read and at the stop,
 and the project row array_search holds it to 0.
 
-At tt (``signoff sim signoff/numsense.toml array --corner tt``, commit
-9ecd379, trap, reltol 1e-3, 200 ps) the controller found code 0 on all four
-read paths, the same codes as the Python search of the CI run of commit
-953e282, with 0 bit errors, 100 timed reads, a worst access of 1.778 ns and
-search_mismatches = 0. The run took 1,149 CPU-s against 608 CPU-s for that
-CI run, because the XSPICE instances roughly double the time points (see the
-design failures).
+At tt (``signoff sim signoff/numsense.toml array --corner tt``, trap,
+reltol 1e-3, 200 ps) the controller found code 0 on all four read paths,
+the same codes as the Python search of the CI run of commit 953e282, with
+0 bit errors, 100 timed reads and search_mismatches = 0. The run of commit
+9bde289 (100 ps output delay) gave a worst access of 1.778 ns in 1,248
+CPU-s, and the run of commit 9ecd379 (10 ps) gave 1.778 ns in 1,149 CPU-s,
+against 608 CPU-s for that CI run. The XSPICE instances roughly double the
+time points (see the design failures), and the runs here shared the machine
+with other work.
 A copy whose controller never ends its search (the test for step 3 made
 false) stopped at 45.5 ns with exit status 1 and "the controller did not
 raise cal_done within its 8 cycles" (same command with ``--samples 0``).

@@ -129,8 +129,8 @@ Measurements and benches
   step control of the whole run, whatever the bridges carry. Even the first
   2 ns, before any clock edge, take 85 accepted time points against 54. Shorter bridge
   delays (10 ps against 100 ps), leaving dl out of the bridges, and taking
-  the clock from its source node changed nothing. This is not fixed. The run
-  stays inside the 20-minute bound at tt.
+  the clock from its source node changed nothing. This is not fixed, and
+  the run of commit 9bde289 at tt took 1,248 CPU-s, over 20 minutes.
 - With a 10 ps output delay on the controller, the run at ss printed
   "time reversal" from the Icarus shim three times after each falling edge
   on which the controller's outputs change (4.72 ns to 39.72 ns), and
