@@ -85,19 +85,44 @@ def build_schedule():
     return schedule, expected
 
 
-def deck(schedule, vdd, image):
+def reads_schedule(schedule):
+    """The write and read cycles after the search, on their own from START_NS."""
+    after = [cycle for cycle in schedule.cycles[1 + SEARCH_CYCLES:]]
+    if not after or any(cycle["search"] or cycle["start_search"] for cycle in after):
+        raise MeasureError("the schedule has no write and read cycles after its search")
+    reads = Schedule()
+    for cycle in after:
+        reads.add(cycle["kind"], cycle["row"], cycle["column"], cycle["value"], override=cycle["override"])
+    return reads
+
+
+def deck(schedule, vdd, image, codes=None):
+    """The whole macro. With image, the controller runs in it through d_cosim and drives re, wloff and
+    cal_code. Without, the bench's own re drives the macro, wloff and cal_code stay low and ovr_code holds
+    codes."""
     lines = ["* array", f'.include "{os.environ["SIGNOFF_HEADER"]}"', f'.include "{os.environ["SIGNOFF_NETLIST"]}"']
     lines += [f'.include "{ROOT}/spice/{name}.spice"' for name in ("numsense", "array", "bitcell")]
     lines += [f'.include "{ROOT}/benches/drivers.spice"', "", f"vdd vdd 0 {vdd}", ""]
 
     lines += ["* INPUTS"]
-    waves = schedule.waveforms(vdd) | {"rst_n": [(0, 0), (RESET_NS, 0), (RESET_NS + EDGE_NS, vdd)]}
+    waves = schedule.waveforms(vdd)
+    if image:
+        waves |= {"rst_n": [(0, 0), (RESET_NS, 0), (RESET_NS + EDGE_NS, vdd)]}
+    else:
+        del waves["cal_start"]
     for name, points in waves.items():
         pwl = " ".join(f"{t:.3f}n {v:.4g}" for t, v in points)
-        lines += [f"v{name} {name}_in 0 pwl({pwl})", f"xd{name} {name}_in {name} vdd 0 benchdrive"]
+        net = "re" if name == "user_re" and not image else name
+        lines += [f"v{name} {name}_in 0 pwl({pwl})", f"xd{name} {name}_in {net} vdd 0 benchdrive"]
+    codes = codes or [0] * PATHS
     for bit in range(16):
-        lines += [f"vovr_code{bit} ovr_code{bit}_in 0 dc 0", f"xdovr_code{bit} ovr_code{bit}_in ovr_code{bit} vdd 0 benchdrive"]
+        level = vdd if codes[bit // 4] >> bit % 4 & 1 else 0
+        lines += [f"vovr_code{bit} ovr_code{bit}_in 0 dc {level:.4g}", f"xdovr_code{bit} ovr_code{bit}_in ovr_code{bit} vdd 0 benchdrive"]
+    if not image:
+        lines += [f"vidle idle_in 0 dc 0"] + [f"xd{name} idle_in {name} vdd 0 benchdrive" for name in DRIVEN if name != "re"]
     lines += [""]
+    if not image:
+        return finish(lines, vdd, controller=False)
 
     # CALIBRATION CONTROLLER
     # numsense_cal runs in Icarus inside this run, and its outputs reach the macro through the bench drivers.
@@ -113,7 +138,10 @@ def deck(schedule, vdd, image):
               f".model toanalog dac_bridge out_low=0 out_high={vdd} out_undef={vdd / 2:.4g} t_rise={EDGE_NS}n t_fall={EDGE_NS}n"]
     lines += [f"xd{name} {name}_in {name} vdd 0 benchdrive" for name in DRIVEN]
     lines += [""]
+    return finish(lines, vdd, controller=True)
 
+
+def finish(lines, vdd, controller):
     lines += ["* MACRO AND LOADS"]
     ports = ["a0 a1 a2 a3 a4 a5 clk re we", " ".join(f"din{j}" for j in range(PATHS)), " ".join(f"dl{j}" for j in range(PATHS)),
              "wloff ovr_en", " ".join(f"ovr_code{bit}" for bit in range(16)), " ".join(f"cal_code{bit}" for bit in range(16)), "vdd 0 0"]
@@ -124,7 +152,8 @@ def deck(schedule, vdd, image):
     lines += [f".ic v(xtop.xarray.xr{row}c{column}.q)=0 v(xtop.xarray.xr{row}c{column}.qb)={vdd}"
               for row in range(16) for column in range(16)]
     saved = [f"v(dl{j})" for j in range(PATHS)] + [f"v(xtop.csb{k})" for k in range(4)] + ["v(clk)"]
-    saved += [f"v(cal_code{bit})" for bit in range(16)] + ["v(cal_busy_in)", "v(cal_done_in)"]
+    if controller:
+        saved += [f"v(cal_code{bit})" for bit in range(16)] + ["v(cal_busy_in)", "v(cal_done_in)"]
     lines += [f".save {' '.join(saved)}", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -185,20 +214,20 @@ def main():
     # The trapezoidal rule, the default reltol and a 200 ps maximum step give the bit errors and search codes
     # of the fine settings at tt in a quarter of the time (the run is named in the README).
     session.command("option method=trap reltol=1e-3")
-    stop_ns = schedule.cycles[-1]["end"] + 0.2
 
     # SEARCH
-    # The run stops 1 ns after the falling edge that should end the search, well before the first override
-    # read, and the controller's codes are copied to ovr_code from there.
+    # An XSPICE instance in a deck about doubles the time points of the whole run, so the controller runs
+    # only in a first run that ends 1 ns after the falling edge that should end the search. The writes and
+    # reads follow in a second run of the macro, with the controller's codes on ovr_code.
     search = schedule.cycles[1:1 + SEARCH_CYCLES]
     reads, idles = search[0::2], search[1::2]
     end_ns = (idles[-1]["start"] + idles[-1]["end"]) / 2 + 1.0
-    session.command(f"stop when time > {end_ns}n")
-    session.command(f"tran 200p {stop_ns}n 0 200p uic")
-    session.command("delete all")
+    session.command(f"tran 200p {end_ns}n 0 200p uic")
     print(f"search done at {end_ns:.1f} ns, {time.process_time() - started:.0f} s", file=sys.stderr)
 
     time_axis = session.vector("time")
+    if time_axis[-1] < end_ns * 1e-9 * (1 - 1e-6):
+        raise SimulationError(f"the search run ended at {time_axis[-1] * 1e9:.2f} ns, before {end_ns:.1f} ns")
     busy, done = session.vector("v(cal_busy_in)"), session.vector("v(cal_done_in)")
     if classify(level_at(time_axis, busy, reads[0]["start"]), vdd) != 1:
         raise SimulationError("cal_busy is not high in the first search read, so the controller did not start")
@@ -219,10 +248,17 @@ def main():
         times = [read["start"] for read in reads] + [end_ns]
         found.append([bus_code([level_at(time_axis, bits[4 * j + bit], at) for bit in range(4)], vdd) for at in times])
     codes = [path[-1] for path in found]
-    for j, code in enumerate(codes):
-        for bit in range(4):
-            session.command(f"alter vovr_code{4 * j + bit} dc = {vdd if code >> bit & 1 else 0}")
-    session.command("resume")
+    session.command("destroy all")
+    session.command("remcirc")
+
+    # WRITES AND READS
+    writes = reads_schedule(schedule)
+    second = folder / "array_reads.sp"
+    second.write_text(deck(writes, vdd, None, codes))
+    session.load(second)
+    session.command("option method=trap reltol=1e-3")
+    stop_ns = writes.cycles[-1]["end"] + 0.2
+    session.command(f"tran 200p {stop_ns}n 0 200p uic")
 
     # READS
     time_axis = session.vector("time")
@@ -231,7 +267,7 @@ def main():
         file.write(" ".join(["time", *waves]) + "\n")
         for row in zip(time_axis, *waves.values()):
             file.write(" ".join(f"{value:.6e}" for value in row) + "\n")
-    judge(schedule, expected, codes, time_axis, waves, vdd)
+    judge(writes, expected, codes, time_axis, waves, vdd)
     print(f"search_mismatches = {search_mismatches(found, decisions)}")
     print(f"cpu_s = {time.process_time() - started:.1f}")
 

@@ -263,12 +263,17 @@ the testbench's own re otherwise.
 
 The run holds rst_n low for its first nanosecond and cal_start high from the
 start to the second falling edge, so the search starts on the falling edge
-of the first clock cycle. It then takes the eight cycles of the search (read and idle, four
-times) with every word line off. The run stops 1 ns after the falling edge
-that should end the search. The testbench fails there unless cal_busy was
-high in the first search read and cal_done is high with cal_busy low. It
-copies the final code from the cal_code nets to ovr_code and resumes, so the
-writes and reads that follow go through the override pins as before.
+of the first clock cycle. It then takes the eight cycles of the search (read
+and idle, four times) with every word line off, and ends 1 ns after the
+falling edge that should end the search. The testbench fails there unless
+cal_busy was high in the first search read and cal_done is high with
+cal_busy low. An XSPICE instance about doubles the time points of a whole
+run (see the design failures), so the writes and reads go into a second
+run of the same macro without the controller, in the same ngspice session
+and from the same initial cell states (all 0, as at the start of the first
+run). The controller's final codes, read from the cal_code nets, are set on
+ovr_code there, and the writes and reads go through the override pins as
+before.
 
 The Python search (``numsense/search.py``) is kept as a reference. From dl
 at the rising edges that start the idle cycles, the same edges at which the
@@ -277,15 +282,14 @@ final code. search_mismatches counts the read paths on which any of these
 differs from the cal_code nets at the start of each read and at the stop,
 and the project row array_search holds it to 0.
 
-At tt (``signoff sim signoff/numsense.toml array --corner tt``, trap,
-reltol 1e-3, 200 ps) the controller found code 0 on all four read paths,
-the same codes as the Python search of the CI run of commit 953e282, with
-0 bit errors, 100 timed reads and search_mismatches = 0. The run of commit
-9bde289 (100 ps output delay) gave a worst access of 1.778 ns in 1,248
-CPU-s, and the run of commit 9ecd379 (10 ps) gave 1.778 ns in 1,149 CPU-s,
-against 608 CPU-s for that CI run. The XSPICE instances roughly double the
-time points (see the design failures), and the runs here shared the machine
-with other work.
+With the two runs (``signoff sim signoff/numsense.toml array``, trap,
+reltol 1e-3, 200 ps, commit 2cf6a0f) the controller found code 0 on all four
+read paths at tt and at ss, the same codes as the Python search of the CI
+run of commit 953e282, with 0 bit errors, 104 timed reads and
+search_mismatches = 0. The worst access was 1.854 ns at tt and 2.907 ns at
+ss, in 730 and 704 CPU-s (the search run took 168 CPU-s of the 730), against
+608 and 591 CPU-s for the single run of that CI run. The earlier single run
+with the controller in it took 1,248 CPU-s at tt (commit 9bde289).
 A copy whose controller never ends its search (the test for step 3 made
 false) stopped at 45.5 ns with exit status 1 and "the controller did not
 raise cal_done within its 8 cycles" (same command with ``--samples 0``).

@@ -129,8 +129,11 @@ Measurements and benches
   step control of the whole run, whatever the bridges carry. Even the first
   2 ns, before any clock edge, take 85 accepted time points against 54. Shorter bridge
   delays (10 ps against 100 ps), leaving dl out of the bridges, and taking
-  the clock from its source node changed nothing. This is not fixed, and
-  the run of commit 9bde289 at tt took 1,248 CPU-s, over 20 minutes.
+  the clock from its source node changed nothing. The run of commit
+  9bde289 at tt took 1,248 CPU-s, over the 20 CPU-minutes a bench run may
+  take. The controller now runs only in a first run of the search (45.5 ns),
+  and the writes and reads go into a second run without XSPICE instances,
+  which brought the run at tt to 730 CPU-s (commit 2cf6a0f).
 - With a 10 ps output delay on the controller, the run at ss printed
   "time reversal" from the Icarus shim three times after each falling edge
   on which the controller's outputs change (4.72 ns to 39.72 ns), and

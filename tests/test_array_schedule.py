@@ -153,3 +153,33 @@ def test_controller_bridges_follow_the_wrapper_vectors(monkeypatch, tmp_path):
     assert "assign {clk, rst_n, cal_start, user_re, dl} = in;" in wrapper
     assert "assign out = {cal_code, cal_busy ? cal_re : user_re, wloff, cal_busy, cal_done};" in wrapper
     assert not any(line.startswith(("vre ", "vwloff ", "vcal_code")) for line in lines)
+
+
+def test_reads_schedule_starts_after_the_search_and_keeps_every_read():
+    schedule, expected = bench.build_schedule()
+    reads = bench.reads_schedule(schedule)
+    assert reads.cycles[0]["start"] == bench.START_NS
+    assert not any(cycle["search"] for cycle in reads.cycles)
+    timed = [cycle for cycle in reads.cycles if cycle["kind"] == "read" and cycle["override"]]
+    assert len(timed) == len(expected)
+    assert len(reads.cycles) == len(schedule.cycles) - 1 - bench.SEARCH_CYCLES
+
+
+def test_reads_schedule_refuses_a_schedule_without_reads():
+    schedule, _ = bench.build_schedule()
+    schedule.cycles = schedule.cycles[:1 + bench.SEARCH_CYCLES]
+    with pytest.raises(MeasureError):
+        bench.reads_schedule(schedule)
+
+
+def test_reads_deck_has_no_controller_and_holds_the_codes(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
+    schedule, _ = bench.build_schedule()
+    lines = bench.deck(bench.reads_schedule(schedule), VDD, None, [0, 9, 7, 8]).splitlines()
+    assert not any(line.startswith("a") for line in lines)
+    assert "xduser_re user_re_in re vdd 0 benchdrive" in lines
+    levels = {line.split()[0]: float(line.split()[-1]) for line in lines if line.startswith("vovr_code")}
+    code = [sum(int(levels[f"vovr_code{4 * j + bit}"] > VDD / 2) << bit for bit in range(4)) for j in range(4)]
+    assert code == [0, 9, 7, 8]
+    assert any(line.startswith("xdwloff idle_in wloff") for line in lines)
