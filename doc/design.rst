@@ -283,7 +283,7 @@ differs from the cal_code nets at the start of each read and at the stop,
 and the project row array_search holds it to 0.
 
 With the two runs (``signoff sim signoff/numsense.toml array``, trap,
-reltol 1e-3, 200 ps, commit 2cf6a0f) the controller found code 0 on all four
+reltol 1e-3, 200 ps, commit f66e82d) the controller found code 0 on all four
 read paths at tt and at ss, the same codes as the Python search of the CI
 run of commit 953e282, with 0 bit errors, 104 timed reads and
 search_mismatches = 0. The worst access was 1.854 ns at tt and 2.907 ns at

@@ -133,7 +133,7 @@ Measurements and benches
   9bde289 at tt took 1,248 CPU-s, over the 20 CPU-minutes a bench run may
   take. The controller now runs only in a first run of the search (45.5 ns),
   and the writes and reads go into a second run without XSPICE instances,
-  which brought the run at tt to 730 CPU-s (commit 2cf6a0f).
+  which brought the run at tt to 730 CPU-s (commit f66e82d).
 - With a 10 ps output delay on the controller, the run at ss printed
   "time reversal" from the Icarus shim three times after each falling edge
   on which the controller's outputs change (4.72 ns to 39.72 ns), and
