@@ -157,8 +157,8 @@ the decision is held in the output latch and not sampled on the falling edge.
 During calibration the trim code that the read path uses (cal_code, or
 ovr_code with ovr_en high) and wloff must also change only on a falling edge,
 and the read that follows a code change must leave one idle cycle before
-it in which dl of the last decision is sampled. The array testbench drives
-its codes this way.
+it in which dl of the last decision is sampled. The calibration controller
+follows this timing.
 
 Calibration controller
 ----------------------
@@ -239,6 +239,63 @@ assertion of rst_n, through its release and the first search, with dl
 unknown until the first read. ``make calibration`` runs the same controller
 on 1,000 drawn offsets a corner, and the note on calibration gives the
 result.
+
+Controller in the whole-macro testbench
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The array testbench (``benches/function.py``) runs the controller's RTL
+inside its ngspice run, in Icarus through the XSPICE d_cosim model. The
+testbench compiles ``benches/cal_cosim.sv`` and ``rtl/numsense_cal.sv`` with
+``iverilog -g2012`` into its run folder first. cal_cosim packs the ports into
+one input and one output vector, and it also holds the one line that stands
+for the user's wiring: the macro's re is cal_re while cal_busy is high and
+the testbench's own re otherwise.
+
+.. list-table:: Signals between the macro and the controller
+   :header-rows: 1
+
+   * - Signal
+     - Path
+   * - clk, dl0 to dl3, rst_n, cal_start, user re
+     - adc bridges at vdd/2, 10 ps delay
+   * - cal_code0 to cal_code15, re, wloff
+     - controller output delay 100 ps, dac bridges with 50 ps edges, then
+       the bench drivers into the macro pins
+   * - cal_busy, cal_done
+     - dac bridges only, saved for the checks
+
+The run holds rst_n low for its first nanosecond and cal_start high from the
+start to the second falling edge, so the search starts on the falling edge
+of the first clock cycle. It then takes the eight cycles of the search (read
+and idle, four times) with every word line off, and ends 1 ns after the
+falling edge that should end the search. The testbench fails there unless
+cal_busy was high in the first search read and cal_done is high with
+cal_busy low. An XSPICE instance about doubles the time points of a whole
+run (see the design failures), so the writes and reads go into a second
+run of the same macro without the controller, in the same ngspice session
+and from the same initial cell states (all 0, as at the start of the first
+run). The controller's final codes, read from the cal_code nets, are set on
+ovr_code there, and the writes and reads go through the override pins as
+before.
+
+The Python search (``numsense/search.py``) is kept as a reference. From dl
+at the rising edges that start the idle cycles, the same edges at which the
+controller samples, it computes the code of each of the four reads and the
+final code. search_mismatches counts the read paths on which any of these
+differs from the cal_code nets at the start of each read and at the stop,
+and the project row array_search holds it to 0.
+
+With the two runs (``signoff sim signoff/numsense.toml array``, trap,
+reltol 1e-3, 200 ps, commit f66e82d) the controller found code 0 on all four
+read paths at tt and at ss, the same codes as the Python search of the CI
+run of commit 953e282, with 0 bit errors, 104 timed reads and
+search_mismatches = 0. The worst access was 1.854 ns at tt and 2.907 ns at
+ss, in 730 and 704 CPU-s (the search run took 168 CPU-s of the 730), against
+608 and 591 CPU-s for the single run of that CI run. The earlier single run
+with the controller in it took 1,248 CPU-s at tt (commit 9bde289).
+A copy whose controller never ends its search (the test for step 3 made
+false) stopped at 45.5 ns with exit status 1 and "the controller did not
+raise cal_done within its 8 cycles" (same command with ``--samples 0``).
 
 Read path model
 ---------------

@@ -117,6 +117,35 @@ Measurements and benches
 - ngspice read ``access_$load.txt`` as a variable named ``load.txt``, so the
   access bench wrote no waveforms. The three loads are now written out one
   after the other.
+- With the calibration controller in Icarus inside the whole-macro run
+  (d_cosim, adc and dac bridges), the run at tt took 1,149 CPU-s against
+  608 CPU-s for the bench with the Python search (commit 953e282), and it
+  kept 10,255 time points against 4,801. The step after every clock edge
+  stays near 12 ps for about 0.5 ns, where it was near 40 ps. Runs of the
+  first 30 ns of the deck alone in ngspice show the cause: one adc bridge
+  with all its inputs tied to ground, and no controller or dac bridge, takes
+  704 accepted and 199 rejected time points against 419 and 62 with no
+  XSPICE instance, so the presence of an event-driven instance changes the
+  step control of the whole run, whatever the bridges carry. Even the first
+  2 ns, before any clock edge, take 85 accepted time points against 54. Shorter bridge
+  delays (10 ps against 100 ps), leaving dl out of the bridges, and taking
+  the clock from its source node changed nothing. The run of commit
+  9bde289 at tt took 1,248 CPU-s, over the 20 CPU-minutes a bench run may
+  take. The controller now runs only in a first run of the search (45.5 ns),
+  and the writes and reads go into a second run without XSPICE instances,
+  which brought the run at tt to 730 CPU-s (commit f66e82d).
+- With a 10 ps output delay on the controller, the run at ss printed
+  "time reversal" from the Icarus shim three times after each falling edge
+  on which the controller's outputs change (4.72 ns to 39.72 ns), and
+  signoff failed the run on those lines, although it gave 0 bit errors,
+  code 0 on all four read paths, search_mismatches = 0 and a worst access
+  of 2.930 ns in 1,138 CPU-s (``signoff sim`` at ss, commit 9ecd379). The
+  controller places an output up to its delay after the event that made
+  it, and where the analog step had already gone further, ngspice backed
+  up to a time behind the one Icarus had reached. With 100 ps the first
+  46 ns of the same deck at ss ran with no such message and cal_done high
+  (ngspice alone on the deck of that run, commit 9ecd379 with the delay
+  changed), and the bench now uses 100 ps.
 
 Trim and offset testbench
 -------------------------
