@@ -1,9 +1,11 @@
 import os
 import re
+import resource
 import shutil
 import subprocess
 import sys
 import tempfile
+import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -78,6 +80,8 @@ def main():
 
     for figure, value in figures:
         print(f"{figure} = {value}")
+    tools = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_s = {time.process_time() + tools.ru_utime + tools.ru_stime:.1f}")
     return 0
 
 

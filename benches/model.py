@@ -1,6 +1,7 @@
 import math
 import os
 import re
+import resource
 import shutil
 import subprocess
 import sys
@@ -282,7 +283,8 @@ def main():
     for edge in ("RISE", "FALL"):
         print(f"t_{edge.lower()}_ns = {parameters[f'T_{edge}'] * 1e9:.4f}")
         print(f"r_{edge.lower()}_ohm = {parameters[f'R_{edge}']:.2f}")
-    print(f"cpu_s = {time.process_time() - started:.1f}")
+    tools = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_s = {time.process_time() - started + tools.ru_utime + tools.ru_stime:.1f}")
 
 
 if __name__ == "__main__":

@@ -605,7 +605,7 @@ def rail_nets(blocks):
     return nets
 
 
-def render(gds, png):
+def render(gds, png, width=480, height=1280):
     import klayout.lay as lay
 
     view = lay.LayoutView()
@@ -613,7 +613,7 @@ def render(gds, png):
     view.load_layer_props(str(KIT / "tech" / "sg13g2.lyp"))
     view.max_hier()
     view.zoom_fit()
-    view.save_image(str(png), 480, 1280)
+    view.save_image(str(png), width, height)
 
 
 def main():
