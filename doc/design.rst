@@ -331,7 +331,7 @@ corner's fit.
 The difference at sae does not depend on the bitline load, because the
 conveyor holds both bitlines at one level and the cell current flows into
 A and B without moving them. At tt it was 32 mV at 0.1 pF and 35 mV at
-0.4 pF (model testbench, commit 174f96c). The bitline load acts on the
+0.4 pF (model testbench in the CI run of commit 6dc5c82). The bitline load acts on the
 regeneration instead, because the latch draws its current from the
 bitlines, and the model takes that as a time constant that is a straight
 line in the bitline load.
@@ -350,10 +350,10 @@ and the testbench says so in its log. The project row model_access_time
 holds the model's own access at the compared point to 3.0 ns.
 
 The planted chain fault (build-up inverters at twice their length) moves
-the model with the transistors. In its signoff fault run on commit 174f96c
-the sense-to-sae delay at ss went from 1.040 ns to 1.305 ns, and the model's
-access from 2.816 ns to 3.076 ns (transistors 2.877 ns to 3.120 ns), so the
-row model_access_time fails at ss.
+the model with the transistors. In the fault run of the CI run of commit
+6dc5c82 the sense-to-sae delay at ss went from 1.040 ns to 1.305 ns, and
+the model's access from 2.816 ns to 3.076 ns (transistors 2.877 ns to
+3.120 ns), so the row model_access_time fails at ss.
 
 Changes to the block ports
 --------------------------

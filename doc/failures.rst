@@ -164,8 +164,9 @@ Trim and offset testbench
   7.2 fC from B (each side takes 8.7 fC at code 0), against about 0.5 fC of
   signal. The trim's own saeb, 0.2 ns later than the conveyor's, is not the
   cause: with an inverter as strong as the conveyor's, A - B at 0.1 ns after
-  sae fell from +30 mV to -18 mV and B won sooner. A trim whose unit devices
-  never switch at sae is proposed for review and is not built yet.
+  sae fell from +30 mV to -18 mV and B won sooner. The trim was then
+  rebuilt so that no unit device switches at sae while its inner node
+  floats (design notes, trim code).
 - The offset testbench took its trim steps from the DC balance point, which
   moved 2 to 10 times further than the latch decision and the wrong way at
   fs, so the best code left nearly the untrimmed offset. Every switching
@@ -328,6 +329,18 @@ The runs named here are the logic testbench (``benches/cal_tb.sv`` in Icarus
   testbench reduces the concatenation with ``^`` and compares the result
   with ``1'bx`` instead.
 
+- When the read path model took its typical parameters as defaults (the
+  model testbench's fit at tt), the logic testbench counted 336 failures
+  (``signoff sim`` of the logic bench on commit 174f96c merged with the
+  testbenches). Every one was an offset within 10 nA of a step boundary,
+  or code 8 where code 0 was expected. The model does not resolve an input
+  of less than about 33 nA within the 2.5 ns high phase, and a read that it
+  cannot resolve leaves dl as it was, as the read path does. The testbench
+  now accepts either neighbour within 0.1 uA of a boundary, places its
+  boundary cases 0.2 uA to each side, and counts code 8 as code 0, since
+  both leave every unit off. The calibration over 1,000 offsets then gave
+  18 searches a little over one step, for the same reason.
+
 Calibration controller flow
 ---------------------------
 
@@ -340,6 +353,20 @@ Calibration controller flow
 - The check for drivers without parasitics then counted the seven dummy loads
   of the clock tree, whose outputs drive no net. OpenSTA gives the string NULL
   for a pin without a net, and that is what the check now compares.
+
+Read path model
+---------------
+
+- The first model took the difference at sae as the input current settling
+  on the bitline load through the conveyor's input resistance,
+  R_GATE (1 - exp(-T_BUILD / (R_IN c_bl))). The model testbench at tt
+  (commit 14106ef with the first model bench) measured 32 mV at 0.1 pF and
+  35 mV at 0.4 pF, a difference that grows with the load, which that
+  equation cannot fit, and the testbench stopped there. The regeneration
+  time fell instead, from 0.54 ns to 0.47 ns, because the latch draws its
+  current from the bitlines. The model now takes the difference at sae as
+  independent of the bitline load and the regeneration time constant as a
+  straight line in it, and it came within 2.3% of the transistors at tt.
 
 Replica timing
 --------------

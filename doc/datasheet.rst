@@ -1,0 +1,470 @@
+numsense datasheet
+==================
+
+numsense is a current-mode SRAM read path for IHP SG13G2 (sg13_lv devices),
+delivered here in a 16 x 16 6T macro with four read paths (64 words of 4
+bits). A gate-cross-coupled PMOS pair takes the column bitlines on its
+sources and holds them at one level, so the cell current flows into two
+nodes (A and B) that triode NMOS devices keep near ground. When sae rises
+the four devices become a latch and regenerate the difference, and an output
+latch and buffer hold the decision on the data line until the next read
+decides. A signed 4-bit current trim on A or B cancels the offset of each
+read path. The calibration controller numsense_cal finds the code by
+successive approximation with every word line off, in eight clock cycles,
+and a pin overrides the code.
+
+Every figure below names its run and its source: the model (Icarus), the
+schematic (ngspice, estimated wire loads) or the extracted layout (ngspice,
+C-only extraction of the drawn read path). "CI run" means the run of
+``.ci/run`` on a clean clone of commit 6dc5c82 (2026-12-25) beside the shared folder, with
+the lock compared.
+
+Pins
+----
+
+.. list-table:: Macro pins (numsense)
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Function
+   * - a[5:0]
+     - in
+     - word address, a[5:2] the row and a[1:0] the column of each group
+   * - clk
+     - in
+     - clock from the system, one read or write a cycle
+   * - re, we
+     - in
+     - read and write enables, sampled while clk is high
+   * - din[3:0]
+     - in
+     - write data
+   * - dl[3:0]
+     - out
+     - data lines, held from one read's decision to the next (1 pF each)
+   * - wloff
+     - in
+     - holds every word line off (calibration)
+   * - ovr_en, ovr_code[15:0]
+     - in
+     - override of the trim code, bits 4j to 4j+3 for read path j
+   * - cal_code[15:0]
+     - in
+     - trim code from numsense_cal, used while ovr_en is low
+   * - vdd, vss, vssa
+     - supply
+     - vssa is the array ground, joined to vss at the macro edge
+
+.. list-table:: Controller pins (numsense_cal)
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Function
+   * - clk, rst_n
+     - in
+     - the macro clock, and an asynchronous reset (active low)
+   * - cal_start
+     - in
+     - a search starts on a falling edge that finds it high after it was
+       low on the falling edge before
+   * - dl[3:0]
+     - in
+     - the macro's data lines
+   * - wloff, cal_re, cal_code[15:0]
+     - out
+     - to the macro's wloff, re (during a search) and cal_code
+   * - cal_busy, cal_done
+     - out
+     - search running, search ended
+
+Operating conditions
+--------------------
+
+.. list-table:: Operating conditions
+   :header-rows: 1
+
+   * - Quantity
+     - Range
+   * - supply vdd
+     - 1.08 V to 1.32 V
+   * - temperature
+     - -40 C to 105 C
+   * - clock
+     - from the system, 200 MHz (5 ns cycle, high for half of it)
+   * - data-line load
+     - 1 pF a data line
+   * - bitline load
+     - 0.2 pF a bitline (0.1 pF to 0.4 pF covered)
+
+Inputs change on the falling edge before the cycle that uses them. A read's
+data line is valid at the end of its cycle and is sampled on the next rising
+edge. The trim code and wloff must change only on a falling edge, and a
+read that follows a code change leaves one idle cycle before it, which
+numsense_cal does.
+
+.. list-table:: Corners
+   :header-rows: 1
+
+   * - Corner
+     - Devices
+     - Supply
+     - Temperature
+     - Resistors and capacitors
+   * - tt
+     - typical
+     - 1.2 V
+     - 27 C
+     - typical
+   * - ss
+     - slow
+     - 1.08 V
+     - -40 C
+     - worst case
+   * - ff
+     - fast
+     - 1.32 V
+     - 105 C
+     - best case
+   * - sf
+     - slow NMOS, fast PMOS
+     - 1.08 V
+     - 105 C
+     - typical
+   * - fs
+     - fast NMOS, slow PMOS
+     - 1.08 V
+     - 105 C
+     - typical
+
+Characteristics
+---------------
+
+.. list-table:: Characteristics at each corner
+   :header-rows: 1
+
+   * - Quantity
+     - Source
+     - tt
+     - ss
+     - ff
+     - sf
+     - fs
+   * - access, column select to dl (ns)
+     - extracted, CI run
+     - 1.768
+     - 2.924
+     - 1.235
+     - 2.269
+     - 2.225
+   * - access, worst read of the whole macro (ns)
+     - extracted, CI run
+     - 1.854
+     - 2.907
+     - 1.257
+     - 2.271
+     - 2.237
+   * - smallest read current Imin (uA)
+     - schematic, CI run
+     - 41.30
+     - 20.99
+     - 58.77
+     - 23.81
+     - 31.62
+   * - untrimmed offset, sigma (uA)
+     - extracted, CI run
+     - 1.678
+     - 1.387
+     - 2.030
+     - 1.451
+     - 1.247
+   * - untrimmed offset, sigma (Imin)
+     - extracted, CI run
+     - 0.039
+     - 0.061
+     - 0.033
+     - 0.058
+     - 0.038
+   * - trim range on A, mean (uA)
+     - extracted, CI run
+     - 18.81
+     - 10.85
+     - 29.46
+     - 13.94
+     - 13.24
+   * - trim range on B, mean (uA)
+     - extracted, CI run
+     - 15.13
+     - 9.47
+     - 22.81
+     - 11.33
+     - 10.46
+   * - trim step, mean (uA)
+     - extracted, CI run
+     - 2.424
+     - 1.451
+     - 3.734
+     - 1.805
+     - 1.693
+   * - trim step, mean (Imin)
+     - extracted, CI run
+     - 0.056
+     - 0.064
+     - 0.061
+     - 0.071
+     - 0.051
+   * - offset at the best code, worst column and sample (Imin)
+     - extracted, CI run
+     - 0.086
+     - 0.107
+     - 0.083
+     - 0.093
+     - 0.077
+   * - offset at the searched code, column 0, worst sample (Imin)
+     - extracted, CI run
+     - 0.054
+     - 0.099
+     - 0.056
+     - 0.088
+     - 0.050
+   * - read power at 200 MHz (mW)
+     - extracted, CI run at tt, single runs elsewhere
+     - 0.446
+     - 0.330
+     - 0.574
+     - 0.332
+     - 0.341
+   * - read energy (pJ)
+     - extracted, as read power
+     - 2.229
+     - 1.650
+     - 2.871
+     - 1.660
+     - 1.706
+   * - read noise margin, mean less 3 sigma (mV)
+     - schematic, CI run
+     - 186.9
+     - 190.4
+     - 162.1
+     - 175.4
+     - 125.2
+   * - leakage a bit (nA)
+     - schematic, CI run at ff, single runs elsewhere
+     - 0.017
+     - 0.0006
+     - 3.68
+     - 0.43
+     - 0.80
+   * - V(A) and V(B) below the NMOS threshold until sae (V)
+     - extracted, CI run
+     - 0.269
+     - 0.413
+     - 0.108
+     - 0.235
+     - 0.199
+
+The specification's limits are 3.0 ns for access at every corner, 0.25 Imin
+for the offset after trim, 0.6 mW for read power at tt and 90 mV for the
+read noise margin, and every figure above meets them.
+
+Notes on the table:
+
+- Access runs from the column select at 50% to dl at 50%, with 1 pF on dl
+  and 0.2 pF on each bitline, the worse of a rising and a falling dl, each
+  read following a write of the opposite value into another row of the same
+  column.
+- Imin is the smallest read current of the 128 half cells of a group with
+  the bitline at the conveyor's input level. Offsets are switching points
+  of transient reads of one read path with its group's bitline loads and
+  column mux, over 20 mismatch samples (fixed seeds). The trim step is the
+  mean over the samples of (range on A + range on B) / 14.
+- Read power counts the read path's supply and the bitline loads of its
+  four columns, alternating data at 200 MHz. The CI run takes it at tt
+  only. The other corners come from single runs of the same testbench
+  (``signoff sim``) outside CI: ff, sf and fs on commit 1cc5b61, ss on
+  commit 755305e, whose power testbench carries the 1e12 ohm shunt that
+  its operating point needs at -40 C (the tt figure did not move with it).
+- Read noise margin is the mean less three sigma of 30 mismatch samples of
+  a half-selected cell, schematic.
+- Leakage is the current into vssa with every word line off, over 256
+  cells. The CI run takes it at ff only. tt, ss, sf and fs come from single
+  runs outside CI (commit 1cc5b61).
+
+Read path model
+---------------
+
+The model's parameters come from the model testbench of the CI run at each
+corner (transistors at 0.1 pF and 0.5 pF, and at 0.4 pF and 2 pF), and the
+model's access at 0.2 pF and 1 pF is compared there with the transistors
+(row model_access, at most 10%). Access here is from sense to dl, the read
+path alone with one column.
+
+.. list-table:: Model parameters and comparison at each corner (CI run)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - sf
+     - fs
+   * - T_SAE, sense to sae (ns)
+     - 0.674
+     - 1.040
+     - 0.502
+     - 0.863
+     - 0.867
+   * - R_GATE (ohm)
+     - 666
+     - 881
+     - 637
+     - 1032
+     - 791
+   * - TAU_0 (ps)
+     - 191.7
+     - 240.8
+     - 166.0
+     - 237.8
+     - 263.2
+   * - TAU_BL (ps per pF)
+     - -65.6
+     - 80.0
+     - -105.3
+     - -75.5
+     - -138.3
+   * - T_RISE (ns), R_RISE (ohm)
+     - 0.423, 37.3
+     - 0.786, 82.4
+     - 0.241, 30.1
+     - 0.564, 40.8
+     - 0.489, 54.8
+   * - T_FALL (ns), R_FALL (ohm)
+     - 0.496, 35.9
+     - 0.906, 80.3
+     - 0.292, 32.1
+     - 0.652, 51.6
+     - 0.586, 44.8
+   * - cell read current (uA)
+     - 50.0
+     - 28.3
+     - 66.5
+     - 30.1
+     - 38.5
+   * - access, transistors (ns)
+     - 1.763
+     - 2.877
+     - 1.250
+     - 2.262
+     - 2.215
+   * - access, model (ns)
+     - 1.723
+     - 2.816
+     - 1.224
+     - 2.203
+     - 2.175
+   * - model error, worse edge (%)
+     - 2.28
+     - 2.12
+     - 2.06
+     - 2.62
+     - 1.78
+
+The transistors are the extracted read path with one column of schematic
+cells, bitline load and column mux. The model reads 2% to 3% fast at every
+corner. At tt the regeneration time at 0.2 pF (0.55 ns) lies above those of
+both fit points (0.54 ns at 0.1 pF, 0.47 ns at 0.4 pF), which a straight
+line in the bitline load cannot follow.
+
+.. image:: datasheet_access.png
+   :alt: Access against bitline load at each corner, model and transistors
+
+Calibration
+-----------
+
+The controller takes 8 cycles from the falling edge that starts a search to
+cal_done (40 ns at 200 MHz). In the CI run the whole-macro testbench ran
+numsense_cal in Icarus inside ngspice on the whole macro at every corner,
+and it found code 0 on all four read paths at every corner, the code that
+the reference search gives on the same decisions.
+
+The search was also run on the model over 1,000 offsets at each corner,
+drawn from the mean and sigma of the untrimmed offset that the offset
+testbench measured (``make calibration`` on the offset runs of the CI
+run), with the mean trim step of each side. The model keeps its typical
+timing at every corner. The note on calibration describes the run.
+
+.. list-table:: Search over 1,000 offsets a corner (model)
+   :header-rows: 1
+
+   * - Corner
+     - Residual sigma (Imin)
+     - Worst residual (Imin)
+     - Over 0.25 Imin
+     - Over one step
+   * - tt
+     - 0.028
+     - 0.066
+     - 0
+     - 1
+   * - ss
+     - 0.037
+     - 0.075
+     - 0
+     - 9
+   * - ff
+     - 0.028
+     - 0.071
+     - 0
+     - 0
+   * - sf
+     - 0.038
+     - 0.085
+     - 0
+     - 1
+   * - fs
+     - 0.027
+     - 0.061
+     - 0
+     - 7
+
+No search of the 5,000 leaves more than the 0.25 Imin of the offset row.
+The 18 that leave a little more than one step had a read so close to a
+decision boundary that the latch did not resolve it within the high phase
+(about 33 nA at the model's typical timing), and they ended one code away.
+
+.. image:: datasheet_offset.png
+   :alt: Column-0 offset before trim and at the searched code, 20 samples a corner
+
+Calibration logic
+-----------------
+
+numsense_cal went through the PDK's stock OpenROAD flow (ORFS, ihp-sg13g2)
+in the CI run. It routed with 0 detailed-route violations,
+and the worst slack over the slow and fast corners with a 5% derate was
+0.227 ns for setup and 0.077 ns for hold at a 5 ns clock (row flow_setup and
+flow_hold, routed layout with extracted wire loads).
+
+.. image:: calibration_flow.png
+   :alt: Routed layout of numsense_cal
+
+Layout
+------
+
+The read path (conveyor, trim, chain and output buffer) is drawn with the
+PDK's PCells and measures 1,495 um2. DRC, LVS and C-only extraction pass in
+the CI run (signoff/readpath.toml). The array, decoders, bitline loads,
+column mux and write driver are schematics with estimated wire loads.
+
+.. image:: readpath.png
+   :alt: Layout of the read path
+
+Known limits
+------------
+
+- Access at ss is 76 ps inside the 3.0 ns limit, and the 2.0 ns stretch
+  goal is missed.
+- The A and B margin at ff is 8 mV above its 0.1 V project limit.
+- Leakage at ff (105 C) is 3.68 nA a bit against the 1 nA stretch goal.
+- The replica-bitline timing mode is a schematic only, and the macro does
+  not use it yet.

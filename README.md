@@ -20,11 +20,11 @@ The first macro built on it is a 16 x 16 6T array with a 4:1 column mux and four
                 readpath j: conveyor + trim + chain + outbuf --> dl[j] (1 pF, held)
 ```
 
-Five engineering notes sit in doc/. Design notes gives the net names, the port order of every block, the data polarity, the trim code table, the input timing, the calibration controller and the layout of the read path. Design review keeps the cases found in the plan and in the review of the first macro, with the fix and the testbench that covers each one. Design failures lists every failure met so far, with its cause and fix. Crossings gives the short testbenches at the crossings of the ranges, and Calibration gives the controller's search over 1,000 offsets a corner on the read path model.
+Six documents sit in doc/. The datasheet gives the pins, the operating conditions and the figures of every corner with their runs. Design notes gives the net names, the port order of every block, the data polarity, the trim code table, the input timing, the calibration controller, the read path model, the replica-bitline timing mode and the layout of the read path. Design review keeps the cases found in the plan and in the review of the first macro, with the fix and the testbench that covers each one. Design failures lists every failure met so far, with its cause and fix. Crossings gives the short testbenches at the crossings of the ranges, and Calibration gives the controller's search over 1,000 offsets a corner on the read path model.
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of commit 99860e7 beside the shared folder, so that the lock was compared and passed (2026-12-24, 8 cores, HOME empty). A run of commit 953e282 gave the same figures. The read path (conveyor, trim, chain and output buffer) is drawn, and every testbench that uses it simulates its extracted netlist (C only); the array, decoders, bitline loads, column mux and write driver are schematics with estimated wire loads. signoff marks all of them "on the schematic", because every one of these testbenches also holds blocks that are not drawn. CI took 1,183 s of wall time and 140.4 CPU-minutes (user 8,375 s, system 51 s, from `times` at its end). Worst means the worst corner, or mean minus three sigma where a row takes mismatch samples.
+Every figure below comes from one run of `.ci/run` on a clean clone of commit 6dc5c82 beside the shared folder, so that the lock was compared and passed (2026-12-25, 8 cores, HOME empty). A run of commit 4dad44e, which differs only in the CPU lines of two testbenches and the layout picture's script, gave the same figures. The read path (conveyor, trim, chain and output buffer) is drawn, and every testbench that uses it simulates its extracted netlist (C only); the array, decoders, bitline loads, column mux and write driver are schematics with estimated wire loads. signoff marks all of them "on the schematic", because every one of these testbenches also holds blocks that are not drawn. The model's figures come from Icarus, with parameters measured in the same run on the extracted read path. CI took 1,286 s of wall time and 151.7 CPU-minutes (user 9,037 s, system 66 s, from `times` at its end). Worst means the worst corner, or mean minus three sigma where a row takes mismatch samples.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
@@ -38,25 +38,30 @@ Every figure below comes from one run of `.ci/run` on a clean clone of commit 99
 | read_power (200 MHz, extracted read path) | at most 0.6 mW | 0.446 mW | tt | met |
 | leakage_stretch (schematic) | at most 1 nA a bit | 3.68 nA | ff | missed (stretch) |
 | sense_stability (hysteresis, share of cell current) | at most 0.05 | 1.3e-8 | ss | met |
+| model_access (model against the extracted read path) | at most 10 % | 2.62 % | sf | met |
 | logic_bench (calibration controller on the model, Icarus) | 0 failures | 0 | no corner | met |
 | logic_reset (Icarus) | 0 unknown output bits | 0 | no corner | met |
-| model_access, flow_violations, flow_setup, flow_hold | | | | not built yet |
+| flow_violations (ORFS, routed controller) | 0 | 0 | no corner | met |
+| flow_setup (slow and fast corners, 5% derate) | at least 0 ns | 0.227 ns | no corner | met |
+| flow_hold (slow and fast corners, 5% derate) | at least 0 ns | 0.077 ns | no corner | met |
 | ab_margin (project) | at least 0.1 V | 0.108 V | ff | met |
 | trim_cover_positive (project) | at least 0 | 0.283 | fs, 3 sigma of 20 | met |
 | trim_cover_negative (project) | at least 0 | 0.219 | fs, 3 sigma of 20 | met |
 | offset_residual (project, trim steps) | at most 1 | 0.846 | tt, sample 4 | met |
 | offset_search (project) | at most 0.25 | 0.099 | ss, sample 4 | met |
 | search_sign (project) | 0 | 0 | all five corners | met |
+| array_search (project) | 0 | 0 | all five corners | met |
 | decoders (project) | 0 | 0 | all five corners | met |
 | break_before_make (project) | at least 0 ns | 0.110 ns | ff | met |
 | column_write, column_hold (project) | 1 | 1 | all five corners | met |
+| model_access_time (project, model) | at most 3.0 ns | 2.816 ns | ss | met |
+| replica_access (project, replica mode, schematic timing) | at most 3.0 ns | 2.911 ns | ss | met |
+| replica_margin (project, replica mode) | at least 23 mV | 25.8 mV | ff | met |
 | readpath_access (read path alone, extracted, signoff/readpath.toml) | at most 3.0 ns | 2.877 ns | ss | met |
 
-The logic rows came after that run. Their figures are from `signoff sim signoff/numsense.toml logic --corner tt` on commit 0d55814, which ran no CI.
+DRC, LVS and extraction of the five drawn cells pass, and so does the project's own measurement of LU.b and the wide-metal spacing. Both configurations end in SIGNOFF PASS, and all five planted faults are caught. signoff/pending holds no row or part of the specification: it lists the open items of the replica timing mode, which is later work, and the two stretch goals that are missed.
 
-DRC, LVS and extraction of the five drawn cells pass, and so does the project's own measurement of LU.b and the wide-metal spacing. signoff/readpath.toml ends in SIGNOFF PASS. signoff/numsense.toml ends in SIGNOFF OPEN, since the rows of the model, the controller and its flow stood in signoff/pending in that run, and all three planted faults of that run are caught. The logic fault came later and has been shown only on a patched copy with `signoff sim` (below).
-
-Access at each corner, from the access testbench of that run (0.2 pF bitlines, extracted read path):
+Access at each corner, from the access testbench of that run (0.2 pF bitlines, extracted read path), with the model testbench's comparison from sense to dl:
 
 | Corner | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|
@@ -64,26 +69,33 @@ Access at each corner, from the access testbench of that run (0.2 pF bitlines, e
 | ab_peak_v | 0.111 | 0.073 | 0.151 | 0.113 | 0.090 |
 | NMOS threshold (V) | 0.380 | 0.486 | 0.259 | 0.348 | 0.288 |
 | readpath_access, read path alone (ns) | 1.763 | 2.877 | 1.250 | | |
+| model testbench, transistors, sense to dl (ns) | 1.763 | 2.877 | 1.250 | 2.262 | 2.215 |
+| model testbench, model, sense to dl (ns) | 1.723 | 2.816 | 1.224 | 2.203 | 2.175 |
+| whole macro, worst timed read (ns) | 1.854 | 2.907 | 1.257 | 2.271 | 2.237 |
 
-The access at ss is 76 ps inside its limit. It was 2.53 ns on the first drawn read path (commit 0f42472), and the new trim and the wider A and B hold devices took most of that margin (see the design failures). The offset testbench of that run gives an untrimmed offset of 0.046 of the minimum cell current (sigma over all 100 samples) and a trim step of 0.060. The whole-macro testbench found code 0 on all four read paths at every corner (no unit on, as code 8), and its worst access over the timed reads was 1.85 ns at tt and 2.91 ns at ss.
+The access at ss is 76 ps inside its limit. It was 2.53 ns on the first drawn read path (commit 0f42472), and the new trim and the wider A and B hold devices took most of that margin (see the design failures). The offset testbench of that run gives an untrimmed offset of 0.046 of the minimum cell current (sigma over all 100 samples) and a trim step of 0.060. In the whole-macro testbench the calibration controller itself (RTL in Icarus through d_cosim) found code 0 on all four read paths at every corner, the same codes as the reference search on the same decisions. The datasheet in doc/ gives the figures per corner, the model's parameters and the calibration over 1,000 offsets on the model.
 
-CPU time of each testbench in that run, one thread a simulation, from `scripts/cpu_table.py` on its run folders. The Python testbenches report their own process time; a deck is timed from its start to its last file, which is its CPU time while every run has a core of its own (nothing else ran on the machine).
+CPU time of each testbench in that run, one thread a simulation, from `scripts/cpu_table.py` on its run folders. The Python testbenches report their own process time and that of their child tools; a deck is timed from its start to its last file, which is its CPU time while every run has a core of its own (nothing else ran on the machine). The fault runs took 84 s (signoff/numsense.toml) and 16 s (signoff/readpath.toml) of wall time, and their CPU time is in the total above only.
 
 | Testbench | Runs | CPU a run (s) | CPU in all (min) |
 |---|---|---|---|
-| array (whole macro, about 300 ns) | 5 corners | 566 to 667 | 52.4 |
-| offset | 100 samples | 14 to 49 | 46.7 |
-| access (three bitline loads) | 5 corners | 263 to 295 | 23.0 |
-| decoders | 5 corners | 61 to 77 | 5.7 |
-| power | tt | 198 | 3.3 |
-| stability | 5 corners | 24 to 29 | 2.2 |
-| search | 5 corners | 18 to 28 | 1.9 |
-| snm | 150 samples | 1 | 2.1 |
-| column | 5 corners | 2 to 4 | 0.2 |
+| array (whole macro: search run of 45.5 ns with the controller, then about 255 ns of writes and reads) | 5 corners | 668 to 719 | 57.7 |
+| offset | 100 samples | 16 to 54 | 48.2 |
+| access (three bitline loads) | 5 corners | 234 to 261 | 20.6 |
+| decoders | 5 corners | 60 to 61 | 5.0 |
+| power | tt | 187 | 3.1 |
+| model | 5 corners | 23 to 29 | 2.1 |
+| replica_access | 5 corners | 22 to 30 | 2.1 |
+| search | 5 corners | 18 to 30 | 2.1 |
+| stability | 5 corners | 23 to 29 | 2.0 |
+| snm | 150 samples | 1 | 2.0 |
+| flow (ORFS, one thread) | no corner | 80 | 1.3 |
+| column | 5 corners | 2 | 0.2 |
 | leakage | ff | 9 | 0.1 |
-| readpath_access (signoff/readpath.toml) | 3 corners | 11 to 13 | 0.6 |
+| logic (Icarus) | no corner | 1 | 0.0 |
+| readpath_access (signoff/readpath.toml) | 3 corners | 10 to 11 | 0.5 |
 
-The whole-macro testbench alone runs at a relaxed setting: the trapezoidal rule, the default reltol (1e-3) and a 200 ps maximum step. One run at tt against the fine settings (gear, reltol 1e-4, `tran 50p`) on commit e312293 gave the same figure for its only rows, 0 bit errors, and the same search codes (8 on all four read paths), with a worst access of 1.860 ns against 1.796 ns (no row takes it) in 548 CPU-s against 2,025 CPU-s. The access testbench stays at the fine settings, because the default reltol with a 50 ps step moved ab_margin_v at ff from 0.1077 V to 0.1216 V, more than 5% of its limit, and bl_change_pct at ss from 5.65% to 4.93% (access runs at ss and ff, commit 3580a66). The offset, search and decoders testbenches keep the fine settings, since rows with a limit of 0 on a continuous figure leave no room for a move. On a 2-core machine the 140 CPU-minutes of that run would take roughly 70 minutes of wall time, an estimate from the CPU time that was not run there.
+The whole-macro testbench alone runs at a relaxed setting: the trapezoidal rule, the default reltol (1e-3) and a 200 ps maximum step. One run at tt against the fine settings (gear, reltol 1e-4, `tran 50p`) on commit e312293, when the testbench was one run with the search emulated, gave the same figure for its only rows, 0 bit errors, and the same search codes (8 on all four read paths), with a worst access of 1.860 ns against 1.796 ns (no row takes it) in 548 CPU-s against 2,025 CPU-s. The access testbench stays at the fine settings, because the default reltol with a 50 ps step moved ab_margin_v at ff from 0.1077 V to 0.1216 V, more than 5% of its limit, and bl_change_pct at ss from 5.65% to 4.93% (access runs at ss and ff, commit 3580a66). The offset, search and decoders testbenches keep the fine settings, since rows with a limit of 0 on a continuous figure leave no room for a move. On a 2-core machine the 152 CPU-minutes of that run would take roughly 76 minutes of wall time, an estimate from the CPU time that was not run there.
 
 ## Commands
 
@@ -100,9 +112,13 @@ Each block's shortest testbench also runs at the crossings of the specification'
 
     make crossings
 
-The calibration controller runs its search on the read path model in Icarus for 1,000 offsets a corner, drawn with the untrimmed offset sigma that the offset testbench of a signoff run measured. It is outside CI, and its results are in the calibration note in doc/.
+The calibration controller runs its search on the read path model in Icarus for 1,000 offsets a corner, drawn with the mean and sigma of the untrimmed offset that the offset testbench of a signoff run measured. It is outside CI, and its results are in the calibration note and the datasheet in doc/.
 
-    make calibration OFFSET_RUNS=build/signoff/numsense/spec/offset
+    make calibration OFFSET_RUNS=build/signoff/numsense/spec/offset OFFSET_SOURCE="the CI run of commit ..."
+
+The datasheet's plots are drawn from the run folders of a signoff run with matplotlib (`pip install -r requirements-doc.txt`, not needed by CI).
+
+    make datasheet-plots SIGNOFF_RUN=build/signoff/numsense/spec
 
 The calibration controller goes through the kit's stock ORFS flow from synthesis to detailed routing, and the script then times the routed layout at the slow and fast corners (see the design notes). It prints the detailed-route violations and the worst setup and hold slack, and writes into build/flow. The second command draws the routed layout into doc/.
 
@@ -115,7 +131,7 @@ The tests run the pytest suite of the project's own measurement code, the rule m
 
 ## Sign-off
 
-The project needs the `signoff` command, which is installed on the design machines and in CI. It judges every figure against the specification's rows, and only a run whose last line is SIGNOFF PASS is signed off. While any row or part stands in signoff/pending the verdict is SIGNOFF OPEN, and no release is cut. CI prints that list before the tests.
+The project needs the `signoff` command, which is installed on the design machines and in CI. It judges every figure against the specification's rows, and only a run whose last line is SIGNOFF PASS is signed off. While a failing item of a configuration stands in signoff/pending the verdict is SIGNOFF OPEN, and no release is cut. CI prints that list before the tests.
 
 signoff/readpath.toml signs off the drawn read path and its four blocks (DRC, LVS, C-only extraction) and holds the extracted read path alone to the access limit at tt, ss and ff (row readpath_access, at most 3.0 ns from sense to dl).
 
@@ -132,6 +148,7 @@ signoff/numsense.limits.toml is the locked copy of the specification's rows, and
 | decoders | decoders.decode_errors | 0 | decoders and trim select |
 | break_before_make | decoders.precharge_after_deselect_ns | at least 0 ns | the precharge comes on only after the column is deselected (RV4) |
 | column_write, column_hold | column.write_ok, column.hold_ok | 1 | one column writes both values and the other cells hold |
+| model_access_time | model.model_access_ns | at most 3.0 ns | the model's own access at the compared loads, from parameters at the other loads; the chain fault must move it |
 | replica_access | replica_access.t_access_ns | at most 3.0 ns | the replica-bitline timing mode, a schematic variant of the read path, meets the access limit (design notes, replica-bitline timing) |
 | replica_margin | replica_access.sae_margin_v | at least 23 mV | the replica fires sae on no less signal than the chain does at its worst corner |
 
@@ -142,14 +159,20 @@ Each fault is a patch in tests/faults/ that signoff applies to a copy of the pro
 | Patch | Slip | Caught by |
 |---|---|---|
 | conveyor_equalizer_gate.patch | the NMOS bitline equalizer of the conveyor drawn with the gate net of the PMOS one (eqb for eq) | LVS of the conveyor and the read path (signoff/readpath.toml) |
-| chain_long_buildup.patch | the build-up inverters of the chain at 0.44 um instead of 0.22 um, in the schematic and the layout alike | readpath_access at ss (3.163 ns against 2.925 ns clean, sense to sae 1.305 ns against 1.040 ns, extracted, commit 29ff410) |
+| chain_long_buildup.patch | the build-up inverters of the chain at 0.44 um instead of 0.22 um, in the schematic and the layout alike | readpath_access at ss (3.163 ns against 2.925 ns clean, sense to sae 1.305 ns against 1.040 ns, extracted, commit 29ff410), and in signoff/numsense.toml the model's access at ss (model_access_time 3.076 ns against 2.816 ns clean, with sense to sae 1.305 ns in the model's parameters; transistors of the model testbench 3.120 ns against 2.877 ns) |
 | colmux_narrow_write_select.patch | the write select of blb in column 0 typed at a tenth of its width | column_write at tt, ss, sf and fs (signoff/numsense.toml) |
-| cal_trim_sign.patch | trim3 of the calibration search set to dl at code 0 in place of its inverse | logic_bench (failures = 2982 against 0 clean, `signoff sim` of the logic bench on a patched copy of commit 6c3b790) |
+| cal_trim_sign.patch | trim3 of the calibration search set to dl at code 0 in place of its inverse | logic_bench (2,940 failures against 0 clean) |
 
-The chain fault moves the sense-to-sae delay, which the read path model will take as a parameter, so the model bench must show it too once the model is built.
+The figures of the faults on signoff/numsense.toml are from the fault runs of the CI run named under Results.
 
 ## Not built or not met
 
-signoff/pending lists every row that is not met yet and every part of the specification that is not built yet, each with its reason. The real-number model's comparison bench, the controller's OpenROAD flow and the datasheet are not built yet, so their rows (model_access, flow_violations, flow_setup, flow_hold) are pending.
+signoff/pending lists every row that is not met yet and every part of the specification that is not built yet, each with its reason. Every row and part of the specification is now built and met. The list holds the open items of the replica-bitline timing mode, which is later work (its layout, its use in the macro, and a row with mismatch samples), and the two stretch goals that are missed (access at ss against 2.0 ns, leakage at ff against 1 nA a bit).
 
-The replica-bitline timing mode is a schematic variant beside the drawn read path, and the CI run named above predates it. Its layout, its use in the macro and a mismatch row are open, each as a row of signoff/pending.
+Other limits of what was run:
+
+- The thin margins stay: access at ss is 76 ps inside 3.0 ns and ab_margin at ff 8 mV above 0.1 V.
+- The access and power testbenches carry a 1e12 ohm shunt, because the PMOS stack nodes of the trim's enable gates carry only leakage at -40 C. The enable gates were not redesigned.
+- Read power and leakage are rows at one corner each (tt and ff). The datasheet's figures at the other corners come from single runs outside CI, which it names.
+- The calibration over 1,000 offsets runs on the model with its typical timing at every corner, and the offsets of columns 1 to 3 of a group are covered on transistors only, by the offset testbench.
+- The controller's flow uses the platform's one set of extraction rules at both corners, so no RC corner is timed.
