@@ -452,7 +452,7 @@ Layout
 ------
 
 The read path (conveyor, trim, chain and output buffer) is drawn with the
-PDK's PCells and measures 1,495 um2. DRC, LVS and C-only extraction pass in
+PDK's PCells and measures 1,500 um2 (signoff). DRC, LVS and C-only extraction pass in
 the CI run (signoff/readpath.toml). The array, decoders, bitline loads,
 column mux and write driver are schematics with estimated wire loads.
 
