@@ -34,7 +34,8 @@ xrow row row row row clk low wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 w
 xcol low low clk re we csb0 csb1 csb2 csb3 wcs0 wcs1 wcs2 wcs3 pcb sense vdd 0 coldec
 
 * COLUMN GROUP
-xcells bl0 bl1 bl2 bl3 blb0 blb1 blb2 blb3 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vdd 0 group
+xcells bl0 bl1 bl2 bl3 blb0 blb1 blb2 blb3 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vdd vgnd group
+xfoot vgnd vdd 0 footer
 xload0 bl0 blb0 pcb vdd 0 blload cbl={cbl}
 xload1 bl1 blb1 pcb vdd 0 blload cbl={cbl}
 xload2 bl2 blb2 pcb vdd 0 blload cbl={cbl}
@@ -85,7 +86,7 @@ vdth dth 0 0.05
 xvth dth gth 0 0 sg13_lv_nmos w=2u l=0.3u ng=2
 
 .csparam vsweep={vdd}
-.save v(csb0) v(dl) v(xread.a) v(xread.b) v(xread.sae) i(vdth)
+.save v(csb0) v(dl) v(xread.a) v(xread.b) v(xread.sae) i(vdth) v(vgnd)
 
 .control
 dc vgth 0 $&vsweep 5m
@@ -100,6 +101,7 @@ alterparam cbl = 0.2p
 reset
 tran 10p 29.5n
 wrdata access_0.2p.txt v(csb0) v(dl) v(xread.a) v(xread.b) v(xread.sae)
+wrdata ground_0.2p.txt v(vgnd)
 
 alterparam cbl = 0.4p
 reset

@@ -1,4 +1,4 @@
-idle array leakage into vssa
+sleep array leakage into vssa
 
 .include "../spice/bitcell.spice"
 .include "../spice/array.spice"
@@ -6,8 +6,14 @@ idle array leakage into vssa
 vsup vdd 0 {vdd}
 
 * ARRAY GROUND
-* The zero-volt source is the ammeter for the figure.
+* The zero-volt source is the ammeter for the figure. In sleep the four group footers are off
+* and the array ground vgnd settles where the cells' leakage meets the footers' and clamps'.
 vsense vssa 0 0
+vwake wake 0 0
+xfoot0 vgnd wake vssa footer
+xfoot1 vgnd wake vssa footer
+xfoot2 vgnd wake vssa footer
+xfoot3 vgnd wake vssa footer
 
 * CONTROL
 * The idle macro has the clock low, so pcb is low and every bitline is precharged to vdd.
@@ -53,7 +59,7 @@ xwln15 wl15 idlem 0 0 sg13_lv_nmos w=1u l=0.13u
 * ARRAY AND BITLINE LOADS
 xarr bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15
 + blb0 blb1 blb2 blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15
-+ wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vdd vssa array
++ wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vdd vgnd array
 xload0 bl0 blb0 pcb vdd 0 blload cbl=0.2p
 xload1 bl1 blb1 pcb vdd 0 blload cbl=0.2p
 xload2 bl2 blb2 pcb vdd 0 blload cbl=0.2p
@@ -106,12 +112,16 @@ xload15 bl15 blb15 pcb vdd 0 blload cbl=0.2p
 .ic v(xarr.xr15c0.qb)=0 v(xarr.xr15c1.q)=0 v(xarr.xr15c2.qb)=0 v(xarr.xr15c3.q)=0 v(xarr.xr15c4.qb)=0 v(xarr.xr15c5.q)=0 v(xarr.xr15c6.qb)=0 v(xarr.xr15c7.q)=0
 .ic v(xarr.xr15c8.qb)=0 v(xarr.xr15c9.q)=0 v(xarr.xr15c10.qb)=0 v(xarr.xr15c11.q)=0 v(xarr.xr15c12.qb)=0 v(xarr.xr15c13.q)=0 v(xarr.xr15c14.qb)=0 v(xarr.xr15c15.q)=0
 
-.tran 0.1n 20n
-.save v(vdd) i(vsense) v(xarr.xr0c0.q) v(xarr.xr0c0.qb)
+* The floating array ground settles within 10 us at ff, so the figure is taken late. At tt and
+* ss it takes milliseconds, and the figure of this window is not the settled one there.
+.tran 100n 20u 0 1u
+.save v(vdd) v(vgnd) i(vsense) v(xarr.xr0c0.q) v(xarr.xr0c0.qb)
 
-.meas tran i_vssa avg i(vsense) from=10n to=20n
+.meas tran i_vssa avg i(vsense) from=15u to=20u
 .meas tran leakage_na_per_bit param='i_vssa/256*1e9'
-.meas tran q_low find v(xarr.xr0c0.q) at=20n
-.meas tran qb_high find v(xarr.xr0c0.qb) at=20n
+.meas tran q_low find v(xarr.xr0c0.q) at=20u
+.meas tran qb_high find v(xarr.xr0c0.qb) at=20u
+.meas tran vgnd_v find v(vgnd) at=20u
+.meas tran vgnd_settle_v find v(vgnd) at=10u
 
 .end
