@@ -86,7 +86,7 @@ vdth dth 0 0.05
 xvth dth gth 0 0 sg13_lv_nmos w=2u l=0.3u ng=2
 
 .csparam vsweep={vdd}
-.save v(csb0) v(dl) v(xread.a) v(xread.b) v(xread.sae) i(vdth) v(vgnd)
+.save v(csb0) v(dl) v(xread.a) v(xread.b) v(xread.sae) i(vdth)
 
 .control
 dc vgth 0 $&vsweep 5m
@@ -101,7 +101,6 @@ alterparam cbl = 0.2p
 reset
 tran 10p 29.5n
 wrdata access_0.2p.txt v(csb0) v(dl) v(xread.a) v(xread.b) v(xread.sae)
-wrdata ground_0.2p.txt v(vgnd)
 
 alterparam cbl = 0.4p
 reset

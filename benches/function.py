@@ -144,7 +144,7 @@ def deck(schedule, vdd, image, codes=None):
 def finish(lines, vdd, controller):
     lines += ["* MACRO AND LOADS"]
     ports = ["a0 a1 a2 a3 a4 a5 clk re we", " ".join(f"din{j}" for j in range(PATHS)), " ".join(f"dl{j}" for j in range(PATHS)),
-             "wloff ovr_en", " ".join(f"ovr_code{bit}" for bit in range(16)), " ".join(f"cal_code{bit}" for bit in range(16)), "vdd 0 0"]
+             "wloff ovr_en", " ".join(f"ovr_code{bit}" for bit in range(16)), " ".join(f"cal_code{bit}" for bit in range(16)), "vdd vdd 0 0"]
     lines += [f"xtop {' '.join(ports)} numsense cbl=0.2p"]
     lines += [f"xdl{j} dl{j} 0 cparasitic c=1p" for j in range(PATHS)]
     # Every cell starts holding 0 and the run starts from these values alone (uic), because the operating

@@ -9,7 +9,16 @@ vsup vdd 0 {vdd}
 * The zero-volt source is the ammeter for the figure. In sleep the four group footers are off
 * and the array ground vgnd settles where the cells' leakage meets the footers' and clamps'.
 vsense vssa 0 0
-vwake wake 0 0
+
+* WAKE
+* wake rises at 20 us through two kit inverters, and the wake-up time runs until the array
+* ground is back within 10 mV of vss.
+vwakein wakein 0 pwl(0 0 20u 0 20.0001u {vdd})
+xwakep1 wakem wakein vdd vdd sg13_lv_pmos w=1u l=0.13u
+xwaken1 wakem wakein 0 0 sg13_lv_nmos w=0.5u l=0.13u
+xwakep2 wake wakem vdd vdd sg13_lv_pmos w=4u l=0.13u
+xwaken2 wake wakem 0 0 sg13_lv_nmos w=2u l=0.13u
+xwwake wake 0 cparasitic c=50f
 xfoot0 vgnd wake vssa footer
 xfoot1 vgnd wake vssa footer
 xfoot2 vgnd wake vssa footer
@@ -114,8 +123,8 @@ xload15 bl15 blb15 pcb vdd 0 blload cbl=0.2p
 
 * The floating array ground settles within 10 us at ff, so the figure is taken late. At tt and
 * ss it takes milliseconds, and the figure of this window is not the settled one there.
-.tran 100n 20u 0 1u
-.save v(vdd) v(vgnd) i(vsense) v(xarr.xr0c0.q) v(xarr.xr0c0.qb)
+.tran 100n 20.005u 0 1u
+.save v(vdd) v(vgnd) v(wake) i(vsense) v(xarr.xr0c0.q) v(xarr.xr0c0.qb)
 
 .meas tran i_vssa avg i(vsense) from=15u to=20u
 .meas tran leakage_na_per_bit param='i_vssa/256*1e9'
@@ -123,5 +132,9 @@ xload15 bl15 blb15 pcb vdd 0 blload cbl=0.2p
 .meas tran qb_high find v(xarr.xr0c0.qb) at=20u
 .meas tran vgnd_v find v(vgnd) at=20u
 .meas tran vgnd_settle_v find v(vgnd) at=10u
+
+.meas tran wake_at when v(wake)={vdd/2} rise=1
+.meas tran ground_at when v(vgnd)=0.01 fall=1 from=20u
+.meas tran wake_ns param='(ground_at-wake_at)*1e9'
 
 .end

@@ -36,7 +36,8 @@ xrow row row row row clk low wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 w
 xcol low low clk re we csb0 csb1 csb2 csb3 wcs0 wcs1 wcs2 wcs3 pcb sense vdd 0 coldec
 
 * COLUMN GROUP
-xcells bl0 bl1 bl2 bl3 blb0 blb1 blb2 blb3 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vdd 0 group
+xcells bl0 bl1 bl2 bl3 blb0 blb1 blb2 blb3 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vdd vgnd group
+xfoot vgnd vdd 0 footer
 xload0 bl0 blb0 pcb vdd_load 0 blload cbl=0.2p
 xload1 bl1 blb1 pcb vdd_load 0 blload cbl=0.2p
 xload2 bl2 blb2 pcb vdd_load 0 blload cbl=0.2p

@@ -26,8 +26,20 @@ vin2 in2 0 0
 xwout1 out1 0 cparasitic c=0.3f
 xwout2 out2 0 cparasitic c=0.3f
 
+* CELL IN SLEEP
+* Word line off, bitlines precharged, and the cell's ground forced to 0.5 V, above every level
+* at which the sleeping array ground was seen to settle.
+xloadh blh blbh 0 vdd 0 blload cbl=0.2p
+xholdt blh 0 hin1 hout1 vdd gsleep halfcell
+xholdc blbh 0 hin2 hout2 vdd gsleep halfcell
+vsleep gsleep 0 0.5
+vhin1 hin1 0 0
+vhin2 hin2 0 0
+xwhout1 hout1 0 cparasitic c=0.3f
+xwhout2 hout2 0 cparasitic c=0.3f
+
 .csparam vsweep={vdd}
-.save v(in1) v(in2) v(out1) v(out2) v(bl) v(blb)
+.save v(in1) v(in2) v(out1) v(out2) v(bl) v(blb) v(hin1) v(hin2) v(hout1) v(hout2)
 
 .control
 dc vin1 0 $&vsweep 2m
@@ -36,6 +48,10 @@ meas dc trip_1_v when v(out1)=v(in1)
 dc vin2 0 $&vsweep 2m
 wrdata butterfly_2.txt v(out2)
 meas dc trip_2_v when v(out2)=v(in2)
+dc vhin1 0 $&vsweep 2m
+wrdata hold_1.txt v(hout1)
+dc vhin2 0 $&vsweep 2m
+wrdata hold_2.txt v(hout2)
 .endc
 
 .end

@@ -361,6 +361,12 @@ Changes to the block ports
 - The top brings the array ground out as its own port vssa, after vss. The
   leakage figure is the current into that net, and on the chip it is joined
   to vss at the macro edge.
+- The top has a wake input before vdd. The array's own ground (vgnd) reaches
+  vssa through four footers, one a column group, which wake turns on (see
+  Sleep mode).
+- The half cell's NMOS bodies sit on the substrate (node 0) and no longer on
+  its vss port, because in sleep the cell's ground rises and the bodies of a
+  bulk NMOS cannot follow it.
 - The top and blload have a parameter cbl (default 0.2 pF), the bitline load
   that the specification gives for a full-size tag macro bitline. It stands
   in blload as the PDK's wire capacitor on bl and blb, so the benches can run
@@ -372,6 +378,82 @@ Changes to the block ports
   a delayed copy of the clock, so it comes on after csb, wcs and the word
   line are down. The decoders testbench measures that gap after a read and
   after a write (row break_before_make).
+
+Sleep mode
+----------
+
+The bit cells leak about 3.1 nA a bit at ff (1.32 V, 105 C) when idle, in
+three nearly equal parts through the off pull-up, the off pull-down and the
+off access device. A sleep mode raises the array ground so that every one of
+these devices sees a negative gate-source voltage, a smaller drain bias and,
+for the NMOS, a reverse body bias. The source bias alone leaves the off
+pull-up near 1 nA, so the pull-up is also made longer (0.6 um / 0.35 um). At
+that size it has about 93% of the minimum device's drive and 46% of its
+leakage at ff.
+
+Each column group has a footer (10 um NMOS between vgnd and vssa, gate on
+wake) and a clamp (0.15 um / 8 um PMOS diode from vgnd to vssa). With wake
+high the footers carry the read currents of the row's 16 cells with about
+10 mV of drop. With wake low the ground floats up until the cells' leakage
+meets that of the footers and clamps. The clamp sets that level where the
+leakage is small (cold). A cell keeps at least 0.67 V across it at every
+corner.
+
+Sleep needs clk low, so the bitlines stay precharged and every word line is
+off, and wake must be high for one clock period before the first access.
+
+.. list-table:: Sleep mode at each corner (schematic)
+   :header-rows: 1
+
+   * - Quantity
+     - tt
+     - ss
+     - ff
+     - sf
+     - fs
+   * - settled array ground in sleep (V)
+     - 0.304
+     - 0.349
+     - 0.422
+     - 0.404
+     - 0.338
+   * - leakage a bit in sleep (nA)
+     - 0.012
+     - 0.0007
+     - 0.890
+     - 0.343
+     - 0.183
+   * - leakage a bit awake and idle (nA)
+     - 0.042
+     - 0.0037
+     - 3.09
+     - 0.463
+     - 0.890
+
+The table comes from operating points of the leakage testbench's run deck
+(``signoff sim`` at each corner on the sleep-mode commit), with the cell
+states given as nodesets in place of the transient and wake held low or
+high. At ff the operating point agrees with the testbench's transient to
+four digits. The testbench itself gives the sleeping ground's current over
+15 to 20 us, which at ff is the settled figure (rows leakage_stretch and
+sleep_ground). At tt and ss the ground needs milliseconds to settle, so the
+testbench's figure there is not the settled one, and signoff takes these
+rows at ff only. The same testbench raises wake at 20 us and times the
+ground's return to within 10 mV of vss (row wake_time, at most one 5 ns
+clock period).
+
+Retention is held by the snm testbench, which also opens a cell with its
+word line off, its bitlines precharged and its ground forced to 0.5 V,
+above every settled level in the table, and takes the hold margin over the
+same 30 mismatch samples as the read margin (row sleep_hold_snm, at least
+90 mV at three sigma, the read margin's limit).
+
+The access, power and whole-macro testbenches hold the footer awake under
+their cells. The offset and search testbenches and the model testbench still
+tie the cells' ground to vss, so their minimum read current does not see the
+footer's 10 mV. A run at ss with the bitline at 0.8 V gave 28.46 uA with the
+ground at vss and 27.22 uA with it at 10 mV, so the offset row's reference
+current is about 4% high there.
 
 Junction areas
 --------------

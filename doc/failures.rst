@@ -393,3 +393,34 @@ that signoff wrote for that corner with crbl or one device width edited.
   22.6 mV (sae at 0.388 ns), below the chain's worst 23.4 mV. At 95 fF the
   ff margin was 31.6 mV, but the ss access was 2.981 ns. The 85 fF that
   stands gives 25.8 mV at ff and 2.911 ns at ss (commit 7af2bc6).
+
+Leakage and sleep mode
+----------------------
+
+The runs named here are ``signoff sim`` of the leakage testbench at ff on
+commit b56c08c with each change applied, schematic. That commit gives
+3.68 nA a bit. One cell at ff splits it into 1.44 nA through the off
+pull-up, 1.10 nA through the off access device and 1.06 nA through the off
+pull-down, with about 0.08 nA of gate leakage.
+
+- Sizing alone cannot reach 1 nA. The sg13_lv NMOS leaks more as its channel
+  gets longer at 105 C (1.1 nA at 0.13 um, 10.5 nA at 0.5 um, both 0.15 um
+  wide), and a narrower NMOS leaks about the same, so the off pull-down
+  alone stays near 1.06 nA.
+- A 0.15 um / 0.5 um pull-up brought the leakage to 2.50 nA a bit, but the
+  weak pull-up lets the access device pull the high node toward the
+  clamped bitline. The read noise margin fell to 73.5 mV at ff and 80.5 mV
+  at fs, below 90 mV, so the change was dropped.
+- Four group footers with a PMOS diode clamp raise the array ground in
+  sleep, and the NMOS bodies went to the substrate. The ground settled at
+  0.476 V and the leakage fell to 1.20 nA a bit, still above 1 nA, because
+  the off pull-up leaks 1.0 nA even with its source bias.
+- The first run of the footers read 0.12 nA over the testbench's old 10 to
+  20 ns window. That figure was false, because the floating ground started
+  at 0 V and the cells' leakage was still charging it. The window is now 15
+  to 20 us, where the ground at ff has settled (an operating point agrees to
+  four digits).
+- The footers with a 0.6 um / 0.35 um pull-up gave 0.890 nA a bit with the
+  ground at 0.422 V, and this design stands. The read noise margin rose to
+  135.5 mV at fs, the write flip at ss slowed from 0.560 ns to 0.651 ns, and
+  the access at ss went from 1.815 ns to 1.822 ns (schematic read path).

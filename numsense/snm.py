@@ -112,9 +112,10 @@ def main(argv):
     parser = argparse.ArgumentParser(prog="numsense.snm", description="Read static noise margin of a butterfly.")
     parser.add_argument("curve1", help="wrdata file of half cell 1 (input, output)")
     parser.add_argument("curve2", help="wrdata file of half cell 2 (input, output)")
+    parser.add_argument("--name", default="read_snm_mv", help="name of the printed figure")
     args = parser.parse_args(argv)
     margin = read_snm_files(args.curve1, args.curve2)
-    print(f"read_snm_mv = {margin * 1e3:.3f}")
+    print(f"{args.name} = {margin * 1e3:.3f}")
 
 
 if __name__ == "__main__":

@@ -72,6 +72,13 @@ def test_command_prints_figure(cases, command):
     assert result.stdout == "read_snm_mv = 450.000\n"
 
 
+def test_command_prints_named_figure(cases, command):
+    curve = cases / "inverter_gain4.txt"
+    result = command("numsense.snm", curve, curve, "--name", "sleep_hold_snm_mv")
+    assert result.returncode == 0
+    assert result.stdout == "sleep_hold_snm_mv = 450.000\n"
+
+
 def _curves(cases, first, second):
     one = np.loadtxt(cases / f"{first}.txt")
     two = np.loadtxt(cases / f"{second}.txt")
