@@ -56,7 +56,9 @@ in the order of the tables below, lowest bit first within a bus.
      - cal0..cal3 ovr0..ovr3 ovr_en trim0..trim3 vdd vss
    * - numsense
      - a0..a5 clk re we din0..din3 dl0..dl3 wloff ovr_en ovr_code0..ovr_code15
-       cal_code0..cal_code15 vdd vss
+       cal_code0..cal_code15 wake vdd vss vssa
+   * - footer
+     - vgnd wake vss
 
 Read path j takes bits 4j to 4j+3 of ovr_code and cal_code, with bit 4j+3
 as its trim3.
