@@ -424,3 +424,67 @@ pull-down, with about 0.08 nA of gate leakage.
   ground at 0.422 V, and this design stands. The read noise margin rose to
   135.5 mV at fs, the write flip at ss slowed from 0.560 ns to 0.651 ns, and
   the access at ss went from 1.815 ns to 1.822 ns (schematic read path).
+
+Access at the slow corner
+-------------------------
+
+The runs named here are ``signoff sim`` of the access testbench at ss (and
+ff where named) on commit b56c08c with each change applied, on the
+schematic read path. Because every one of them, the baseline included, is
+under 2.0 ns on the schematic (1.815 ns), each change was also applied to
+the devices of the extracted read path with its drawn parasitics kept, and
+that deck was run by hand at ss. Such an estimate leaves out the wire that
+a redraw would add. The extracted baseline is 2.924 ns, so the drawn wire
+adds 1.11 ns.
+
+.. list-table:: Stages of the worst read at ss (dl falling, 0.2 pF)
+   :header-rows: 1
+
+   * - Stage
+     - Schematic (ps)
+     - Extracted (ps)
+   * - column select to sense
+     - 19
+     - 23
+   * - sense to sae (chain)
+     - 563
+     - 1062
+   * - sae to the input inverter's switching (regeneration)
+     - 640
+     - 1103
+   * - output latch
+     - 188
+     - 293
+   * - buffer to dl at 50%
+     - 405
+     - 443
+
+The chain's minimum-width long inverters carry 2 to 4.4 fF of drawn wire
+each. During regeneration the winning node is charged only by P2 from
+bitlines near 0.77 V, N1 and N2 stay off until it passes the NMOS threshold
+(about 0.5 V at ss), and A and B each carry about 20 fF of drawn wire.
+
+- Every chain device three times wider, lengths kept: 1.810 ns on the
+  schematic, an estimated 2.45 ns extracted, but the bitline sensitivity
+  rose to 10.42% on the schematic, over its 10% limit. Dropped.
+- A cross-coupled PMOS pair from vdd on A and B (2 um each) under a 4 um
+  header switched by the inverse of sae: 1.562 ns on the schematic and an
+  estimated 2.419 ns extracted, with ab_margin 0.178 V at ff on the
+  schematic and an estimated 0.109 V extracted. This is the largest gain
+  met without a missed row, but it still misses 2.0 ns and needs the
+  conveyor redrawn, so it was not taken into the design.
+- Both together: 1.538 ns on the schematic and an estimated 1.979 ns
+  extracted, but the faster release of eq lets the bitline step reach A
+  and B at ff, and ab_margin fell to 0.038 V on the schematic (estimated
+  0.047 V extracted) against its 0.1 V limit. Dropped.
+
+Smaller single changes estimated on the extracted read path at 0.2 pF
+gave 2.976 ns (wider P1 and P2, which lowers the bitline level to 0.70 V),
+2.884 ns (input inverters at 3 um / 0.3 um), 2.574 ns (chain twice as
+wide) and 2.850 ns (build-up inverters at 0.13 um with a 2 um eq
+pull-down). The search testbench at ss (schematic) kept search_sign met
+under all three attempts. The offset testbench with mismatch, the
+whole-macro testbench and the model testbench were not run on them. The
+2.0 ns goal at ss needs the read path redrawn with less wire on A, B and
+the chain's nodes together with an eq hold that keeps ab_margin at ff,
+which has not been done.
