@@ -52,6 +52,10 @@ Pins
    * - cal_code[15:0]
      - in
      - trim code from numsense_cal, used while ovr_en is low
+   * - wake
+     - in
+     - low puts the array in sleep (clk must be low), high for one clock
+       period before the first access
    * - vdd, vss, vssa
      - supply
      - vssa is the array ground, joined to vss at the macro edge
@@ -103,6 +107,10 @@ data line is valid at the end of its cycle and is sampled on the next rising
 edge. The trim code and wloff must change only on a falling edge, and a
 read that follows a code change leaves one idle cycle before it, which
 numsense_cal does.
+
+In sleep (wake low, clk low) the array ground rises until the cells'
+leakage meets that of the footers, and the cells keep their data. Raising
+wake pulls the array ground back to vss within one clock period.
 
 .. list-table:: Corners
    :header-rows: 1
@@ -465,6 +473,5 @@ Known limits
 - Access at ss is 76 ps inside the 3.0 ns limit, and the 2.0 ns stretch
   goal is missed.
 - The A and B margin at ff is 8 mV above its 0.1 V project limit.
-- Leakage at ff (105 C) is 3.68 nA a bit against the 1 nA stretch goal.
 - The replica-bitline timing mode is a schematic only, and the macro does
   not use it yet.

@@ -488,3 +488,15 @@ whole-macro testbench and the model testbench were not run on them. The
 2.0 ns goal at ss needs the read path redrawn with less wire on A, B and
 the chain's nodes together with an eq hold that keeps ab_margin at ff,
 which has not been done.
+
+CI runs of the sleep mode
+-------------------------
+
+- The first CI run of the sleep mode (commit 6903860) failed twice. The
+  whole-macro testbench did not list the footer among its cells, so ngspice
+  found no footer subcircuit under the top. The footer is now listed.
+- In the same run the chain fault of the read path's configuration failed to
+  build, because the PDK's PCell library writes a fixed file name into the
+  temp folder and deletes it again, and signoff built both faults of that
+  configuration at once. Earlier runs passed by their timing. The layout
+  script now gives each run a temp folder of its own.

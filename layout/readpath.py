@@ -1,10 +1,19 @@
+import atexit
 import math
 import os
 import re
+import shutil
 import sys
+import tempfile
 from pathlib import Path
 
 import klayout.db as db
+
+# The PDK's PCell library writes and then deletes fixed file names in the temp folder, so two
+# runs at once (signoff builds its faults in parallel) remove each other's files. Each run
+# takes a temp folder of its own.
+tempfile.tempdir = tempfile.mkdtemp(prefix="readpath-")
+atexit.register(shutil.rmtree, tempfile.tempdir, True)
 
 sys.modules.setdefault("pya", db)
 KIT = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/klayout"
