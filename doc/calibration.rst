@@ -9,7 +9,7 @@ drawn with a fixed seed (20261224 plus the place of the corner in the list tt,
 ss, ff, sf, fs) from a normal distribution with the mean and the sigma of the
 untrimmed offset that the offset testbench measured at that corner. The unit
 steps are the mean trim ranges of A and B over seven. The figures come from
-the offset testbench of the CI run of commit 6dc5c82, 20 mismatch samples a
+the offset testbench of the CI run of commit ae99945, 20 mismatch samples a
 corner.
 
 The residual is the offset left at the code that the search ends on, given as

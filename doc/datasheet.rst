@@ -9,14 +9,16 @@ nodes (A and B) that triode NMOS devices keep near ground. When sae rises
 the four devices become a latch and regenerate the difference, and an output
 latch and buffer hold the decision on the data line until the next read
 decides. A signed 4-bit current trim on A or B cancels the offset of each
-read path. The calibration controller numsense_cal finds the code by
+read path. A sleep mode raises the array ground under footers and cuts the
+bit cells' leakage at ff from 3.1 nA to 0.89 nA a bit. The calibration
+controller numsense_cal finds the code by
 successive approximation with every word line off, in eight clock cycles,
 and a pin overrides the code.
 
 Every figure below names its run and its source: the model (Icarus), the
 schematic (ngspice, estimated wire loads) or the extracted layout (ngspice,
 C-only extraction of the drawn read path). "CI run" means the run of
-``.ci/run`` on a clean clone of commit 6dc5c82 (2026-12-25) beside the shared folder, with
+``.ci/run`` on a clean clone of commit ae99945 (2026-12-25) beside the shared folder, with
 the lock compared.
 
 Pins
@@ -161,18 +163,18 @@ Characteristics
      - fs
    * - access, column select to dl (ns)
      - extracted, CI run
-     - 1.768
-     - 2.924
-     - 1.235
-     - 2.269
-     - 2.225
+     - 1.772
+     - 2.933
+     - 1.239
+     - 2.276
+     - 2.232
    * - access, worst read of the whole macro (ns)
      - extracted, CI run
      - 1.854
-     - 2.907
-     - 1.257
-     - 2.271
-     - 2.237
+     - 2.916
+     - 1.238
+     - 2.274
+     - 2.246
    * - smallest read current Imin (uA)
      - schematic, CI run
      - 41.30
@@ -238,32 +240,53 @@ Characteristics
      - 0.050
    * - read power at 200 MHz (mW)
      - extracted, CI run at tt, single runs elsewhere
-     - 0.446
+     - 0.442
+     - 0.328
+     - 0.568
      - 0.330
-     - 0.574
-     - 0.332
-     - 0.341
+     - 0.338
    * - read energy (pJ)
      - extracted, as read power
-     - 2.229
+     - 2.210
+     - 1.640
+     - 2.842
      - 1.650
-     - 2.871
-     - 1.660
-     - 1.706
+     - 1.692
    * - read noise margin, mean less 3 sigma (mV)
      - schematic, CI run
-     - 186.9
-     - 190.4
-     - 162.1
-     - 175.4
-     - 125.2
-   * - leakage a bit (nA)
-     - schematic, CI run at ff, single runs elsewhere
-     - 0.017
-     - 0.0006
-     - 3.68
-     - 0.43
-     - 0.80
+     - 191.6
+     - 209.8
+     - 158.4
+     - 177.3
+     - 135.5
+   * - hold noise margin in sleep, ground at 0.5 V, mean less 3 sigma (mV)
+     - schematic, CI run
+     - 255.2
+     - 189.6
+     - 293.4
+     - 158.5
+     - 209.8
+   * - leakage a bit in sleep (nA)
+     - schematic, CI run at ff, operating points elsewhere
+     - 0.012
+     - 0.0007
+     - 0.890
+     - 0.343
+     - 0.183
+   * - array ground in sleep (V)
+     - schematic, as leakage in sleep
+     - 0.304
+     - 0.349
+     - 0.422
+     - 0.404
+     - 0.338
+   * - leakage a bit awake and idle (nA)
+     - schematic, operating points
+     - 0.042
+     - 0.0037
+     - 3.09
+     - 0.463
+     - 0.890
    * - V(A) and V(B) below the NMOS threshold until sae (V)
      - extracted, CI run
      - 0.269
@@ -274,7 +297,8 @@ Characteristics
 
 The specification's limits are 3.0 ns for access at every corner, 0.25 Imin
 for the offset after trim, 0.6 mW for read power at tt and 90 mV for the
-read noise margin, and every figure above meets them.
+read noise margin, and every figure above meets them. Leakage in sleep at
+ff also meets the 1 nA stretch goal.
 
 Notes on the table:
 
@@ -290,14 +314,20 @@ Notes on the table:
 - Read power counts the read path's supply and the bitline loads of its
   four columns, alternating data at 200 MHz. The CI run takes it at tt
   only. The other corners come from single runs of the same testbench
-  (``signoff sim``) outside CI: ff, sf and fs on commit 1cc5b61, ss on
-  commit 755305e, whose power testbench carries the 1e12 ohm shunt that
-  its operating point needs at -40 C (the tt figure did not move with it).
+  (``signoff sim``) outside CI on commit ae99945.
 - Read noise margin is the mean less three sigma of 30 mismatch samples of
-  a half-selected cell, schematic.
-- Leakage is the current into vssa with every word line off, over 256
-  cells. The CI run takes it at ff only. tt, ss, sf and fs come from single
-  runs outside CI (commit 1cc5b61).
+  a half-selected cell, schematic. The hold margin in sleep takes the same
+  samples with the word line off, the bitlines precharged and the cell's
+  ground forced to 0.5 V, above every settled sleep level in the table.
+- Leakage is the current into vssa with every word line off and clk low,
+  over 256 cells. In sleep (wake low) the CI run takes it at ff only, over
+  15 to 20 us of the leakage testbench, where the array ground has settled.
+  The other corners, and every corner awake (wake high), are operating
+  points of the same testbench's deck with the cell states as nodesets,
+  run outside CI on commit 2ebdd07, whose cells and footers are those of
+  ae99945. At ff the operating point agrees with the CI run to four digits.
+  The CI run's leakage testbench also times the wake-up at ff: the array
+  ground is back within 10 mV of vss 0.195 ns after wake rises.
 
 Read path model
 ---------------
@@ -470,8 +500,12 @@ column mux and write driver are schematics with estimated wire loads.
 Known limits
 ------------
 
-- Access at ss is 76 ps inside the 3.0 ns limit, and the 2.0 ns stretch
-  goal is missed.
+- Access at ss is 67 ps inside the 3.0 ns limit, and the 2.0 ns stretch
+  goal is missed. Three recorded attempts (design failures) did not reach
+  it on the drawn read path.
+- The offset testbench measures Imin with the cells' ground at vss, so it
+  leaves out the footer's 10 mV, which lowers the cell current by about 4%
+  at ss.
 - The A and B margin at ff is 8 mV above its 0.1 V project limit.
 - The replica-bitline timing mode is a schematic only, and the macro does
   not use it yet.

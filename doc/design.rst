@@ -433,7 +433,8 @@ off, and wake must be high for one clock period before the first access.
      - 0.890
 
 The table comes from operating points of the leakage testbench's run deck
-(``signoff sim`` at each corner on the sleep-mode commit), with the cell
+(``signoff sim`` at each corner, with the cells and footers of commit
+2ebdd07), with the cell
 states given as nodesets in place of the transient and wake held low or
 high. At ff the operating point agrees with the testbench's transient to
 four digits. The testbench itself gives the sleeping ground's current over

@@ -2,7 +2,7 @@
 
 numsense is a current-mode SRAM read path for IHP SG13G2 (sg13_lv devices, 1.08 to 1.32 V, -40 to 105 C). It senses the cell current with a positive-feedback current conveyor that needs one PMOS source-gate drop above node A or B, so it fits in 1.08 V where the two-drop Seevinck conveyor does not. A gate-cross-coupled PMOS pair (P1, P2) takes the column bitlines on its sources. Triode NMOS gating devices hold nodes A and B low while the cell current builds a difference between them, and then a cross-coupled NMOS pair (N1, N2) with a switched footer turns the four devices into a latch. A signed 4-bit current trim on A and B cancels the latch offset, and the code is found by a successive-approximation search with every word line off.
 
-The first macro built on it is a 16 x 16 6T array with a 4:1 column mux and four read paths, so a word is 4 bits and there are 64 words. Every block is a hand-written SPICE subcircuit in `spice/`, except the array, the decoders and the macro top, which are regular netlists typed out by the scripts in `scripts/` (each generated file says so on its first line).
+The first macro built on it is a 16 x 16 6T array with a 4:1 column mux and four read paths, so a word is 4 bits and there are 64 words. Every block is a hand-written SPICE subcircuit in `spice/`, except the array, the decoders and the macro top, which are regular netlists typed out by the scripts in `scripts/` (each generated file says so on its first line). A sleep mode (wake low with the clock low) lets the array ground rise under four footers, one a column group, and cuts the bit cells' leakage at the fast corner from 3.1 nA to 0.89 nA a bit while they keep their data.
 
 ```
  a[5:2] --> rowdec --> wl[15:0] -----------------------------+
@@ -24,19 +24,19 @@ Six documents sit in doc/. The datasheet gives the pins, the operating condition
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of commit 6dc5c82 beside the shared folder, so that the lock was compared and passed (2026-12-25, 8 cores, HOME empty). A run of commit 4dad44e, which differs only in the CPU lines of two testbenches and the layout picture's script, gave the same figures. The read path (conveyor, trim, chain and output buffer) is drawn, and every testbench that uses it simulates its extracted netlist (C only); the array, decoders, bitline loads, column mux and write driver are schematics with estimated wire loads. signoff marks all of them "on the schematic", because every one of these testbenches also holds blocks that are not drawn. The model's figures come from Icarus, with parameters measured in the same run on the extracted read path. CI took 1,286 s of wall time and 151.7 CPU-minutes (user 9,037 s, system 66 s, from `times` at its end). Worst means the worst corner, or mean minus three sigma where a row takes mismatch samples.
+Every figure below comes from one run of `.ci/run` on a clean clone of commit ae99945 beside the shared folder, so that the lock was compared and passed (2026-12-25, 8 cores, HOME empty). The read path (conveyor, trim, chain and output buffer) is drawn, and every testbench that uses it simulates its extracted netlist (C only); the array, decoders, bitline loads, column mux and write driver are schematics with estimated wire loads. signoff marks all of them "on the schematic", because every one of these testbenches also holds blocks that are not drawn. The model's figures come from Icarus, with parameters measured in the same run on the extracted read path. CI took 1,373 s of wall time and 160.8 CPU-minutes (user 9,567 s, system 81 s, from `time -v` around it). Worst means the worst corner, or mean minus three sigma where a row takes mismatch samples.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| access (read access, 1 pF dl, 0.2 pF bitlines; extracted read path) | at most 3.0 ns | 2.924 ns | ss | met |
-| access_slow_stretch | at most 2.0 ns | 2.924 ns | ss | missed (stretch) |
-| bitline_sensitivity (0.1 to 0.4 pF) | at most 10 % | 5.65 % | ss | met |
+| access (read access, 1 pF dl, 0.2 pF bitlines; extracted read path) | at most 3.0 ns | 2.933 ns | ss | met |
+| access_slow_stretch | at most 2.0 ns | 2.933 ns | ss | missed (stretch), out of reach after three recorded attempts |
+| bitline_sensitivity (0.1 to 0.4 pF) | at most 10 % | 5.90 % | ss | met |
 | function_tt (checkerboard and inverse, rows 0, 7, 8, 15) | 0 bit errors | 0 | tt | met |
 | function | 0 bit errors | 0 | all five corners | met |
 | offset (after trim, share of minimum cell current) | at most 0.25 | 0.107 | ss, sample 12 of 20 | met |
-| read_snm (schematic) | at least 90 mV | 125 mV | fs, 3 sigma of 30 | met (design target 110 mV) |
-| read_power (200 MHz, extracted read path) | at most 0.6 mW | 0.446 mW | tt | met |
-| leakage_stretch (schematic) | at most 1 nA a bit | 3.68 nA | ff | missed (stretch) |
+| read_snm (schematic) | at least 90 mV | 135.5 mV | fs, 3 sigma of 30 | met (design target 110 mV) |
+| read_power (200 MHz, extracted read path) | at most 0.6 mW | 0.442 mW | tt | met |
+| leakage_stretch (schematic, in sleep) | at most 1 nA a bit | 0.890 nA | ff | met (stretch) |
 | sense_stability (hysteresis, share of cell current) | at most 0.05 | 1.3e-8 | ss | met |
 | model_access (model against the extracted read path) | at most 10 % | 2.62 % | sf | met |
 | logic_bench (calibration controller on the model, Icarus) | 0 failures | 0 | no corner | met |
@@ -45,6 +45,9 @@ Every figure below comes from one run of `.ci/run` on a clean clone of commit 6d
 | flow_setup (slow and fast corners, 5% derate) | at least 0 ns | 0.227 ns | no corner | met |
 | flow_hold (slow and fast corners, 5% derate) | at least 0 ns | 0.077 ns | no corner | met |
 | ab_margin (project) | at least 0.1 V | 0.108 V | ff | met |
+| sleep_hold_snm (project, ground at 0.5 V) | at least 90 mV | 158.5 mV | sf, 3 sigma of 30 | met |
+| sleep_ground (project) | at most 0.5 V | 0.422 V | ff | met |
+| wake_time (project) | at most 5.0 ns | 0.195 ns | ff | met |
 | trim_cover_positive (project) | at least 0 | 0.283 | fs, 3 sigma of 20 | met |
 | trim_cover_negative (project) | at least 0 | 0.219 | fs, 3 sigma of 20 | met |
 | offset_residual (project, trim steps) | at most 1 | 0.846 | tt, sample 4 | met |
@@ -59,43 +62,43 @@ Every figure below comes from one run of `.ci/run` on a clean clone of commit 6d
 | replica_margin (project, replica mode) | at least 23 mV | 25.8 mV | ff | met |
 | readpath_access (read path alone, extracted, signoff/readpath.toml) | at most 3.0 ns | 2.877 ns | ss | met |
 
-DRC, LVS and extraction of the five drawn cells pass, and so does the project's own measurement of LU.b and the wide-metal spacing. Both configurations end in SIGNOFF PASS, and all five planted faults are caught. signoff/pending holds no row or part of the specification: it lists the open items of the replica timing mode, which is later work, and the two stretch goals that are missed.
+DRC, LVS and extraction of the five drawn cells pass, and so does the project's own measurement of LU.b and the wide-metal spacing. Both configurations end in SIGNOFF PASS, and all five planted faults are caught. signoff/pending holds no row or part of the specification except the stretch goal on access at ss, which analysis and three recorded attempts show out of reach (design failures). It also lists the open items of the replica timing mode, which is later work.
 
 Access at each corner, from the access testbench of that run (0.2 pF bitlines, extracted read path), with the model testbench's comparison from sense to dl:
 
 | Corner | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|
-| t_access_ns | 1.77 | 2.92 | 1.24 | 2.27 | 2.23 |
-| ab_peak_v | 0.111 | 0.073 | 0.151 | 0.113 | 0.090 |
+| t_access_ns | 1.77 | 2.93 | 1.24 | 2.28 | 2.23 |
+| ab_peak_v | 0.110 | 0.073 | 0.150 | 0.113 | 0.089 |
 | NMOS threshold (V) | 0.380 | 0.486 | 0.259 | 0.348 | 0.288 |
 | readpath_access, read path alone (ns) | 1.763 | 2.877 | 1.250 | | |
 | model testbench, transistors, sense to dl (ns) | 1.763 | 2.877 | 1.250 | 2.262 | 2.215 |
 | model testbench, model, sense to dl (ns) | 1.723 | 2.816 | 1.224 | 2.203 | 2.175 |
-| whole macro, worst timed read (ns) | 1.854 | 2.907 | 1.257 | 2.271 | 2.237 |
+| whole macro, worst timed read (ns) | 1.854 | 2.916 | 1.238 | 2.274 | 2.246 |
 
-The access at ss is 76 ps inside its limit. It was 2.53 ns on the first drawn read path (commit 0f42472), and the new trim and the wider A and B hold devices took most of that margin (see the design failures). The offset testbench of that run gives an untrimmed offset of 0.046 of the minimum cell current (sigma over all 100 samples) and a trim step of 0.060. In the whole-macro testbench the calibration controller itself (RTL in Icarus through d_cosim) found code 0 on all four read paths at every corner, the same codes as the reference search on the same decisions. The datasheet in doc/ gives the figures per corner, the model's parameters and the calibration over 1,000 offsets on the model.
+The access at ss is 67 ps inside its limit. It was 2.53 ns on the first drawn read path (commit 0f42472), the new trim and the wider A and B hold devices took most of that margin (see the design failures), and the sleep footers take 9 ps. The model and readpath_access testbenches hold no footer, and their figures did not move. The offset testbench of that run gives an untrimmed offset of 0.046 of the minimum cell current (sigma over all 100 samples) and a trim step of 0.060. In the whole-macro testbench the calibration controller itself (RTL in Icarus through d_cosim) found code 0 on all four read paths at every corner, the same codes as the reference search on the same decisions. The datasheet in doc/ gives the figures per corner, the model's parameters and the calibration over 1,000 offsets on the model.
 
-CPU time of each testbench in that run, one thread a simulation, from `scripts/cpu_table.py` on its run folders. The Python testbenches report their own process time and that of their child tools; a deck is timed from its start to its last file, which is its CPU time while every run has a core of its own (nothing else ran on the machine). The fault runs took 84 s (signoff/numsense.toml) and 16 s (signoff/readpath.toml) of wall time, and their CPU time is in the total above only.
+CPU time of each testbench in that run, one thread a simulation, from `scripts/cpu_table.py` on its run folders. The Python testbenches report their own process time and that of their child tools; a deck is timed from its start to its last file, which is its CPU time while every run has a core of its own (nothing else ran on the machine). The fault runs took 94 s (signoff/numsense.toml) and 18 s (signoff/readpath.toml) of wall time, and their CPU time is in the total above only.
 
 | Testbench | Runs | CPU a run (s) | CPU in all (min) |
 |---|---|---|---|
-| array (whole macro: search run of 45.5 ns with the controller, then about 255 ns of writes and reads) | 5 corners | 668 to 719 | 57.7 |
-| offset | 100 samples | 16 to 54 | 48.2 |
-| access (three bitline loads) | 5 corners | 234 to 261 | 20.6 |
-| decoders | 5 corners | 60 to 61 | 5.0 |
-| power | tt | 187 | 3.1 |
-| model | 5 corners | 23 to 29 | 2.1 |
-| replica_access | 5 corners | 22 to 30 | 2.1 |
-| search | 5 corners | 18 to 30 | 2.1 |
-| stability | 5 corners | 23 to 29 | 2.0 |
-| snm | 150 samples | 1 | 2.0 |
-| flow (ORFS, one thread) | no corner | 80 | 1.3 |
-| column | 5 corners | 2 | 0.2 |
-| leakage | ff | 9 | 0.1 |
+| array (whole macro: search run of 45.5 ns with the controller, then about 255 ns of writes and reads) | 5 corners | 662 to 743 | 59.4 |
+| offset | 100 samples | 15 to 53 | 48.3 |
+| access (three bitline loads) | 5 corners | 240 to 284 | 21.7 |
+| decoders | 5 corners | 67 to 81 | 6.3 |
+| snm (read margin and hold margin in sleep) | 150 samples | 1 to 2 | 4.5 |
+| power | tt | 217 | 3.6 |
+| search | 5 corners | 25 to 38 | 2.5 |
+| replica_access | 5 corners | 22 to 33 | 2.3 |
+| stability | 5 corners | 27 to 29 | 2.3 |
+| model | 5 corners | 24 to 34 | 2.2 |
+| flow (ORFS, one thread) | no corner | 95 | 1.6 |
+| column | 5 corners | 2 to 3 | 0.2 |
+| leakage (sleep over 20 us, then wake) | ff | 10 | 0.2 |
 | logic (Icarus) | no corner | 1 | 0.0 |
-| readpath_access (signoff/readpath.toml) | 3 corners | 10 to 11 | 0.5 |
+| readpath_access (signoff/readpath.toml) | 3 corners | 12 to 15 | 0.7 |
 
-The whole-macro testbench alone runs at a relaxed setting: the trapezoidal rule, the default reltol (1e-3) and a 200 ps maximum step. One run at tt against the fine settings (gear, reltol 1e-4, `tran 50p`) on commit e312293, when the testbench was one run with the search emulated, gave the same figure for its only rows, 0 bit errors, and the same search codes (8 on all four read paths), with a worst access of 1.860 ns against 1.796 ns (no row takes it) in 548 CPU-s against 2,025 CPU-s. The access testbench stays at the fine settings, because the default reltol with a 50 ps step moved ab_margin_v at ff from 0.1077 V to 0.1216 V, more than 5% of its limit, and bl_change_pct at ss from 5.65% to 4.93% (access runs at ss and ff, commit 3580a66). The offset, search and decoders testbenches keep the fine settings, since rows with a limit of 0 on a continuous figure leave no room for a move. On a 2-core machine the 152 CPU-minutes of that run would take roughly 76 minutes of wall time, an estimate from the CPU time that was not run there.
+The whole-macro testbench alone runs at a relaxed setting: the trapezoidal rule, the default reltol (1e-3) and a 200 ps maximum step. One run at tt against the fine settings (gear, reltol 1e-4, `tran 50p`) on commit e312293, when the testbench was one run with the search emulated, gave the same figure for its only rows, 0 bit errors, and the same search codes (8 on all four read paths), with a worst access of 1.860 ns against 1.796 ns (no row takes it) in 548 CPU-s against 2,025 CPU-s. The access testbench stays at the fine settings, because the default reltol with a 50 ps step moved ab_margin_v at ff from 0.1077 V to 0.1216 V, more than 5% of its limit, and bl_change_pct at ss from 5.65% to 4.93% (access runs at ss and ff, commit 3580a66). The offset, search and decoders testbenches keep the fine settings, since rows with a limit of 0 on a continuous figure leave no room for a move. On a 2-core machine the 161 CPU-minutes of that run would take roughly 80 minutes of wall time, an estimate from the CPU time that was not run there.
 
 ## Commands
 
@@ -167,12 +170,13 @@ The figures of the faults on signoff/numsense.toml are from the fault runs of th
 
 ## Not built or not met
 
-signoff/pending lists every row that is not met yet and every part of the specification that is not built yet, each with its reason. Every row and part of the specification is now built and met. The list holds the open items of the replica-bitline timing mode, which is later work (its layout, its use in the macro, and a row with mismatch samples), and the two stretch goals that are missed (access at ss against 2.0 ns, leakage at ff against 1 nA a bit).
+signoff/pending lists every row that is not met yet and every part of the specification that is not built yet, each with its reason. Every binding row and part of the specification is now built and met, and so is the stretch goal on leakage, in the sleep mode. The list holds the stretch goal on access at ss (2.0 ns), which three recorded attempts with a stage budget show out of reach on the drawn read path (design failures), and the open items of the replica-bitline timing mode, which is later work (its layout, its use in the macro, and a row with mismatch samples).
 
 Other limits of what was run:
 
-- The thin margins stay: access at ss is 76 ps inside 3.0 ns and ab_margin at ff 8 mV above 0.1 V.
+- The thin margins stay: access at ss is 67 ps inside 3.0 ns and ab_margin at ff 8 mV above 0.1 V.
 - The access and power testbenches carry a 1e12 ohm shunt, because the PMOS stack nodes of the trim's enable gates carry only leakage at -40 C. The enable gates were not redesigned.
-- Read power and leakage are rows at one corner each (tt and ff). The datasheet's figures at the other corners come from single runs outside CI, which it names.
+- Read power and leakage are rows at one corner each (tt and ff). The datasheet's figures at the other corners come from single runs outside CI, which it names. The sleeping array ground settles within the leakage testbench's 20 us at ff only, so sleep_ground and wake_time are taken there alone, and the other corners' sleep levels are operating points outside CI (design notes).
+- The offset, search and model testbenches tie the cells' ground to vss, so they leave out the footer's 10 mV (about 4% of the cell current at ss).
 - The calibration over 1,000 offsets runs on the model with its typical timing at every corner, and the offsets of columns 1 to 3 of a group are covered on transistors only, by the offset testbench.
 - The controller's flow uses the platform's one set of extraction rules at both corners, so no RC corner is timed.
