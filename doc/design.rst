@@ -434,9 +434,8 @@ off, and wake must be high for one clock period before the first access.
 
 The table comes from operating points of the leakage testbench's run deck
 (``signoff sim`` at each corner, with the cells and footers of commit
-2ebdd07), with the cell
-states given as nodesets in place of the transient and wake held low or
-high. At ff the operating point agrees with the testbench's transient to
+2ebdd07), with the cell states given as nodesets in place of the transient
+and wake held low or high. At ff the operating point agrees with the testbench's transient to
 four digits. The testbench itself gives the sleeping ground's current over
 15 to 20 us, which at ff is the settled figure (rows leakage_stretch and
 sleep_ground). At tt and ss the ground needs milliseconds to settle, so the
@@ -445,7 +444,7 @@ rows at ff only. The same testbench raises wake at 20 us and times the
 ground's return to within 10 mV of vss (row wake_time, at most one 5 ns
 clock period).
 
-Retention is held by the snm testbench, which also opens a cell with its
+Retention is checked by the snm testbench, which also opens a cell with its
 word line off, its bitlines precharged and its ground forced to 0.5 V,
 above every settled level in the table, and takes the hold margin over the
 same 30 mismatch samples as the read margin (row sleep_hold_snm, at least
@@ -454,9 +453,9 @@ same 30 mismatch samples as the read margin (row sleep_hold_snm, at least
 The access, power and whole-macro testbenches hold the footer awake under
 their cells. The offset and search testbenches and the model testbench still
 tie the cells' ground to vss, so their minimum read current does not see the
-footer's 10 mV. A run at ss with the bitline at 0.8 V gave 28.46 uA with the
-ground at vss and 27.22 uA with it at 10 mV, so the offset row's reference
-current is about 4% high there.
+footer's 10 mV. A run of one half cell at ss outside CI, with the bitline at
+0.8 V, gave 28.46 uA with the ground at vss and 27.22 uA with it at 10 mV, so
+the offset row's reference current is about 4% high there.
 
 Junction areas
 --------------
