@@ -436,6 +436,11 @@ Met and missed
   temperature and the NMOS corner: 0.43 to 0.80 nA at the other 105 C
   crossings and below 0.03 nA at 27 C and -40 C. At ff the lower supply
   takes off 13 %, which is far from the factor of three the row needs.
+- These runs predate the sleep mode (commit 2ebdd07), which changed the bit
+  cell's pull-up and put footers under the array ground, and the crossings
+  were not run again. The leakage testbench now measures the sleeping array
+  over 15 to 20 us, which settles the ground at ff only, so a new run at the
+  cold crossings would print a leakage below the settled one.
 - In the recorded run the access bench at ss_bcs stopped without a figure,
   so its four rows were not measured there (met in the later run with the
   shunt). The operating point of the deck failed for the

@@ -398,7 +398,9 @@ wake) and a clamp (0.15 um / 8 um PMOS diode from vgnd to vssa). With wake
 high the footers carry the read currents of the row's 16 cells with about
 10 mV of drop. With wake low the ground floats up until the cells' leakage
 meets that of the footers and clamps. The clamp sets that level where the
-leakage is small (cold). A cell keeps at least 0.67 V across it at every
+leakage is small (cold). Without the clamps an operating point at ss puts the
+ground at 0.661 V (outside CI, with the cells and footers of commit 2ebdd07),
+above the 0.5 V at which the hold margin is taken. A cell keeps at least 0.67 V across it at every
 corner.
 
 Sleep needs clk low, so the bitlines stay precharged and every word line is
