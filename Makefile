@@ -38,7 +38,7 @@ rules: layout
 	$(PYTHON) layout/rules.py $(GDS)
 
 # Main job: the whole macro at the typical corner
-array: netlists
+array: netlists layout
 	signoff sim signoff/numsense.toml array --corner tt
 
 # Calibration controller through ORFS to detailed routing, with its slacks at the slow and fast corners

@@ -43,7 +43,8 @@ xload3 bl3 blb3 pcb vdd 0 blload cbl={cbl}
 xmux bl0 bl1 bl2 bl3 blb0 blb1 blb2 blb3 csb0 csb1 csb2 csb3 wcs0 wcs1 wcs2 wcs3 cbl cblb wbl wblb vdd 0 colmux
 xwrite din wbl wblb vdd 0 wdriver
 xread cbl cblb sense low low low low dl vdd 0 readpath
-xdl dl 0 cparasitic c=1p
+* 1 pF at every corner, since cparasitic follows the capacitor corner
+xdl dl 0 cparasitic c={1e-12/cap_cpara}
 
 * REST OF THE MACRO AS LOAD
 * The other three groups load the decoder outputs with their own devices, and the twelve other

@@ -20,6 +20,7 @@ RESET_NS = 1.0
 BRIDGE_PS = 10
 OUTPUT_PS = 100
 SEARCH_CYCLES = 8
+IMAGE = "cal_cosim.vvp"  # lower case, relative to the run folder
 INPUTS = ["clk", "user_re", "we", "ovr_en", "cal_start"] + [f"a{bit}" for bit in range(6)] + [f"din{bit}" for bit in range(PATHS)]
 CONTROLLER_IN = ["clk", "rst_n", "cal_start", "user_re"] + [f"dl{j}" for j in reversed(range(PATHS))]
 CONTROLLER_OUT = [f"cal_code{bit}" for bit in reversed(range(16))] + ["re", "wloff", "cal_busy", "cal_done"]
@@ -146,7 +147,7 @@ def finish(lines, vdd, controller):
     ports = ["a0 a1 a2 a3 a4 a5 clk re we", " ".join(f"din{j}" for j in range(PATHS)), " ".join(f"dl{j}" for j in range(PATHS)),
              "wloff ovr_en", " ".join(f"ovr_code{bit}" for bit in range(16)), " ".join(f"cal_code{bit}" for bit in range(16)), "vdd vdd 0 0"]
     lines += [f"xtop {' '.join(ports)} numsense cbl=0.2p"]
-    lines += [f"xdl{j} dl{j} 0 cparasitic c=1p" for j in range(PATHS)]
+    lines += [f"xdl{j} dl{j} 0 cparasitic c={{1e-12/cap_cpara}}" for j in range(PATHS)]
     # Every cell starts holding 0 and the run starts from these values alone (uic), because the operating
     # point of 256 free latches does not converge at ss and takes minutes at ff with the cells held.
     lines += [f".ic v(xtop.xarray.xr{row}c{column}.q)=0 v(xtop.xarray.xr{row}c{column}.qb)={vdd}"
@@ -159,7 +160,7 @@ def finish(lines, vdd, controller):
 
 
 def compile_controller(folder):
-    image = folder / "cal_cosim.vvp"
+    image = folder / IMAGE
     command = ["iverilog", "-g2012", "-o", str(image), str(ROOT / "benches/cal_cosim.sv"), str(ROOT / "rtl/numsense_cal.sv")]
     result = subprocess.run(command, capture_output=True, text=True)
     (folder / "cal_cosim_compile.log").write_text(result.stdout + result.stderr)
@@ -204,9 +205,13 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
     started = time.process_time()
     schedule, expected = build_schedule()
-    image = compile_controller(folder)
+    compile_controller(folder)
+
+    # ngspice lowercases the d_cosim card, so an absolute image path with capital letters names a file that
+    # does not exist. The session runs in the run folder and names the image relative to it.
+    os.chdir(folder)
     path = folder / "array.sp"
-    path.write_text(deck(schedule, vdd, image))
+    path.write_text(deck(schedule, vdd, IMAGE))
 
     session = Session()
     session.load(path)

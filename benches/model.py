@@ -64,7 +64,7 @@ def deck(cbl, cdl, vdd):
 
     lines += ["* READ PATH",
               "xrp cbl cblb sense low low low low dl vdd 0 readpath",
-              f"xdl dl 0 cparasitic c={cdl:.4g}", "",
+              f"xdl dl 0 cparasitic c={{{cdl:.4g}/cap_cpara}}", "",
               ".save v(sense) v(dl) v(xrp.a) v(xrp.b) v(xrp.sae) v(xrp.eq) v(bl0) v(blb0)", ".end"]
     return "\n".join(lines) + "\n"
 

@@ -45,7 +45,8 @@ xload3 bl3 blb3 pcb vdd_load 0 blload cbl=0.2p
 xmux bl0 bl1 bl2 bl3 blb0 blb1 blb2 blb3 csb0 csb1 csb2 csb3 wcs0 wcs1 wcs2 wcs3 cbl cblb wbl wblb vdd 0 colmux
 xwrite din wbl wblb vdd 0 wdriver
 xread cbl cblb sense low low low low dl vdd_read 0 readpath
-xdl dl 0 cparasitic c=1p
+* 1 pF at every corner, since cparasitic follows the capacitor corner
+xdl dl 0 cparasitic c={1e-12/cap_cpara}
 
 * REST OF THE MACRO AS LOAD
 xmux1 vdd vdd vdd vdd vdd vdd vdd vdd csb0 csb1 csb2 csb3 wcs0 wcs1 wcs2 wcs3 cbl1 cblb1 wbl1 wblb1 vdd 0 colmux

@@ -37,8 +37,8 @@ xcw1 wl1 0 cparasitic c=10f
 * BITLINES
 xclb bl 0 vdd vdd sg13_lv_pmos w=2u l=0.5u
 xclbb blb 0 vdd vdd sg13_lv_pmos w=2u l=0.5u
-xcb bl 0 cparasitic c=0.2p
-xcbb blb 0 cparasitic c=0.2p
+xcb bl 0 cparasitic c={0.2e-12/cap_cpara}
+xcbb blb 0 cparasitic c={0.2e-12/cap_cpara}
 
 * CELLS
 xc0a bl wl0 c0 0 sg13_lv_nmos w=0.15u l=0.13u
@@ -52,7 +52,7 @@ xmxb blb csb cblb vdd sg13_lv_pmos w=2u l=0.13u
 
 * READ PATH
 xrp cbl cblb sense 0 0 0 0 dl vdd 0 readpath
-xcdl dl 0 cparasitic c=1p
+xcdl dl 0 cparasitic c={1e-12/cap_cpara}
 
 .include "../spice/readpath.spice"
 

@@ -37,7 +37,7 @@ xmux bl0 vdd vdd vdd blb0 vdd vdd vdd csb0 high high high low low low low cbl cb
 xwbl wbl 0 cparasitic c=1f
 xwblb wblb 0 cparasitic c=1f
 xrp cbl cblb sense low low low low dl vdd 0 readpath
-xdl dl 0 cparasitic c=1p
+xdl dl 0 cparasitic c={1e-12/cap_cpara}
 
 * REPLICA COPY
 xrdcs cs_in rcsb0 vdd 0 benchdrive
@@ -52,7 +52,7 @@ xrmux rbl0 vdd vdd vdd rblb0 vdd vdd vdd rcsb0 high high high low low low low rc
 xrwbl rwbl 0 cparasitic c=1f
 xrwblb rwblb 0 cparasitic c=1f
 xrr rcbl rcblb rsense rpcb low low low low rdl vdd 0 readpath_replica
-xrdl rdl 0 cparasitic c=1p
+xrdl rdl 0 cparasitic c={1e-12/cap_cpara}
 
 * Row 0 holds a 1 and row 1 a 0 in both columns. The replica bitline starts
 * precharged, because the first precharge comes only after the first read.

@@ -11,7 +11,7 @@ xrmux rbl vdd vdd vdd rblb vdd vdd vdd 0 vdd vdd vdd 0 0 0 0 rcbl rcblb rwbl rwb
 xrconv rcbl rcblb ra rb 0 vdd vdd 0 conveyor
 xrtrim ra rb 0 0 0 0 0 vdd 0 trim
 xrout ra rb rdl vdd 0 outbuf
-xrcdl rdl 0 cparasitic c=1p
+xrcdl rdl 0 cparasitic c={1e-12/cap_cpara}
 
 * CONVEYOR UNDER TEST
 * cbl = cm + vd and cblb = cm, both from ideal sources, so no source
@@ -22,7 +22,7 @@ vsb cblb cm dc 0
 xconv cbl cblb a b 0 0 vdd 0 conveyor
 xtrim a b 0 0 0 0 0 vdd 0 trim
 xout a b dl vdd 0 outbuf
-xcdl dl 0 cparasitic c=1p
+xcdl dl 0 cparasitic c={1e-12/cap_cpara}
 
 * CELL AT THE INPUT LEVEL
 vcl cellbl 0 dc 0.75

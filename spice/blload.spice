@@ -11,6 +11,8 @@ xpreb vdd pcb blb vdd sg13_lv_pmos w=3u l=0.13u ng=2   $ as xpre
 xeq bl pcb blb vdd sg13_lv_pmos w=1.5u l=0.13u         $ half the precharge width, shares charge between the pair
 
 * BITLINE LOAD
-xcbl bl vss cparasitic c={cbl}
-xcblb blb vss cparasitic c={cbl}
+* The specification's bitline load is a test condition, so it is divided by the
+* capacitor corner's factor and stays at its value at every corner.
+xcbl bl vss cparasitic c={cbl/cap_cpara}
+xcblb blb vss cparasitic c={cbl/cap_cpara}
 .ends blload
