@@ -91,7 +91,7 @@ CONVEYOR = {
                (1.0, 0.3, "a tail b tail a", "b a a b"),
                (1.0, 0.3, "vss vss", "vss"),
                (1.0, 0.13, "cbl cblb", "eq"),
-               (0.8, 0.13, "a vss b", "saeb saeb"),
+               (1.0, 0.13, "a vss b", "saeb saeb"),
                (2.0, 0.13, "a vss b", "eq eq"),
                (1.0, 0.13, "a b", "eq"),
                (0.6, 0.13, "vss saeb", "sae"),

@@ -5,8 +5,8 @@ xp1 a b cbl vdd sg13_lv_pmos w=4u l=0.13u ng=2  ; most current for the load it p
 xp2 b a cblb vdd sg13_lv_pmos w=4u l=0.13u ng=2  ; as xp1
 
 * GATING
-xga a saeb vss vss sg13_lv_nmos w=0.8u l=0.13u  ; gm Rg near 0.6, and short, so Rg tracks gm over temperature
-xgb b saeb vss vss sg13_lv_nmos w=0.8u l=0.13u  ; as xga
+xga a saeb vss vss sg13_lv_nmos w=1u l=0.13u  ; keeps A and B 0.1 V under the threshold at ff with 0.4 pF, and short so Rg tracks gm
+xgb b saeb vss vss sg13_lv_nmos w=1u l=0.13u  ; as xga
 
 * REGENERATION
 xn1 a b tail vss sg13_lv_nmos w=2u l=0.3u ng=2  ; 0.6 um2 keeps the latch offset near the trim step range
