@@ -55,7 +55,7 @@ def deck():
     lines += [f"xmux {bls} {blbs} {csbs} 0 0 0 0 cbl cblb wbl wblb vdd 0 colmux",
               "xwrite 0 wbl wblb vdd 0 wdriver",
               "xread cbl cblb sense trim0 trim1 trim2 trim3 dl vdd 0 readpath",
-              "xdl dl 0 cparasitic c=1p", ""]
+              "xdl dl 0 cparasitic c={1e-12/cap_cpara}", ""]
 
     lines += ["* CELL CURRENT STAND-INS"]
     lines += [f"isink{k} bl{k} 0 dc 0" for k in range(COLUMNS)]

@@ -39,9 +39,10 @@ xwblb wblb 0 cparasitic c=1f
 
 * READ PATH
 xrp cbl cblb sense low low low low dl vdd 0 readpath
-xdl dl 0 cparasitic c=1p
+xdl dl 0 cparasitic c={1e-12/cap_cpara}
 
 .save v(sense) v(dl) v(cbl) v(cblb) v(xrp.a) v(xrp.b) v(xrp.sae)
+.save v(xrp.xout_an) v(xrp.xout_bn) v(xrp.xout_q)
 .tran 10p 20n
 
 * ACCESS
@@ -50,4 +51,23 @@ xdl dl 0 cparasitic c=1p
 .meas tran t_access_0_ns param='t0b*1e9'
 .meas tran t_access_1_ns param='t1*1e9'
 .meas tran t_access_ns param='max(t1,t0b)*1e9'
+
+* STAGES
+* Net names of the extracted read path, whose flat netlist writes xout/an as xout_an.
+.meas tran sae1 trig v(sense) val='vdd/2' td=5n rise=1 targ v(xrp.sae) val='vdd/2' td=5n rise=1
+.meas tran regen1 trig v(xrp.sae) val='vdd/2' td=5n rise=1 targ v(xrp.xout_an) val='vdd/2' td=5n fall=1
+.meas tran latch1 trig v(xrp.xout_an) val='vdd/2' td=5n fall=1 targ v(xrp.xout_q) val='vdd/2' td=5n rise=1
+.meas tran buffer1 trig v(xrp.xout_q) val='vdd/2' td=5n rise=1 targ v(dl) val='vdd/2' td=5n rise=1
+.meas tran sae0 trig v(sense) val='vdd/2' td=10n rise=1 targ v(xrp.sae) val='vdd/2' td=10n rise=1
+.meas tran regen0 trig v(xrp.sae) val='vdd/2' td=10n rise=1 targ v(xrp.xout_bn) val='vdd/2' td=10n fall=1
+.meas tran latch0 trig v(xrp.xout_bn) val='vdd/2' td=10n fall=1 targ v(xrp.xout_q) val='vdd/2' td=10n fall=1
+.meas tran buffer0 trig v(xrp.xout_q) val='vdd/2' td=10n fall=1 targ v(dl) val='vdd/2' td=10n fall=1
+.meas tran sense_to_sae_rise_ps param='sae1*1e12'
+.meas tran regeneration_rise_ps param='regen1*1e12'
+.meas tran output_latch_rise_ps param='latch1*1e12'
+.meas tran buffer_rise_ps param='buffer1*1e12'
+.meas tran sense_to_sae_fall_ps param='sae0*1e12'
+.meas tran regeneration_fall_ps param='regen0*1e12'
+.meas tran output_latch_fall_ps param='latch0*1e12'
+.meas tran buffer_fall_ps param='buffer0*1e12'
 .end
