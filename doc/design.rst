@@ -478,6 +478,53 @@ commit 2f2cbdd gave 0.38 V (tt), 0.49 V (ss), 0.26 V (ff), 0.35 V (sf) and 0.29 
 (fs). A constant-current threshold at 100 nA per square reads 0.1 V lower,
 which would tighten the margin further.
 
+Column group floorplan
+----------------------
+
+A column group is everything that one read path serves. It was settled
+before the read path was redrawn, because the read path must fit under its
+group to abut the array. The bit cell sets the pitch (4.13 um wide and
+1.41 um tall, see Bit cell below), and the group is five cells wide: four
+data columns and the replica column that the replica timing will need.
+That gives a group width of 20.65 um, and the read path is drawn to fit
+inside it.
+
+.. list-table:: Group from the word lines down
+   :header-rows: 1
+
+   * - Part
+     - Contents
+     - Width
+   * - array
+     - 16 rows of four data columns (bl0 to bl3 of the group), cells
+       mirrored at every edge, bitlines on Metal2, word lines on Metal3
+     - 4 x 4.13 um
+   * - replica column
+     - 16 cells at the group's edge, of which four read the replica bitline
+       and the rest are dummies with their word lines off
+     - 4.13 um
+   * - footer
+     - the group's 10 um sleep footer and its clamp, as one row across the
+       group under the array, on the array ground vgnd
+     - 20.65 um
+   * - bitline loads
+     - four blload cells (clamps, precharge and equalizer), one a column
+     - 20.65 um
+   * - column mux and write driver
+     - read selects (PMOS) and write selects (NMOS) of the four columns,
+       the write driver beside them
+     - 20.65 um
+   * - read path
+     - conveyor, trim, chain and output buffer, cbl, cblb, sense and the
+       trim code entering from the top, dl leaving at the bottom
+     - at most 20.65 um
+
+The replica column is placed now so that the group's width does not change
+when the replica timing replaces the chain's build-up delay. Only the bit
+cell and the read path are drawn. The footer, the bitline loads, the column
+mux and the write driver are schematics with estimated wire loads, and
+their heights are not fixed yet.
+
 Layout
 ------
 
@@ -747,30 +794,30 @@ about an SDC name that matches nothing: with cal_start misspelt, the port lost
 its budget and the setup slack at slow read 0.469 ns in place of 0.358 ns.
 numsense/flow.py reads the reports, and tests/test_flow.py holds its tests.
 
-.. list-table:: Routed controller (signoff sim of the flow bench, commit 2a70e05)
+.. list-table:: Routed controller (signoff sim of the flow bench, commit b0eaeeb)
    :header-rows: 1
 
    * - Figure
      - Value
    * - route_violations
-     - 0 (50 after the first iteration, 0 after the fourth)
+     - 0 (58 after the first iteration, 0 after the fourth)
    * - setup_slack_ns
-     - 0.358 at slow, cal_start into cal_code[6], a half-cycle path to the
+     - 0.227 at slow, cal_start into cal_code[2], a half-cycle path to the
        falling edge
    * - hold_slack_ns
-     - 0.080 at fast, state[2] into state[1], both on the falling edge
+     - 0.077 at fast, state[2] into state[1], both on the falling edge
    * - cells
-     - 216 (32 flip-flops, 28 clock inverters, 16 clock buffers, 46 repair
-       buffers), 3,230 um2, 38 % of the core
+     - 217 (33 flip-flops, 36 clock inverters, 9 clock buffers, 41 repair
+       buffers), 3,143 um2, 38 % of the core
    * - die, core
-     - 16,658 um2, 8,491 um2
+     - 16,217 um2, 8,317 um2
    * - CPU time
-     - 96.7 s a run (cpu_s of the bench), 93 s of wall time
+     - 75.4 s a run (cpu_s of the bench)
 
-A second run on commit 3502224 gave the same three figures in 94.3 s of CPU
-time. The flow's own final report, with both corners in one session, gave 0.358 ns
-of setup and 0.078 ns of hold slack on the same database. doc/calibration_flow.png
-shows the routed layout (``make doc/calibration_flow.png`` after ``make flow``).
+The controller of this run holds start_last, which starts a search only on a
+rising cal_start. doc/calibration_flow.png shows the routed layout of the
+same run (``make doc/calibration_flow.png`` after ``make flow`` draws it from
+build/flow).
 
 Replica-bitline timing (schematic only)
 ---------------------------------------

@@ -2,12 +2,15 @@ Design review
 =============
 
 The plan was reviewed before design work. Each finding is a concrete case
-worked through the plan by hand, without simulation, and the plan was fixed
-for each. A second review of the plan added the cases R1 to R5. A review of
-the first macro, which read every block and ran its testbenches again at
-single corners, added RV1 to RV4. The last column names the testbench or
-test that covers each case, and the figures it gives are in the results
-table of the numsense front page.
+worked through the plan step by step by reading, without simulation, and
+the plan was fixed for each. A second review of the plan added the cases R1
+to R5. A review of the first macro, which read every block and ran its
+testbenches again at single corners, added RV1 to RV4. A review of the
+built specification, which ran CI on a clean clone, the main job in a fresh
+folder and single testbenches at corners outside CI, added RB1 to RB13, and
+a review of the plan for the stage after it added TR1 to TR5. The last
+column names the testbench or test that covers each case, and the figures
+it gives are in the results table of the numsense front page.
 
 .. list-table::
    :header-rows: 1
@@ -187,6 +190,170 @@ table of the numsense front page.
        precharge waits for a delayed copy of the clock.
      - decoders testbench, project row break_before_make (deselect to
        precharge on at least 0 at every corner)
+   * - RB1
+     - The testbenches built the specification's loads from ``cparasitic``,
+       which follows the capacitor corner, so ff ran 0.18 pF bitlines and a
+       0.9 pF data line and ss 0.22 pF and 1.1 pF. At exact loads
+       ab_margin at ff was 0.098 V against 0.1 V.
+     - serious
+     - Every testbench divides the specification's loads by the capacitor
+       corner's factor, so they hold at every corner, while estimated wire
+       loads still follow it. The gating devices of A and B went from
+       0.8 um to 1 um to restore ab_margin at ff.
+     - access testbench at exact loads, project row ab_margin at every
+       corner (the run before the fix is in the design failures)
+   * - RB2
+     - Access at ss was 2.933 ns against 3.0 ns, and 3.02 ns at 0.4 pF. The
+       drawn wire added 1.1 ns, because A and B carried about 20 fF each
+       against 5 fF planned, the chain's nodes 2 to 4.4 fF and sae 16.8 fF.
+     - serious
+     - The read path is redrawn to the wire budget, A and B symmetric with
+       a vss track between them, the chain's inverters abutted.
+     - access row and the stretch row at ss, project row access_heavy
+       (0.4 pF at every corner), the wire table of ``make wires`` in the
+       design notes, the stage table of the readpath_access testbench
+   * - RB3
+     - The read path was 25 um wide while its column group (four columns
+       and a replica column of a cell about 3.65 um wide) is about
+       18.3 um, so it could not abut the array.
+     - serious
+     - The bit cell is drawn as a leaf to set the pitch, and the read path
+       is drawn to the group's width.
+     - DRC and LVS of the bit cell (signoff/bitcell.toml), the group
+       floorplan and the read path's width in the design notes
+   * - RB4
+     - The trim step was 1.1 to 1.9 times the untrimmed sigma, so the
+       searched code left a spread only 13 to 17% below the untrimmed one,
+       and switching points were resolved to a third of a step at ss.
+     - serious
+     - A trim step near half the untrimmed sigma at every corner, with the
+       range still covering three sigma and the mean, and switching points
+       resolved to a tenth of a step.
+     - offset testbench, project rows trim_step_sigma (mean step at most
+       0.6 of the untrimmed sigma) and search_offset_steps (offset at the
+       searched code at most 1.25 measured steps), trim_cover_positive and
+       trim_cover_negative
+   * - RB5
+     - At ss a calibration read of an input within about 4 uA does not
+       decide within the 2.5 ns high phase of a 200 MHz clock, and dl keeps
+       the last decision, so the search works on stale decisions. The
+       offset and search testbenches read with a 6 ns sense.
+     - serious
+     - A calibration timing at which a quarter-step input decides at every
+       corner, used by the controller and the testbenches.
+     - not covered yet, listed in signoff/pending
+   * - RB6
+     - replica_access is timed from sense, not from column select, its
+       margin row takes no mismatch, and the replica's word-line inverters
+       carry no wire load.
+     - serious
+     - The replica timed from column select through coldec, with wire
+       loads and mismatch samples on its margin row.
+     - not covered yet, listed in signoff/pending
+   * - RB7
+     - The stability testbench biases the conveyor at its level with eq
+       on, where gm Rg is 0.46 at ff, while between eq falling and sae it
+       is 0.78 to 0.91 at ff with 0.4 pF.
+     - serious
+     - Bias at the build-up level found in the testbench's own run, and a
+       row on gm Rg.
+     - not covered yet, listed in signoff/pending
+   * - RB8
+     - The model's fit points and compared point lie on one line, so the
+       comparison interpolates and a model without its load terms passes,
+       and it is never compared at small inputs.
+     - serious
+     - Fits off the compared line, and rows on the slopes and on the
+       decision time at small inputs.
+     - not covered yet, listed in signoff/pending
+   * - RB9
+     - ``make array`` on a fresh clone stopped because no GDS was built, and
+       in a folder whose path has capital letters the whole-macro testbench
+       stopped because ngspice lowercases the controller image's path in
+       the d_cosim card.
+     - serious
+     - ``make array`` builds the layout first, and the testbench runs in its
+       run folder and names the image relative to it, in lower case.
+     - ``make array`` on a fresh clone under a path with capital letters
+       (design failures), and ``.ci/run`` on a clean clone under such a path
+   * - RB10
+     - rowdec's word-line enable is the clock alone, so a clock pulse in
+       sleep raises a word line over the floating array ground.
+     - serious
+     - Gate the word-line enable with wake.
+     - not covered yet, listed in signoff/pending
+   * - RB11
+     - In the drawn read path each dummy was a PCell on its own island, N1
+       and N2 ended at different distances from the active edge, P1 had two
+       islands and P2 one, and the trim units were not common-centroid per
+       bit.
+     - minor
+     - Four identical P islands, dummies on the same diffusion, N1 and N2
+       as ABBA-BAAB, the A and B units of each bit side by side.
+     - layout picture and LVS of the read path, the offset testbench
+       without mismatch on the extracted read path (design notes)
+   * - RB12
+     - The layout script was 660 lines of channel tracks and jumpers with
+       absolute places, its spacing check saw no active and no shapes
+       across the hierarchy, and it wrote every GDS before failing, so a
+       second ``make layout`` did nothing.
+     - minor
+     - A shorter script with a placement table per block, Activ in its
+       check, and no GDS left after a failure.
+     - ``make layout`` after a deliberate break (design failures)
+   * - RB13
+     - This table said the plan was worked through "by hand", the design
+       failures gave a stale layout offset, the routed controller table
+       predated the last change to the controller, read power left out the
+       shared drivers, and the logic testbench's 12-cycle bound let a slower
+       controller pass.
+     - minor
+     - The wording, the offset note and the routed controller table are
+       mended. Read power and the logic testbench's bound are open.
+     - this table and the design failures; read power and the logic bound
+       are listed in signoff/pending
+   * - TR1
+     - The first draft of the stage added the whole macro in replica mode,
+       twenty replica mismatch samples and the group's configuration on the
+       access testbench, about 55 CPU-minutes over the 180 of CI.
+     - serious
+     - Replica mismatch and any second mode are make targets outside CI
+       until savings make room, and a configuration of a drawn group takes
+       its row on a short testbench.
+     - CPU table of the front page from the clean-clone run; the replica
+       part is not covered yet (signoff/pending)
+   * - TR2
+     - The first access budget (1825 ps) was below the read path with no
+       wire at all, and the buffer nets had no wire target.
+     - serious
+     - A budget of 1875 ps from a run at the wire targets, with targets for
+       the buffer nets, and a change to regeneration adopted only with
+       ab_margin at ff shown at exact loads.
+     - stage table of the readpath_access testbench and the wire table in
+       the design notes; access testbench at exact loads
+   * - TR3
+     - The first draft ran the replica mode in the macro at tt and ss only,
+       while its margin is lowest at ff.
+     - serious
+     - The replica replaces the build-up delay only once it meets every
+       row at every corner.
+     - not covered yet, listed in signoff/pending
+   * - TR4
+     - A search counted as failed when it ends more than one step from
+       balance would fail a read path that meets the quarter-step
+       resolution.
+     - serious
+     - Count only searches that end further than one code gap plus a
+       quarter step from balance.
+     - not covered yet, listed in signoff/pending with RB5
+   * - TR5
+     - A group with a replica column is about 18.3 um wide, not the 14.6 um
+       of four columns, and the footer was not placed, so a read path drawn
+       at 14.6 um would grow taller and lengthen A, B, sae and eq.
+     - serious
+     - The group's contents and width are settled before the read path is
+       redrawn.
+     - group floorplan in the design notes
 
 Before the new trim was built, its proposal was read against the
 specification and the design notes, and its access and offset were run at

@@ -425,6 +425,34 @@ pull-down, with about 0.08 nA of gate leakage.
   135.5 mV at fs, the write flip at ss slowed from 0.560 ns to 0.651 ns, and
   the access at ss went from 1.815 ns to 1.822 ns (schematic read path).
 
+Exact loads
+-----------
+
+- The testbenches built the 1 pF data line and the bitline loads from the
+  PDK's ``cparasitic``, which follows the capacitor corner, so ff ran 0.9 pF
+  and 0.18 pF and ss 1.1 pF and 0.22 pF. With the loads divided by the
+  corner's factor (access testbench, ``signoff sim`` on commit 56b7b08)
+  ab_margin at ff was 0.0983 V against its 0.1 V row, and the access at ss
+  2.919 ns (2.980 ns at 0.4 pF). The highest of A and B comes just before
+  sae and grows with the bitline load (0.083, 0.108 and 0.160 V at 0.1, 0.2
+  and 0.4 pF), because the bitline still settles from its precharge level
+  and its current flows through P1 and P2 into the gating devices. The
+  gating devices went from 0.8 um to 1 um, which gave 0.1237 V at ff and
+  2.950 ns at ss (3.030 ns at 0.4 pF) in the same testbench.
+
+Main job in a new folder
+------------------------
+
+- ``make array`` on a fresh clone stopped because no GDS was built, and in a
+  folder whose path has capital letters the whole-macro testbench stopped
+  with "the controller did not start". ngspice lowercases the d_cosim card,
+  so the absolute path of the Icarus image named a file that does not exist.
+  The target now builds the layout first, and the testbench runs ngspice in
+  its run folder and names the image relative to it. ``make array`` on a
+  fresh clone of commit 56b7b08 under a path with capital letters then ran
+  through with 0 bit errors, code 0 on all four read paths and
+  search_mismatches 0, in 589 CPU-s.
+
 Access at the slow corner
 -------------------------
 
