@@ -293,9 +293,11 @@ testbenches, at the commits named.
   offset on the extracted read path (commit 2ed8551), against +0.47 uA on the
   schematic, because sae, tail and the bitlines coupled unequally into A and B
   (sae 0.24 fF into A and 0.73 fF into B). With the tracks reordered it gives
-  -2.36 uA (commit 0f42472). What is left comes from the trim's saeb, the
-  output buffer's bn beside A and the sae line, and stays open. Moving bn's
-  jumper away from A changed nothing at the testbench's resolution of 1 uA.
+  -2.36 uA (commit 0f42472). That trim had a saeb of its own, which the
+  trim of RV1 replaced with enable gates. On the read path of commit
+  b0eaeeb the same testbench without mismatch (``signoff sim`` of the offset
+  testbench at tt with ``--samples 0``) gives +0.505 uA, which is one step
+  of its resolution there.
 - The timing chain was first placed across the whole cell width, and d1
   carried 6.7 fF against 2 fF estimated. Placed compactly it carries 4.4 fF,
   but the extracted chain still lengthens the eq hold and the build-up time
