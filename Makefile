@@ -33,9 +33,19 @@ $(GDS) &: layout/readpath.py
 doc/readpath.png: layout/readpath.py
 	KLAYOUT_PATH=$(KLAYOUT_PATH) $(PYTHON_EXE) layout/readpath.py --png $@
 
+# The bit cell, drawn from plain layers, and a block of 3 x 3 mirrored cells that checks their abutment
+BITCELL_GDS := build/gds/bitcell.gds build/gds/bitcell_tile.gds
+layout: $(BITCELL_GDS)
+
+$(BITCELL_GDS) &: layout/bitcell.py
+	KLAYOUT_PATH=$(KLAYOUT_PATH) $(PYTHON_EXE) layout/bitcell.py
+
+doc/bitcell.png: layout/bitcell.py
+	KLAYOUT_PATH=$(KLAYOUT_PATH) $(PYTHON_EXE) layout/bitcell.py --png $@
+
 # LU.b and the wide-metal spacing, measured apart from the kit's deck
 rules: layout
-	$(PYTHON) layout/rules.py $(GDS)
+	$(PYTHON) layout/rules.py $(GDS) $(BITCELL_GDS)
 
 # Main job: the whole macro at the typical corner
 array: netlists

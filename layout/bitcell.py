@@ -163,6 +163,30 @@ def draw(layout):
     return cell
 
 
+def placement(column, row):
+    """Column and row of an array, each odd one mirrored."""
+    turn = {(0, 0): db.Trans.R0, (1, 0): db.Trans.M90, (0, 1): db.Trans.M0, (1, 1): db.Trans.R180}[column % 2, row % 2]
+    return db.Trans(turn, nm(WIDTH) * (column + column % 2), nm(HEIGHT) * (row + row % 2))
+
+
+def draw_tile(layout, cell, size=3):
+    """A block of size x size mirrored cells with its own port labels, so DRC and LVS see every abutment."""
+    tile = layout.create_cell("bitcell_tile")
+    for column in range(size):
+        for row in range(size):
+            tile.insert(db.CellInstArray(cell.cell_index(), placement(column, row)))
+    metal2, metal3 = layout.layer(*TEXT[2]), layout.layer(*TEXT[3])
+    for column in range(size):
+        for net, x in (("bl", BITLINE_X), ("blb", WIDTH - BITLINE_X)):
+            point = placement(column, 0) * db.Point(nm(x), nm(HEIGHT / 2))
+            tile.shapes(metal2).insert(db.Text(f"{net}{column}", db.Trans(point)))
+    for row in range(size):
+        tile.shapes(metal3).insert(db.Text(f"wl{row}", db.Trans(nm(WIDTH / 2), nm(HEIGHT * (row + 0.5)))))
+    tile.shapes(metal2).insert(db.Text("vdd", db.Trans(nm(SUPPLY_X), nm(HEIGHT / 2))))
+    tile.shapes(metal3).insert(db.Text("vss", db.Trans(nm(WIDTH / 2), nm(HEIGHT))))
+    return tile
+
+
 # CHECKS
 def tile_errors():
     """Wires of different nets that touch or come closer than the layer's space in a 2 x 2 block of mirrored cells."""
@@ -210,16 +234,21 @@ def render(gds, png, width=800, height=400):
 def main(argv):
     layout = db.Layout()
     layout.dbu = 0.001
-    draw(layout)
+    cell = draw(layout)
+    tile = draw_tile(layout, cell)
     errors = tile_errors()
     if errors:
         sys.exit("bitcell: " + "\n".join(errors))
-    target = ROOT / "build" / "gds" / "bitcell.gds"
-    target.parent.mkdir(parents=True, exist_ok=True)
-    with tempfile.TemporaryDirectory(prefix="bitcell-") as folder:
-        written = Path(folder) / "bitcell.gds"
-        layout.write(str(written))
-        shutil.move(str(written), target)
+    folder = ROOT / "build" / "gds"
+    folder.mkdir(parents=True, exist_ok=True)
+    target = folder / "bitcell.gds"
+    with tempfile.TemporaryDirectory(prefix="bitcell-") as scratch:
+        for top in (cell, tile):
+            options = db.SaveLayoutOptions()
+            options.select_cell(top.cell_index())
+            layout.write(str(Path(scratch) / f"{top.name}.gds"), options)
+        for top in (cell, tile):
+            shutil.move(str(Path(scratch) / f"{top.name}.gds"), folder / f"{top.name}.gds")
     print(f"bitcell: {WIDTH:.2f} x {HEIGHT:.2f} um (column pitch {WIDTH:.2f} um, row pitch {HEIGHT:.2f} um), {WIDTH * HEIGHT:.2f} um2")
     if argv[1:2] == ["--png"]:
         render(target, argv[2])
