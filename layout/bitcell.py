@@ -21,7 +21,6 @@ SPACE = {POLY: 0.18, METAL[1]: 0.18, METAL[2]: 0.21, METAL[3]: 0.21}
 # on the left and right edges are shared with the neighbours.
 HEIGHT = 1.41
 WIDTH = 4.13
-CUT = 0.16          # contact side
 VIA_SIDE = 0.19
 N_LEFT, N_RIGHT = 0.42, 0.72        # pull-down and access column
 P_LEFT, P_RIGHT = 1.34, 1.94        # pull-up column
@@ -36,7 +35,8 @@ TIE_Y = 0.585                       # substrate tie
 TURN = {"q": "qb", "qb": "q", "bl": "blb", "blb": "bl"}
 
 # LEFT HALF
-# (layer, net, x1, y1, x2, y2); a net of None marks shapes that the checks do not follow.
+# Each entry is (layer, net, x1, y1, x2, y2), or (layer, net, x, y) for a via. The checks
+# follow only the shapes that name a net.
 HALF = [
     # access and pull-down: bitline contact on the bottom edge, vss contact on the top edge
     (ACTIV, None, N_LEFT, -0.15, N_RIGHT, 0.15),
@@ -46,9 +46,9 @@ HALF = [
     (ACTIV, None, P_LEFT, 0.53, P_RIGHT, HEIGHT + 0.15),
     # well tie under the pull-up, shared with the cell below
     (ACTIV, None, 1.27, -TIE_HALF, 1.57, TIE_HALF),
-    # substrate tie on the left edge, shared with the left neighbour; it is the substrate
-    # (node 0 of the schematic), so it stays apart from vss. Its pSD needs 0.25 um2 (pSD.k) and
-    # fits between the gates only at this height (pSD.j).
+    # Substrate tie on the left edge, shared with the left neighbour. It is node 0 of the
+    # schematic and stays apart from vss, which the footer raises in sleep. Its pSD needs
+    # 0.25 um2 (pSD.k) and fits between the gates only at this height (pSD.j).
     (ACTIV, None, -0.15, TIE_Y - TIE_HALF, 0.15, TIE_Y + TIE_HALF),
     (PSD, None, -0.24, 0.31, 0.24, 0.84),
 
@@ -236,10 +236,13 @@ def main(argv):
     layout.dbu = 0.001
     cell = draw(layout)
     tile = draw_tile(layout, cell)
+    folder = ROOT / "build" / "gds"
     errors = tile_errors()
     if errors:
+        # A GDS of an earlier run must not pass for this one.
+        for top in (cell, tile):
+            (folder / f"{top.name}.gds").unlink(missing_ok=True)
         sys.exit("bitcell: " + "\n".join(errors))
-    folder = ROOT / "build" / "gds"
     folder.mkdir(parents=True, exist_ok=True)
     target = folder / "bitcell.gds"
     with tempfile.TemporaryDirectory(prefix="bitcell-") as scratch:
