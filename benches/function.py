@@ -102,7 +102,7 @@ def deck(schedule, vdd, image, codes=None):
     cal_code. Without, the bench's own re drives the macro, wloff and cal_code stay low and ovr_code holds
     codes."""
     lines = ["* array", f'.include "{os.environ["SIGNOFF_HEADER"]}"', f'.include "{os.environ["SIGNOFF_NETLIST"]}"']
-    lines += [f'.include "{ROOT}/spice/{name}.spice"' for name in ("numsense", "array", "bitcell")]
+    lines += [f'.include "{ROOT}/spice/{name}.spice"' for name in ("numsense", "array")]
     lines += [f'.include "{ROOT}/benches/drivers.spice"', "", f"vdd vdd 0 {vdd}", ""]
 
     lines += ["* INPUTS"]

@@ -38,7 +38,7 @@ def deck(cbl, cdl, vdd):
     """One column of a group (two cells, bitline load, column mux) and the read path, as readpath_access."""
     period = f"{CYCLE * 1e9:g}n"
     lines = ["* model read", f'.include "{os.environ["SIGNOFF_HEADER"]}"', f'.include "{os.environ["SIGNOFF_NETLIST"]}"',
-             f'.include "{ROOT}/spice/bitcell.spice"', f'.include "{ROOT}/benches/drivers.spice"', "",
+             f'.include "{ROOT}/benches/drivers.spice"', "",
              f"vsup vdd 0 {vdd}", ""]
 
     lines += ["* INPUTS",

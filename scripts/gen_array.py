@@ -4,10 +4,6 @@ import sys
 ROWS = 16
 COLUMNS = 16
 
-# Metal2 bitline over 16 cells and Metal1 word line across 16 cells, about 0.2 fF/um
-BITLINE_WIRE = "8f"
-WORDLINE_WIRE = "10f"
-
 
 def netlist(columns=COLUMNS, name="array"):
     bitlines = [f"bl{c}" for c in range(columns)]
@@ -29,12 +25,7 @@ def netlist(columns=COLUMNS, name="array"):
             lines.append(f"xr{r}c{c} bl{c} blb{c} wl{r} vdd vssa bitcell")
     lines.append("")
 
-    lines.append("* WIRE LOADS")
-    for c in range(columns):
-        lines.append(f"xwbl{c} bl{c} vssa cparasitic c={BITLINE_WIRE}")
-        lines.append(f"xwblb{c} blb{c} vssa cparasitic c={BITLINE_WIRE}")
-    for r in range(ROWS):
-        lines.append(f"xwwl{r} wl{r} vssa cparasitic c={WORDLINE_WIRE}")
+    # The bitlines and word lines are the drawn cells' own wire, which their extraction carries.
     lines.append(f".ends {name}")
     return "\n".join(lines) + "\n"
 
