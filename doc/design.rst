@@ -478,13 +478,69 @@ commit 2f2cbdd gave 0.38 V (tt), 0.49 V (ss), 0.26 V (ff), 0.35 V (sf) and 0.29 
 (fs). A constant-current threshold at 100 nA per square reads 0.1 V lower,
 which would tighten the margin further.
 
+Bit cell
+--------
+
+The bit cell is the project's own 6T cell of spice/bitcell.spice, drawn by
+``layout/bitcell.py`` from plain layers with ``klayout.db``. It is 4.13 um
+wide and 1.41 um tall (5.82 um2 at the abutment pitch) and abuts mirrored on
+every side. Each half has one NMOS column (the access device and the
+pull-down on one diffusion) and one PMOS column, with horizontal poly gates.
+The cross-coupling is on Metal1. bl, blb, vdd and vss run vertically on
+Metal2, and the word line crosses on Metal3 with vss and vdd on the cell's
+top and bottom edges. Contacts on the top and bottom edges and the ties on
+the side edges are shared with the neighbouring cell.
+
+The cell carries its own substrate and well ties, so that a lone cell meets
+the PDK's latch-up rules (LU.a in the PDK's deck and LU.b in the project's
+own measurement). They cost width, because the substrate tie's pSD must
+stay 0.30 um from the NMOS gates and the NMOS columns sit 0.42 um in from
+each edge. A cell with tap rows every few columns would be narrower, but it
+could not be signed off alone. The NMOS bodies are on the substrate and the
+sources on the cell's vss, as in the schematic, so the sleep mode can raise
+the array ground. In a drawn array the substrate ties must be strapped to
+ground at the array's edge and never to vssa.
+
+``signoff/bitcell.toml`` runs DRC, LVS and C-only extraction on the cell and
+on a block of 3 x 3 mirrored cells (bitcell_tile), which checks every
+abutment, and holds the cell to one short row. The bitcell testbench writes
+0 and 1 into the extracted cell through the write driver and column mux and
+reads each value back with only the clamps holding the bitlines (row
+bitcell_write_read). The extracted cell carries 4.5 fF of wiring. In
+``signoff/numsense.toml`` the cell is listed with its layout, so every
+testbench that places bit cells simulates the extracted cell, and the array
+netlist carries no estimated bitline and word line wire of its own any more.
+
+.. list-table:: Drawn cell alone (bitcell testbench, ``signoff run signoff/bitcell.toml`` on commit 3d358b4)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - read current at the clamp level (uA)
+     - 52.26
+     - 29.33
+     - 71.56
+   * - bitline during the read (V)
+     - 0.995
+     - 0.974
+     - 1.021
+   * - rise of the low node in the read (V)
+     - 0.172
+     - 0.149
+     - 0.221
+
+.. image:: bitcell.png
+   :width: 20%
+
 Column group floorplan
 ----------------------
 
 A column group is everything that one read path serves. It was settled
 before the read path was redrawn, because the read path must fit under its
 group to abut the array. The bit cell sets the pitch (4.13 um wide and
-1.41 um tall, see Bit cell below), and the group is five cells wide: four
+1.41 um tall, see Bit cell above), and the group is five cells wide: four
 data columns and the replica column that the replica timing will need.
 That gives a group width of 20.65 um, and the read path is drawn to fit
 inside it.
