@@ -5,7 +5,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BLOCKS := chain conveyor outbuf trim readpath
 GDS := $(BLOCKS:%=build/gds/%.gds)
 
-.PHONY: all netlists layout rules array crossings calibration flow datasheet-plots test pytest signoff clean
+.PHONY: all netlists layout rules array crossings access-mismatch calibration flow datasheet-plots test pytest signoff clean
 
 all: netlists
 
@@ -61,6 +61,12 @@ doc/calibration_flow.png: flow/render.py
 # Shortest bench of each block at the crossings of the ranges, two simulations at a time, outside CI
 crossings: netlists layout
 	$(PYTHON) scripts/crossings.py -j 2
+
+# Access at each sample's best trim code, ten mismatch samples at ss and ff, outside CI
+# The table is printed even where the row is missed, and the target then fails with signoff's status.
+access-mismatch: layout
+	@status=0; signoff sim mismatch/access.toml access_mismatch --corner ss,ff -j 2 --out build/mismatch || status=$$?; \
+	$(PYTHON) scripts/access_mismatch_table.py build/mismatch/spec/access_mismatch && exit $$status
 
 # Calibration search of 1,000 offsets a corner on the read path model, outside CI
 OFFSET_RUNS ?= build/signoff/numsense/spec/offset
