@@ -18,7 +18,7 @@ ROOT = Path(__file__).resolve().parent.parent
 TITLE = "* access under mismatch"
 STEP_GUESS = offset.UNIT_GUESS  # trim step expected from the design, of the minimum cell current
 SHARE = 0.1             # bracket of a switching point, of the trim step
-REFINE = 1.5            # a bracket wider than this many shares of the measured step is narrowed
+REFINE = 1.5            # brackets set wider than 1.5 tenths of the measured step are narrowed to a tenth
 MAX_READS = 16          # new reads for one switching point
 
 # TIMING OF THE ACCESS READS
@@ -82,25 +82,20 @@ def deck(vdd):
 
 # MEASUREMENT
 def flip_pair(decide):
-    """Two neighbouring codes of the side that code 0 calls for, between which the decision at zero input flips.
+    """Two neighbouring codes on the side that code 0 calls for, between which the decision at zero input flips,
+    and whether it flips there at all. decide(code) gives the decision at zero input.
 
-    decide(code) gives the decision at zero input. The calibration search proposes the last code that still
-    decides as code 0, and a linear walk along the side takes over where its neighbours do not confirm it,
-    as a trim that is not monotonic can cause. Where no code of the side flips, the full scale and the code
-    below it are returned, with flipped False."""
+    The calibration search ends on the last code that decides as code 0, and the trial that it dropped last
+    was that code plus one, so the pair needs no further read. Where nothing on the side flips, the full scale
+    and the code below it are taken."""
     first = decide(0)
     decisions = []
     for _ in range(3):
         decisions.append(decide(next_code(first, decisions)))
     kept = final_code(first, decisions)
-    side = kept & 8
-    units = kept & UNITS
-    if units < UNITS and (units == 0 or decide(kept) == first) and decide(kept + 1) != first:
-        return kept, kept + 1, True
-    for units in range(1, UNITS + 1):
-        if decide(side | units) != first:
-            return side | (units - 1), side | units, True
-    return side | (UNITS - 1), side | UNITS, False
+    if kept & UNITS == UNITS:
+        return kept - 1, kept, False
+    return kept, kept + 1, True
 
 
 def access_times(time_axis, sense, target, vdd, name="dl", follows=True):
@@ -248,7 +243,8 @@ class Bench(offset.Bench):
         points = {code: result.point for code, result in results.items()}
         code = best_code(points)
         figures = point_figures(self.minimum, points, code, flipped)
-        figures["bracket_steps"] = max(result.high - result.low for result in results.values()) / abs(points[high] - points[low])
+        widest = max(result.high - result.low for result in results.values())
+        figures["bracket_steps"] = widest / abs(points[high] - points[low])
         return (0 if code == 8 else code), figures
 
     def access(self, code):
@@ -281,7 +277,7 @@ def main(argv):
     print(f"t_access_rise_ns = {times[1] * 1e9:.4f}")
     print(f"t_access_fall_ns = {times[0] * 1e9:.4f}")
     print(f"sense_to_sae_ns = {max(sae.values()) * 1e9:.4f}")
-    print(f"best_code = {code}")
+    print(f"{'best_code' if args.code is None else 'trim_code'} = {code}")
     for name, value in figures.items():
         print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
     print(f"transients = {bench.transients}")
