@@ -666,6 +666,76 @@ read path alone at ss split into 1.04 ns from sense to sae, 0.89 ns of
 regeneration to A or B at vdd/2, and 0.9 to 1.0 ns through the output
 buffer into 1 pF (readpath_access deck with added measures). The power testbench at tt gives 0.446 mW of read power.
 
+Access under mismatch
+---------------------
+
+The access rows run without mismatch. ``make access-mismatch`` reads the
+access of ten mismatch samples at ss and at ff, each at the best trim code of
+its own draw, and prints every sample's access and code with the mean, sigma
+and mean plus three sigma of each corner. It runs outside CI, whose CPU budget
+has no room for it. ``mismatch/access.toml`` includes ``signoff/numsense.toml``
+and adds the testbench and the row access_mismatch (t_access_ns at most
+3.0 ns at the mean plus three sigma, ss and ff). It is kept out of
+``signoff/`` because CI runs every configuration there.
+
+The testbench (``benches/access_mismatch.py``) loads one deck into one ngspice
+session a sample, so the trim search and the timed reads see the same draw.
+The deck holds the column of readpath_access (two cells on column 0 holding 1
+and 0, 0.2 pF bitline load, column mux, read path, 1 pF on dl), trim sources
+and a current source on bl0, and ``alter`` changes the sources between runs.
+
+- With the word lines off and column 0 selected, the decision at zero input
+  is read at code 0 and at the three trials of the calibration search. The
+  search ends on the last code that decides as code 0, and it has already read
+  the next code up, which decides the other way.
+- The switching points of these two codes are bracketed to a tenth of a trim
+  step by reads that stop once the latch has decided, as in the offset
+  testbench. The code whose point lies nearer zero is the best code.
+- With the current source at zero, the two timed reads of readpath_access run
+  at that code (row 0 raises dl, row 1 lowers it), and t_access_ns is the
+  worse of the two, sense to dl.
+
+A sample takes 8 to 12 offset reads and one timed run. At code 0 and without
+mismatch the deck gives the figure of readpath_access to 1 ps (2.892 ns
+against 2.891 ns at ss, 1.263 ns against 1.263 ns at ff, commit dd78582).
+
+.. list-table:: Access at each sample's best code, extracted read path (make access-mismatch, commit 0a04a8e)
+   :header-rows: 1
+
+   * - Figure
+     - ss
+     - ff
+   * - mean (ns)
+     - 2.880
+     - 1.260
+   * - sigma (ps)
+     - 24.8
+     - 11.1
+   * - mean + 3 sigma (ns)
+     - 2.954
+     - 1.294
+   * - worst sample (ns)
+     - 2.916
+     - 1.275
+   * - best codes (samples)
+     - 0 (7), 1 (1), 2 (2)
+     - 0 (6), 1 (3), 9 (1)
+   * - switching point at the best code (trim steps)
+     - 0.04 to 0.46
+     - 0.13 to 0.46
+   * - CPU a sample (s)
+     - 17.8 to 23.1
+     - 13.5 to 15.2
+
+The run took 2 min 52 s of wall time on two cores. The same samples read at
+code 0 (the testbench with ``--code 0`` on the run folders of that run) give
+2.888 ns with a sigma of 26.4 ps at ss and 1.261 ns with 10.1 ps at ff. The
+worst of them, sample 6 at ss, reads 2.948 ns at code 0 and 2.916 ns at its
+best code 2. The trim narrows the spread only a little, which we read as most
+of it coming from the timing path and not from the offset. The mismatch run in
+the replica-bitline timing section gave 40 ps at ss on other draws, and a
+sigma from ten samples is itself uncertain by about a quarter.
+
 Own rule measurement
 --------------------
 
