@@ -83,6 +83,28 @@ def test_point_figures_refuse_bad_input(minimum, points, best, error):
         access_mismatch.point_figures(minimum, points, best, True)
 
 
+# DECK
+def test_deck(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", "/run/header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "/run/cells.spice")
+    lines = access_mismatch.deck(VDD).splitlines()
+    assert lines[0] == access_mismatch.TITLE
+    assert "isink bl0 0 dc 0" in lines
+    assert "xdl dl 0 cparasitic c={1e-12/cap_cpara}" in lines
+    assert "xload bl0 blb0 pcb vdd 0 blload cbl=0.2p" in lines
+    assert "xread cbl cblb sense trim0 trim1 trim2 trim3 dl vdd 0 readpath" in lines
+    assert "vw0 w0_in 0 pulse(0 1.08 6n 50p 50p 2.5n 10n)" in lines
+    assert all(f"vtrim{bit} trim{bit}_in 0 dc 0" in lines for bit in range(4))
+
+
+def test_offset_reads_keep_word_lines_and_precharge_off():
+    access, offset_mode = access_mismatch.pulses(VDD, "access"), access_mismatch.pulses(VDD, "offset")
+    assert access.keys() == offset_mode.keys()
+    assert offset_mode["vw0"][:2] == offset_mode["vw1"][:2] == (0, 0)
+    assert offset_mode["vpc"][:2] == (VDD, VDD)
+    assert offset_mode["vcs"][2] == offset_mode["vse"][2]
+
+
 def test_unknown_read_mode_fails():
     with pytest.raises(InputError):
         access_mismatch.pulses(VDD, "write")
