@@ -5,7 +5,9 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BLOCKS := chain conveyor outbuf trim readpath
 GDS := $(BLOCKS:%=build/gds/%.gds)
 
-.PHONY: all netlists layout rules array crossings calibration flow datasheet-plots test pytest signoff clean
+.DELETE_ON_ERROR:
+
+.PHONY: all netlists layout rules wires array crossings calibration flow datasheet-plots test pytest signoff clean
 
 all: netlists
 
@@ -36,6 +38,11 @@ doc/readpath.png: layout/readpath.py
 # LU.b and the wide-metal spacing, measured apart from the kit's deck
 rules: layout
 	$(PYTHON) layout/rules.py $(GDS)
+
+# Extracted wire of the read path against its budget
+wires: layout
+	signoff extract signoff/readpath.toml readpath
+	$(PYTHON) scripts/wires.py build/extracted/readpath.spice
 
 # Main job: the whole macro at the typical corner
 array: netlists
