@@ -28,6 +28,8 @@ METAL = {1: (8, 0), 2: (10, 0), 3: (30, 0), 4: (50, 0)}
 VIA = {1: (19, 0), 2: (29, 0), 3: (49, 0)}
 TEXT = {1: (8, 25), 2: (10, 25), 3: (30, 25), 4: (50, 25)}
 SPACE = {POLY: 0.18, METAL[1]: 0.18, METAL[2]: 0.21, METAL[3]: 0.21, METAL[4]: 0.21}
+LAYER_SPACE = {ACTIV: 0.21, POLY: 0.18, CONT: 0.18, **{METAL[level]: SPACE[METAL[level]] for level in METAL},
+               **{VIA[level]: 0.22 for level in VIA}}
 
 # GRID (um)
 GAP = 0.30          # between active islands of a row
@@ -41,140 +43,166 @@ ROW_TRACK = 0.35    # active edge to the nearest source and drain track
 RAIL_TRACK = 0.40   # rail edge to the nearest track
 VSS_HALF = 0.25     # half height of the vss rail (ptap underneath)
 VDD_HALF = 0.42     # half height of the vdd rail (ntap underneath, 1 um for NBL.a)
-EDGE = 1.20         # cell side to the first active island
+EDGE = 1.10         # cell side to the first active island
 STRAP = 0.45        # cell side to the centre of a supply strap
 M1_AREA = 0.095     # Metal1 area with some margin over M1.d (0.09 um2)
 
-# Metal4 columns of the read path nets, shared by every block so that one
-# straight line reaches each block's port
-COLUMN = {"a": 4.71, "b": 6.51, "cbl": 8.85, "cblb": 9.36, "eq": 11.0, "sae": 12.0, "dl": 5.0, "sense": 8.1,
-          "trim0": 12.95, "trim1": 13.45, "trim2": 13.95, "trim3": 14.95}
+# WIDTH (um)
+# The read path sits under its column group, four data columns and a replica column of the bit
+# cell, and is exactly as wide as the group, ptap ring included.
+GROUP = 18.3
+RING = 0.36         # ptap ring active width
+RING_GAP = 0.64     # cell side to the ring's active
+WIDTH = GROUP - 2 * (RING_GAP + RING)
+MIDDLE = WIDTH / 2
 
-# OUTBUF
-# Stacks are (finger width, length, source and drain nets, gate nets[, x]),
-# placed left to right. Tracks list the nets on each Metal2 track, from the row
-# outward in the source and drain channels and from the P row down in the gate
-# channel.
-OUTBUF = {
-    "ports": "a b dl vdd vss",
-    "pairs": [
-        {"n": [(1.0, 0.13, "q xq vss xr qb", "an qb q bn", 2.26),
-               (1.5, 0.13, "an vss bn", "a b"),
-               (0.5, 0.13, "d1 vss dq", "q qb"),
-               (2.0, 0.13, "vss d2", "d1", 8.14),
-               (2.25, 0.13, "vss d3 vss d3 vss", "d2 d2 d2 d2", 9.76)],
-         "p": [(1.0, 0.13, "vdd q vdd qb vdd", "an qb q bn", 2.26),
-               (0.6, 0.13, "an vdd bn", "a b"),
-               (1.0, 0.13, "d1 vdd dq", "q qb"),
-               (2.0, 0.13, "d2 vdd d2", "d1 d1", 8.14),
-               (2.25, 0.13, "vdd d3 vdd d3 vdd d3 vdd d3 vdd", "d2 d2 d2 d2 d2 d2 d2 d2", 9.76)],
-         "tracks": {"n": ["an d1 d3", "q bn dq d2", "qb"],
-                    "g": ["a b", "an qb d1", "q d2", "bn"],
-                    "p": ["an d1 d3", "q bn dq d2", "qb"]}},
-        {"n": [(2.5, 0.13, " ".join(["vss dl"] * 8 + ["vss"]), " ".join(["d3"] * 16))],
-         "p": [(2.5, 0.13, " ".join(["vdd dl"] * 16 + ["vdd"]), " ".join(["d3"] * 32))],
-         "tracks": {"n": ["dl"], "g": ["d3"], "p": ["dl"]}},
-    ],
-    "jumpers": {"an": [2.665], "qb": [3.175], "q": [3.685], "bn": [4.195], "d1": [8.545], "dq": [7.69],
-                "d2": [9.31], "d3": [11.0], "dl": [5.0, 9.0, 13.0]},
-}
+# Metal4 lines of the read path, one a net, shared by every block so that one straight line
+# reaches each block's port. A and B lie mirrored about the middle with sae between them and a
+# vss line on each side of sae.
+COLUMN = {"a": MIDDLE - 0.88, "b": MIDDLE + 0.88, "sae": MIDDLE, "eq": MIDDLE + 1.76, "cbl": MIDDLE - 3.08,
+          "cblb": MIDDLE + 3.08, "sense": MIDDLE - 4.4, "dl": MIDDLE,
+          "trim0": 2.9, "trim1": 3.34, "trim2": 13.9, "trim3": 14.5}
+SHIELDS = [MIDDLE - 0.44, MIDDLE + 0.44]
+
+# PLACEMENT
+# A stack is (finger width, length, strip nets, gate nets[, x]), and a row without any x is
+# centred. Tracks list the nets on each Metal2 track, from the row outward in the source and drain
+# channels (n, p) and from the upper row down in the gate channel (g). A vss entry with no
+# devices on it is a shield, drawn from the vss strap to "shield" um.
 
 # CONVEYOR
-# P1 and P2 (and N1 and N2) are common-centroid in the order A B B A, with a
-# dummy at each end whose every terminal is on the rail. The hold devices of A
-# and B have one finger each in the middle and five more at the end of the row.
+# P1 and P2 are four one-finger islands in the order A B B A. N1 and N2 are A B B A and B A A B
+# on two diffusions, each closed by a dummy finger at both ends whose strips are on the net of
+# the strip beside it, so LVS drops it as shorted. A devices lie left of the middle, B devices
+# right of it.
 CONVEYOR = {
     "ports": "cbl cblb a b sae eq vdd vss",
     "pairs": [
-        {"n": [(2.0, 0.13, "vss tail vss", "sae sae"),
-               (1.0, 0.3, "vss vss", "vss"),
-               (1.0, 0.3, "a tail b tail a", "b a a b"),
-               (1.0, 0.3, "vss vss", "vss"),
-               (1.0, 0.13, "cbl cblb", "eq"),
+        {"top": "nmos",
+         "n": [(2.0, 0.13, "a vss a vss a vss a", "eq eq eq eq eq eq"),
                (0.8, 0.13, "a vss b", "saeb saeb"),
-               (2.0, 0.13, "a vss b", "eq eq"),
-               (1.0, 0.13, "a b", "eq"),
-               (0.6, 0.13, "vss saeb", "sae"),
-               (0.3, 0.13, "eqb vss", "eq"),
-               (2.0, 0.13, "a vss a vss a vss b vss b vss b", " ".join(["eq"] * 10))],
-         "p": [(2.0, 0.13, "vdd vdd", "vdd", 2.73),
+               (2.0, 0.13, "b vss b vss b vss b", "eq eq eq eq eq eq")],
+         "p": [(0.5, 0.3, "a a tail b tail a a", "vss b a a b vss"),
+               (2.0, 0.13, "vss tail vss", "sae sae"),
+               (0.5, 0.3, "b b tail a tail b b", "vss a b b a vss")],
+         "tracks": {"n": ["a b"],
+                    "g": ["vss", "a", "vss", "b", "sae", "saeb", "eq"],
+                    "p": ["tail", "a", "vss", "b"]},
+         "shield": {"g": 13.5, "p": 13.5}},
+        {"n": [(0.3, 0.13, "vss eqb", "eq", 2.2),
+               (1.0, 0.13, "cbl cblb", "eq", 4.6),
+               (1.0, 0.13, "a b", "eq", MIDDLE - 0.405),
+               (0.6, 0.13, "saeb vss", "sae", 11.2)],
+         "p": [(0.6, 0.13, "vdd eqb", "eq", 2.2),
+               (2.0, 0.13, "cbl cblb", "eqb", 4.6),
+               (2.0, 0.13, "a cbl", "b", MIDDLE - 2.07),
+               (2.0, 0.13, "b cblb", "a"),
+               (2.0, 0.13, "cblb b", "a"),
                (2.0, 0.13, "cbl a", "b"),
-               (2.0, 0.13, "b cblb b", "a a"),
-               (2.0, 0.13, "a cbl", "b"),
-               (2.0, 0.13, "vdd vdd", "vdd"),
-               (2.0, 0.13, "cbl cblb", "eqb", 8.70),
-               (0.6, 0.13, "eqb vdd", "eq", 13.05),
-               (1.2, 0.13, "vdd saeb", "sae", 14.16)],
-         "tracks": {"n": ["a", "cbl eqb", "tail", "cblb saeb", "b"],
-                    "g": ["a eqb", "eq", "sae", "saeb", "b"],
-                    "p": ["b saeb", "cblb", "cbl", "a eqb"]}},
+               (1.2, 0.13, "saeb vdd", "sae", 11.2)],
+         "tracks": {"n": ["a b", "cbl eqb saeb", "cblb"],
+                    "g": ["eqb", "eq", "a", "b", "sae"],
+                    "p": ["a", "b", "cbl saeb", "cblb eqb"]}},
     ],
-    "jumpers": {"saeb": [14.82], "eqb": [15.42]},
+    "jumpers": {"eqb": [2.6], "saeb": [12.0]},
 }
 
 # CHAIN
 CHAIN = {
     "ports": "sense sae eq vdd vss",
     "pairs": [
-        {"n": [(0.15, 0.18, "h1 vss d1", "sense h1", 4.34),
-               (0.15, 0.22, "u1 vss d2", "d1 u1", 6.18),
-               (1.0, 0.13, "eq xe vss", "sense d1", 8.1),
-               (0.6, 0.13, "sn xa vss", "sense d2", 9.72),
-               (1.5, 0.13, "vss sae", "sn", 11.34)],
-         "p": [(0.3, 0.18, "h1 vdd d1", "sense h1", 4.34),
-               (0.3, 0.22, "u1 vdd d2", "d1 u1", 6.18),
-               (1.0, 0.13, "vdd eq vdd", "sense d1", 8.1),
-               (0.6, 0.13, "vdd sn vdd", "sense d2", 9.72),
-               (1.5, 0.13, "vdd sae vdd", "sn sn", 11.34)],
-         "tracks": {"n": ["h1 u1 eq", "d1 d2 sn sae"],
+        {"n": [(0.15, 0.18, "h1 vss d1", "sense h1", 1.5),
+               (0.15, 0.22, "u1 vss d2", "d1 u1", 3.34),
+               (0.6, 0.13, "sn xa vss", "sense d2", 5.26),
+               (1.5, 0.13, "sae vss", "sn", 8.0),
+               (1.0, 0.13, "eq xe vss", "sense d1", 9.4)],
+         "p": [(0.3, 0.18, "h1 vdd d1", "sense h1", 1.5),
+               (0.3, 0.22, "u1 vdd d2", "d1 u1", 3.34),
+               (0.6, 0.13, "vdd sn vdd", "sense d2", 5.26),
+               (1.5, 0.13, "vdd sae vdd", "sn sn", 7.49),
+               (1.0, 0.13, "vdd eq vdd", "sense d1", 9.4)],
+         "tracks": {"n": ["h1 d2 sae", "d1 sn eq", "u1"],
                     "g": ["sense", "h1 u1 sn", "d1", "d2"],
-                    "p": ["h1 u1 eq", "d1 d2 sn sae"]}},
+                    "p": ["h1 d2 sae", "d1 sn eq", "u1"]}},
     ],
-    "jumpers": {"h1": [4.49], "d1": [5.73], "u1": [6.33], "d2": [7.65], "sn": [10.38]},
+    "jumpers": {"u1": [4.25]},
+}
+
+# OUTBUF
+# The input inverters sit in the middle under A and B, the latch and the first stages beside them.
+OUTBUF = {
+    "ports": "a b dl vdd vss",
+    "pairs": [
+        {"n": [(2.0, 0.13, "vss d2", "d1", 1.61),
+               (0.5, 0.13, "dq vss d1", "qb q", 3.23),
+               (1.0, 0.13, "qb xr vss xq q", "bn q qb an", 4.85),
+               (1.5, 0.13, "an vss bn", "a b", MIDDLE - 0.66),
+               (4.5, 0.13, "vss d3 vss", "d2 d2", 9.11)],
+         "p": [(2.0, 0.13, "d2 vdd d2", "d1 d1", 1.61),
+               (1.0, 0.13, "dq vdd d1", "qb q", 3.23),
+               (1.0, 0.13, "vdd qb vdd q vdd", "bn q qb an", 4.85),
+               (0.6, 0.13, "an vdd bn", "a b", MIDDLE - 0.66),
+               (4.5, 0.13, "vdd d3 vdd d3 vdd", "d2 d2 d2 d2", 9.11)],
+         "tracks": {"n": ["d2 d1 q bn", "dq qb an d3"],
+                    "g": ["a b", "d1 an", "qb", "q", "bn", "d2"],
+                    "p": ["d2 d1 q bn", "dq qb an d3"]}},
+        {"n": [(5.0, 0.13, " ".join(["vss dl"] * 4 + ["vss"]), " ".join(["d3"] * 8))],
+         "p": [(5.0, 0.13, " ".join(["vdd dl"] * 8 + ["vdd"]), " ".join(["d3"] * 16))],
+         "tracks": {"n": ["dl"], "g": ["d3"], "p": ["dl"]}},
+    ],
+    "jumpers": {"d2": [2.27], "dq": [3.38], "d1": [4.40], "qb": [5.0], "q": [6.53], "an": [7.70], "bn": [8.60],
+                "d3": [10.79], "dl": [MIDDLE - 2.0, MIDDLE, MIDDLE + 2.0]},
 }
 
 # TRIM
-# The unit devices sit in two NMOS rows, each pair of switches beside its pair
-# of long devices, A and B pairs alternating along each row and from one row to
-# the next. Units 7 share one long stack, with their switches in the other row.
-LONG = 0.75
+# Each unit's switch sits beside its long device, so the node between them stays inside one
+# channel. The A and B units of a bit are side by side, A left of the middle and B right of it,
+# bit 0 next to the conveyor.
+UNIT_W, UNIT_L = 0.15, 0.75     # long device of a unit
+SWITCH_W, SWITCH_L = 0.15, 0.13
+
+
+def units(first, second, side):
+    """One switch, the two long devices sharing vss, and the other switch."""
+    return [(SWITCH_W, SWITCH_L, f"{side} {first}", f"en{first[0]}{bit(first)}"),
+            (UNIT_W, UNIT_L, f"{first} vss {second}", "vdd vdd"),
+            (SWITCH_W, SWITCH_L, f"{second} {side if second[0] == side else second[0]}", f"en{second[0]}{bit(second)}")]
+
+
+def bit(unit):
+    return {1: 0, 2: 1, 3: 1}.get(int(unit[1:]), 2)
+
+
+LOGIC = 1.8  # enable gates, placed so that NMOS and PMOS fingers of one net line up
+
 TRIM = {
     "ports": "a b trim0 trim1 trim2 trim3 sae vdd vss",
     "pairs": [
+        {"n": [(0.3, 0.13, "ena0 vss ena0 vss ena2 vss ena2 vss ena1 vss ena1 vss", "sae trim0b trim3 trim3 trim2b sae sae sae trim1b trim3 sae", LOGIC),
+               (0.3, 0.13, "enb1 vss enb1 vss enb2 vss enb2 vss enb0 vss enb0", "sae trim1b trim3b sae trim2b trim3b sae trim0b sae trim3b", LOGIC + 6.21)],
+         "p": [(0.3, 0.13, "ena0 ena0n ena0m vdd ena2m ena2n ena2", "sae trim0b trim3 trim3 trim2b sae", LOGIC),
+               (0.3, 0.13, "ena1 ena1n ena1m vdd enb1m enb1n enb1", "sae trim1b trim3 trim3b trim1b sae", LOGIC + 3.66),
+               (0.3, 0.13, "enb2 enb2n enb2m vdd enb0m enb0n enb0", "sae trim2b trim3b trim3b trim0b sae", LOGIC + 7.83)],
+         "tracks": {"n": ["ena0 ena2 ena1 enb1 enb2 enb0"],
+                    "g": ["trim3", "trim3b", "trim0b", "trim1b", "trim2b", "sae"],
+                    "p": ["ena0 ena2 ena1 enb2 enb0", "enb1"]}},
+        {"n": [(0.15, 0.13, "trim0b vss trim1b", "trim0 trim1", 1.5),
+               (0.15, 0.13, "trim2b vss trim3b", "trim2 trim3", 13.4)],
+         "p": [(0.3, 0.13, "trim0b vdd trim1b", "trim0 trim1", 1.5),
+               (0.3, 0.13, "trim2b vdd trim3b", "trim2 trim3", 13.4)],
+         "tracks": {"n": ["trim0b trim2b", "trim1b trim3b"], "g": ["trim0 trim2", "trim1 trim3"],
+                    "p": ["trim0b trim2b", "trim1b trim3b"]}},
         {"top": "nmos",
-         "n": [(0.15, LONG, "a7 vss b7", "vdd vdd"),
-               (0.15, 0.13, "a1 a a2", "ena0 ena1"),
-               (0.15, LONG, "a1 vss a2", "vdd vdd"),
-               (0.15, 0.13, "b2 b b4", "enb1 enb2"),
-               (0.15, LONG, "b2 vss b4", "vdd vdd"),
-               (0.15, 0.13, "a3 a a4", "ena1 ena2"),
-               (0.15, LONG, "a3 vss a4", "vdd vdd")],
-         "p": [(0.15, 0.13, "a7 a", "ena2"),
-               (0.15, 0.13, "b b7", "enb2"),
-               (0.15, 0.13, "b1 b b3", "enb0 enb1"),
-               (0.15, LONG, "b1 vss b3", "vdd vdd"),
-               (0.15, 0.13, "a5 a a6", "ena2 ena2"),
-               (0.15, LONG, "a5 vss a6", "vdd vdd"),
-               (0.15, 0.13, "b5 b b6", "enb2 enb2"),
-               (0.15, LONG, "b5 vss b6", "vdd vdd")],
-         "tracks": {"n": ["a7 a1 b2 a3", "a", "b7 a2 b4 a4", "b"],
-                    "g": ["ena2", "enb2", "enb1", "enb0", "ena0 ena1", "vdd"],
-                    "p": ["a7 b1 a5 b5", "a", "b7 b3 a6 b6", "b"]}},
-        {"n": [(0.3, 0.13, "ena0 vss ena0 vss ena2 vss ena2 vss ena1 vss ena1 vss", "sae trim0b trim3 trim3 trim2b sae sae sae trim1b trim3 sae"),
-               (0.3, 0.13, "enb1 vss enb1 vss enb2 vss enb2 vss enb0 vss enb0", "sae trim1b trim3b sae trim2b trim3b sae trim0b sae trim3b"),
-               (0.15, 0.13, "trim0b vss trim1b", "trim0 trim1", 15.03),
-               (0.15, 0.13, "trim2b vss trim3b", "trim2 trim3", 16.77)],
-         "p": [(0.3, 0.13, "ena0 ena0n ena0m vdd ena2m ena2n ena2", "sae trim0b trim3 trim3 trim2b sae"),
-               (0.3, 0.13, "ena1 ena1n ena1m vdd enb1m enb1n enb1", "sae trim1b trim3 trim3b trim1b sae"),
-               (0.3, 0.13, "enb2 enb2n enb2m vdd enb0m enb0n enb0", "sae trim2b trim3b trim3b trim0b sae", 9.03),
-               (0.3, 0.13, "trim0b vdd trim1b", "trim0 trim1", 15.03),
-               (0.3, 0.13, "trim2b vdd trim3b", "trim2 trim3", 16.77)],
-         "tracks": {"n": ["ena0 ena2 ena1 enb1 enb2 enb0 trim1b trim3b", "trim0b trim2b"],
-                    "g": ["trim3", "trim3b", "trim0b", "trim1b", "trim2b", "trim1", "trim2", "sae trim0"],
-                    "p": ["ena0 ena2 ena1 enb1 enb2 enb0 trim1b trim3b", "trim0b trim2b"]}},
+         "n": units("a4", "a5", "a") + units("b5", "b4", "b"),
+         "p": units("a6", "a7", "a") + units("b7", "b6", "b"),
+         "tracks": {"n": ["a b", "a4 a5 b4 b5"], "g": ["vdd", "ena2 enb2"], "p": ["a b", "a6 a7 b6 b7"]}},
+        {"top": "nmos",
+         "n": units("a2", "a3", "a") + units("b3", "b2", "b"),
+         "p": [(*stack[:4], x) for stack, x in zip(units("a1", "b1", "a"), (4.91, 6.08, 9.06))],
+         "tracks": {"n": ["a b", "a2 a3 b2 b3"], "g": ["vdd", "ena1 enb1", "ena0 enb0"], "p": ["a b", "a1 b1"]}},
     ],
-    "jumpers": {"a7": [1.35], "b7": [3.09], "ena0": [1.86], "ena2": [3.9], "ena1": [5.6], "enb1": [8.07], "enb2": [10.11],
-                "enb0": [11.5], "trim0b": [15.45], "trim1b": [16.45], "trim2b": [16.95], "trim3b": [17.95]},
+    "jumpers": {"trim0b": [1.05], "trim1b": [1.5], "trim2b": [13.35], "trim3b": [14.95], "ena0": [2.46], "ena2": [4.5],
+                "ena1": [6.2], "enb1": [9.55], "enb2": [10.71], "enb0": [12.1]},
 }
 
 def nm(value):
@@ -301,12 +329,14 @@ class Pair:
 
     @staticmethod
     def row(layout, kind, stacks):
-        placed, x = [], EDGE
-        for entry in stacks:
-            stack = Stack(layout, kind, *entry)
+        placed = [Stack(layout, kind, *entry) for entry in stacks]
+        if all(stack.x is None for stack in placed):
+            length = sum(stack.span for stack in placed) + GAP * (len(placed) - 1)
+            placed[0].x = round((WIDTH - length) / 2 / 0.005) * 0.005
+        x = EDGE
+        for stack in placed:
             stack.x = x if stack.x is None else stack.x
             x = stack.x + stack.span + GAP
-            placed.append(stack)
         return placed
 
     def track_y(self, channel, net):
@@ -334,8 +364,11 @@ class Block:
             self.flips.append(rail == "vdd")
             rail = "vss" if rail == "vdd" else pair.top_rail
         self.top_rail = rail
-        self.natural = max(pair.right for pair in self.pairs) + EDGE
-        self.width = width or self.natural
+        self.width = WIDTH
+        for pair in self.pairs:
+            left = min(stack.x for row in pair.rows.values() for stack in row)
+            if left < EDGE - 1e-6 or pair.right > WIDTH - EDGE + 1e-6:
+                raise ValueError(f"{name}: a row runs from {left:.2f} to {pair.right:.2f} um, past {EDGE} um from the sides")
         self.height = sum(pair.height for pair in self.pairs)
         self.layout = layout
         self.ports = {}
@@ -359,6 +392,10 @@ class Block:
                     rails[net].append(global_y)
             base += pair.height
         sheet.trans = db.Trans()
+        for index, pair in enumerate(self.pairs):
+            for channel, end in pair.table.get("shield", {}).items():
+                entry = tracks.setdefault((index, channel, "vss"), [self.global_y(index, pair.track_y(channel, "vss")), []])
+                entry[1].append(end)
         self.draw_rails(sheet, rails)
         self.draw_jumpers(sheet, tracks)
         return sheet
@@ -432,7 +469,7 @@ class Block:
                     sheet.box(POLY, x - half, y_head - 0.15, x + half, y_head + 0.15, net)
                     sheet.square(CONT, x, y_head, 0.16)
                     sheet.box(METAL[1], x - STUB / 2, y_head - 0.13, x + STUB / 2, y_head + 0.13, net)
-                    if net == rail:
+                    if net == rail and stack.strips[finger_index] == rail:
                         # Dummy: the gate goes to the strip on its left, which is on the rail too.
                         strip = stack.metal[finger_index]
                         x_strip = x0 + strip.center().x / 1000
@@ -530,6 +567,19 @@ def spacing_errors(sheet):
     return errors
 
 
+def layer_errors(sheet):
+    """Shapes of one layer closer than its space anywhere in the cell, instances included."""
+    errors = []
+    layout = sheet.layout
+    for layer, space in LAYER_SPACE.items():
+        region = db.Region(sheet.cell.begin_shapes_rec(layout.layer(*layer))).merged()
+        for pair in region.space_check(nm(space)).each():
+            box = pair.bbox()
+            errors.append(f"{sheet.name}: {layer} closer than {space} um near "
+                          f"({box.center().x / 1000:.3f}, {box.center().y / 1000:.3f})")
+    return errors
+
+
 BLOCKS = {"outbuf": OUTBUF, "chain": CHAIN, "conveyor": CONVEYOR, "trim": TRIM}
 
 # READ PATH
@@ -538,8 +588,6 @@ BLOCKS = {"outbuf": OUTBUF, "chain": CHAIN, "conveyor": CONVEYOR, "trim": TRIM}
 STACK = [("outbuf", True), ("trim", False), ("conveyor", None), ("chain", None)]
 READPATH_PORTS = {"cbl": "top", "cblb": "top", "sense": "top", "trim0": "top", "trim1": "top",
                   "trim2": "top", "trim3": "top", "dl": "bottom"}
-RING = 0.36         # ptap ring active width
-RING_GAP = 0.64     # cell side to the ring's active
 
 
 def draw_readpath(layout, blocks):
@@ -628,32 +676,40 @@ def render(gds, png, width=480, height=1280):
 def main():
     layout = db.Layout()
     layout.dbu = 0.001
-    if sys.argv[1:2] == ["plan"]:
-        for name in sys.argv[2:]:
-            plan(Block(layout, name, BLOCKS[name]))
-        return
-    blocks = {name: Block(layout, name, table) for name, table in BLOCKS.items()}
-    width = max(block.natural for block in blocks.values())
     folder = ROOT / "build" / "gds"
+    try:
+        blocks = {name: Block(layout, name, table) for name, table in BLOCKS.items()}
+        sheets = [block.draw() for block in blocks.values()]
+        top, area = draw_readpath(layout, blocks)
+        sheets.append(top)
+        errors = [error for sheet in sheets for error in spacing_errors(sheet) + layer_errors(sheet)]
+        if errors:
+            raise ValueError("\n".join(errors))
+    except ValueError as error:
+        # Nothing stale may stay behind for the checks that follow.
+        for name in [*BLOCKS, "readpath"]:
+            (folder / f"{name}.gds").unlink(missing_ok=True)
+        sys.exit(str(error))
+
+    # WRITE
+    # Every cell goes to a scratch folder first and moves in only once all are written.
     folder.mkdir(parents=True, exist_ok=True)
-    errors = []
-    sheets = []
+    scratch = Path(tempfile.mkdtemp(prefix="gds-", dir=folder.parent))
+    try:
+        for sheet in sheets:
+            options = db.SaveLayoutOptions()
+            options.select_cell(sheet.cell.cell_index())
+            layout.write(str(scratch / f"{sheet.name}.gds"), options)
+        for sheet in sheets:
+            os.replace(scratch / f"{sheet.name}.gds", folder / f"{sheet.name}.gds")
+    finally:
+        shutil.rmtree(scratch, True)
     for block in blocks.values():
-        block.width = width
-        sheets.append(block.draw())
         print(f"{block.name}: {block.width:.2f} x {block.height:.2f} um")
-    top, area = draw_readpath(layout, blocks)
-    sheets.append(top)
-    print(f"readpath: {area:.1f} um2")
-    for sheet in sheets:
-        errors += spacing_errors(sheet)
-        options = db.SaveLayoutOptions()
-        options.select_cell(sheet.cell.cell_index())
-        layout.write(str(folder / f"{sheet.name}.gds"), options)
-    if errors:
-        sys.exit("\n".join(errors))
+    print(f"readpath: {GROUP:.2f} x {area / GROUP:.2f} um, {area:.1f} um2")
     if sys.argv[1:2] == ["--png"]:
         render(folder / "readpath.gds", sys.argv[2])
+
 
 if __name__ == "__main__":
     main()
