@@ -46,6 +46,7 @@ VDD_HALF = 0.42     # half height of the vdd rail (ntap underneath, 1 um for NBL
 EDGE = 1.10         # cell side to the first active island
 STRAP = 0.45        # cell side to the centre of a supply strap
 M1_AREA = 0.095     # Metal1 area with some margin over M1.d (0.09 um2)
+STRAP_CLEAR = 0.37  # strap centre to a gate contact's centre, room for a via's Metal1 beside the strap
 
 # WIDTH (um)
 # The read path sits under its column group, four data columns and a replica column of the bit
@@ -59,8 +60,8 @@ MIDDLE = WIDTH / 2
 # Metal4 lines of the read path, one a net, shared by every block so that one straight line
 # reaches each block's port. A and B lie mirrored about the middle with sae between them and a
 # vss line on each side of sae.
-COLUMN = {"a": MIDDLE - 0.88, "b": MIDDLE + 0.88, "sae": MIDDLE, "eq": MIDDLE + 1.76, "cbl": MIDDLE - 3.08,
-          "cblb": MIDDLE + 3.08, "sense": MIDDLE - 4.4, "dl": MIDDLE,
+COLUMN = {"a": MIDDLE - 0.88, "b": MIDDLE + 0.88, "sae": MIDDLE, "eq": 4.2, "cbl": MIDDLE - 3.08,
+          "cblb": MIDDLE + 3.08, "sense": 2.4, "dl": MIDDLE,
           "trim0": 2.9, "trim1": 3.34, "trim2": 13.9, "trim3": 14.5}
 SHIELDS = [MIDDLE - 0.44, MIDDLE + 0.44]
 
@@ -111,21 +112,25 @@ CONVEYOR = {
 CHAIN = {
     "ports": "sense sae eq vdd vss",
     "pairs": [
-        {"n": [(0.15, 0.18, "h1 vss d1", "sense h1", 1.5),
-               (0.15, 0.22, "u1 vss d2", "d1 u1", 3.34),
-               (0.6, 0.13, "sn xa vss", "sense d2", 5.26),
-               (1.5, 0.13, "sae vss", "sn", 8.0),
-               (1.0, 0.13, "eq xe vss", "sense d1", 9.4)],
-         "p": [(0.3, 0.18, "h1 vdd d1", "sense h1", 1.5),
-               (0.3, 0.22, "u1 vdd d2", "d1 u1", 3.34),
-               (0.6, 0.13, "vdd sn vdd", "sense d2", 5.26),
-               (1.5, 0.13, "vdd sae vdd", "sn sn", 7.49),
-               (1.0, 0.13, "vdd eq vdd", "sense d1", 9.4)],
-         "tracks": {"n": ["h1 d2 sae", "d1 sn eq", "u1"],
-                    "g": ["sense", "h1 u1 sn", "d1", "d2"],
-                    "p": ["h1 d2 sae", "d1 sn eq", "u1"]}},
+        {"n": [(0.15, 0.18, "vss h1", "sense", 1.1),
+               (0.15, 0.18, "vss d1", "h1", 2.32),
+               (1.0, 0.13, "vss xe eq", "d1 sense", 3.54),
+               (0.15, 0.22, "vss u1", "d1", 5.16),
+               (0.15, 0.22, "vss d2", "u1", 6.42),
+               (0.6, 0.13, "vss xa sn", "d2 sense", 7.68),
+               (1.5, 0.13, "vss sae", "sn", 9.3)],
+         "p": [(0.3, 0.18, "vdd h1", "sense", 1.1),
+               (0.3, 0.18, "vdd d1", "h1", 2.32),
+               (1.0, 0.13, "eq vdd eq", "d1 sense", 3.54),
+               (0.3, 0.22, "vdd u1", "d1", 5.16),
+               (0.3, 0.22, "vdd d2", "u1", 6.42),
+               (0.6, 0.13, "sn vdd sn", "d2 sense", 7.68),
+               (1.5, 0.13, "vdd sae vdd", "sn sn", 9.3)],
+         "straps": "h1 d1 u1 d2 eq sn sae",
+         "through": "sense h1 d1 u1 d2 sn",
+         "tracks": {"n": [], "g": ["eq sn", "sense", "h1 u1 sae", "d1 d2"], "p": []}},
     ],
-    "jumpers": {"u1": [4.25]},
+    "jumpers": {},
 }
 
 # OUTBUF
@@ -317,6 +322,8 @@ class Pair:
         self.rows = {"n": self.row(layout, "nmos", table["n"]), "p": self.row(layout, self.upper, table["p"])}
         self.tracks = {channel: {net: index for index, line in enumerate(lines) for net in line.split()}
                        for channel, lines in table["tracks"].items()}
+        self.straps = set(table.get("straps", "").split())
+        self.straps_gates = set(table.get("through", "").split())
         count = {channel: len(table["tracks"].get(channel, [])) for channel in "ngp"}
         high = {kind: max(stack.height for stack in self.rows[kind]) for kind in "np"}
         self.n_bottom = VSS_HALF + max(ROW_TRACK + RAIL_TRACK + (count["n"] - 1) * PITCH, 0.35)
@@ -324,7 +331,7 @@ class Pair:
         self.p_bottom = self.n_top + 2 * (HEAD + HEAD_TRACK) + max(count["g"] - 1, 0) * PITCH
         self.p_top = self.p_bottom + high["p"]
         top_half = VDD_HALF if self.top_rail == "vdd" else VSS_HALF
-        self.height = self.p_top + max(ROW_TRACK + RAIL_TRACK + (count["p"] - 1) * PITCH, 0.35) + top_half
+        self.height = self.p_top + max(ROW_TRACK + RAIL_TRACK + (count["p"] - 1) * PITCH, 0.55) + top_half
         self.right = max(stack.x + stack.span for row in self.rows.values() for stack in row)
 
     @staticmethod
@@ -431,8 +438,78 @@ class Block:
                 # A P and an N finger of one net land side by side: share the cut.
                 sheet.box(METAL[1], min(x, near[0]) - STUB / 2, y_track - 0.105, max(x, near[0]) + STUB / 2, y_track + 0.105, net)
                 return
-            sheet.via(1, x, y_track, net, "h", "h")
+            beside_strap = any(abs(strap - x) < 0.5 for strap, _, _ in straps)
+            sheet.via(1, x, y_track, net, "v" if beside_strap else "h", "h")
             xs.append(x)
+
+        # STRAPS
+        # A strap net leaves its strips straight into the gate channel: an NMOS and a PMOS strip
+        # that line up meet there, and a strap with a gate track takes a cut onto it. Gate contacts
+        # move sideways clear of every strap.
+        ends = {}
+        for kind in "np":
+            for stack in pair.rows[kind]:
+                x0 = stack.x - stack.active.left / 1000
+                y_shift = (pair.n_top - stack.height if kind == "n" else pair.p_bottom) - stack.active.bottom / 1000
+                for net, strip in zip(stack.strips, stack.metal):
+                    if net in pair.straps:
+                        edge = y_shift + (strip.top if kind == "n" else strip.bottom) / 1000
+                        ends.setdefault(net, []).append((kind, x0 + strip.center().x / 1000, edge))
+        middle = (pair.n_top + pair.p_bottom) / 2
+        straps = []
+        for net, found in ends.items():
+            y_track = pair.track_y("g", net)
+            for kind, x, edge in found:
+                partner = [x_other for kind_other, x_other, _ in found if kind_other != kind and abs(x_other - x) < 0.15]
+                reach = [y for y in (middle if partner else None, y_track) if y is not None]
+                if not reach:
+                    raise ValueError(f"{self.name} pair {index}: strap {net} reaches neither a partner nor a track")
+                far = max(reach) if kind == "n" else min(reach)
+                sheet.box(METAL[1], x - STUB / 2, min(edge, far), x + STUB / 2, max(edge, far), net)
+                straps.append((x, min(edge, far), max(edge, far)))
+                if partner and kind == "n":
+                    sheet.box(METAL[1], min(x, partner[0]) - STUB / 2, middle - STUB / 2, max(x, partner[0]) + STUB / 2, middle + STUB / 2, net)
+                if y_track is not None and (not partner or (kind == "n") == (y_track < middle)):
+                    key = (index, "g", net)
+                    entry = tracks.setdefault(key, [self.global_y(index, y_track), []])
+                    sheet.via(1, x, y_track, net, "v", "h")
+                    entry[1].append(x)
+
+        def clear(x, low, high):
+            """The gate contact's x moved off the straps beside its stub, which runs from low to high."""
+            for _ in range(3):
+                near = [strap for strap, bottom, top in straps
+                        if abs(strap - x) < STRAP_CLEAR - 1e-6 and bottom < high + 0.3 and top > low - 0.3]
+                if not near:
+                    return x
+                strap = near[0]
+                x = strap + STRAP_CLEAR if x > strap else strap - STRAP_CLEAR
+            raise ValueError(f"{self.name} pair {index}: no room for a gate contact near x = {x:.3f}")
+
+        # THROUGH GATES
+        # An NMOS and a PMOS finger of one gate net that line up share one poly line across the
+        # channel and one contact, at the net's gate track.
+        fingers = {kind: [(net, stack.x - stack.active.left / 1000 + finger.center().x / 1000, finger.width() / 1000)
+                          for stack in pair.rows[kind] for net, finger in zip(stack.gates, stack.fingers)]
+                   for kind in "np"} if pair.upper == "pmos" else {"n": [], "p": []}
+        through = {}
+        for net, x_n, length in fingers["n"]:
+            match = [x_p for net_p, x_p, _ in fingers["p"] if net_p == net and abs(x_p - x_n) < 0.1]
+            if match and pair.track_y("g", net) is not None and net in pair.straps_gates:
+                through[("n", round(x_n, 3))] = through[("p", round(match[0], 3))] = True
+                y_track = pair.track_y("g", net)
+                x_line = x_n if y_track < middle else match[0]
+                sheet.box(POLY, x_n - length / 2, pair.n_top, x_n + length / 2, middle + length / 2, net)
+                sheet.box(POLY, match[0] - length / 2, middle - length / 2, match[0] + length / 2, pair.p_bottom, net)
+                sheet.box(POLY, min(x_n, match[0]) - length / 2, middle - length / 2, max(x_n, match[0]) + length / 2, middle + length / 2, net)
+                x = clear(x_line, y_track - 0.15, y_track + 0.15)
+                sheet.box(POLY, min(x, x_line) - 0.15, y_track - 0.15, max(x, x_line) + 0.15, y_track + 0.15, net)
+                sheet.square(CONT, x, y_track, 0.16)
+                sheet.box(METAL[1], x - 0.105, y_track - 0.285, x + 0.105, y_track + 0.145, net)
+                entry = tracks.setdefault((index, "g", net), [self.global_y(index, y_track), []])
+                if not any(abs(other - x) < 0.01 for other in entry[1]):
+                    sheet.via(1, x, y_track, net, "v", "h")
+                    entry[1].append(x)
 
         for kind, rail in (("n", "vss"), ("p", pair.top_rail)):
             for stack in pair.rows[kind]:
@@ -450,6 +527,8 @@ class Block:
                     sheet.box(METAL[1], x - STUB / 2, y_shift + strip.bottom / 1000, x + STUB / 2, y_shift + strip.top / 1000, net)
                     if net == rail:
                         sheet.box(METAL[1], x - STUB / 2, y_end, x + STUB / 2, 0.0 if up else pair.height, net)
+                    elif net in pair.straps:
+                        pass
                     elif self.count[net] > 1 or net in self.table["ports"].split():
                         drop("n" if up else "p", net, x, y_end)
                     elif strip.height() / 1000 * STUB < M1_AREA:
@@ -462,11 +541,15 @@ class Block:
                 sign = 1 if up else -1
                 y_head = edge_gate + sign * HEAD
                 for finger_index, (net, finger) in enumerate(zip(stack.gates, stack.fingers)):
-                    x = x0 + finger.center().x / 1000
+                    x_finger = x0 + finger.center().x / 1000
+                    if (kind, round(x_finger, 3)) in through:
+                        continue
+                    y_gate = pair.track_y("g", net)
+                    x = clear(x_finger, *sorted((y_head, y_head if y_gate is None else y_gate)))
                     end = y_shift + (finger.top if up else finger.bottom) / 1000
                     half = max(finger.width() / 1000, 0.30) / 2
-                    sheet.box(POLY, x - finger.width() / 2000, end, x + finger.width() / 2000, y_head, net)
-                    sheet.box(POLY, x - half, y_head - 0.15, x + half, y_head + 0.15, net)
+                    sheet.box(POLY, x_finger - finger.width() / 2000, end, x_finger + finger.width() / 2000, y_head, net)
+                    sheet.box(POLY, min(x, x_finger) - half, y_head - 0.15, max(x, x_finger) + half, y_head + 0.15, net)
                     sheet.square(CONT, x, y_head, 0.16)
                     sheet.box(METAL[1], x - STUB / 2, y_head - 0.13, x + STUB / 2, y_head + 0.13, net)
                     if net == rail and stack.strips[finger_index] == rail:
@@ -556,14 +639,16 @@ def spacing_errors(sheet):
     for layer, nets in sheet.nets.items():
         names = sorted(nets)
         merged = {net: nets[net].merged() for net in names}
+        space = nm(SPACE.get(layer, 0.18))
         for i, first in enumerate(names):
-            grown = merged[first].sized(nm(SPACE.get(layer, 0.18)) - 1)
             for second in names[i + 1:]:
-                clash = grown & merged[second]
-                if not clash.is_empty():
-                    box = clash.bbox()
+                clash = (merged[first] & merged[second]).bbox()
+                near = merged[first].separation_check(merged[second], space)
+                if not near.is_empty():
+                    clash = near.bbox()
+                if not clash.empty():
                     errors.append(f"{sheet.name}: {first} and {second} on {layer} near "
-                                  f"({box.center().x / 1000:.3f}, {box.center().y / 1000:.3f})")
+                                  f"({clash.center().x / 1000:.3f}, {clash.center().y / 1000:.3f})")
     return errors
 
 
