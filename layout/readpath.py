@@ -72,38 +72,38 @@ SHIELDS = [MIDDLE - 0.44, MIDDLE + 0.44]
 # devices on it is a shield, drawn from the vss strap to "shield" um.
 
 # CONVEYOR
-# P1 and P2 are four one-finger islands in the order A B B A. N1 and N2 are A B B A and B A A B
-# on two diffusions, each closed by a dummy finger at both ends whose strips are on the net of
-# the strip beside it, so LVS drops it as shorted. A devices lie left of the middle, B devices
-# right of it.
+# P1 and P2 are four one-finger islands in the order A B B A, over N1 and N2 in A B B A and
+# B A A B, each of those diffusions closed by an off dummy finger at both ends. A and B leave
+# every strip on a Metal1 strap into the gate channel, where one track each carries them, A
+# left of the middle and B right of it.
+HOLD = " ".join(["eq"] * 6)
 CONVEYOR = {
     "ports": "cbl cblb a b sae eq vdd vss",
     "pairs": [
         {"top": "nmos",
-         "n": [(2.0, 0.13, "a vss a vss a vss a", "eq eq eq eq eq eq"),
+         "n": [(2.0, 0.13, "vss a vss a vss a vss", HOLD),
                (0.8, 0.13, "a vss b", "saeb saeb"),
-               (2.0, 0.13, "b vss b vss b vss b", "eq eq eq eq eq eq")],
-         "p": [(0.5, 0.3, "a a tail b tail a a", "vss b a a b vss"),
-               (2.0, 0.13, "vss tail vss", "sae sae"),
-               (0.5, 0.3, "b b tail a tail b b", "vss a b b a vss")],
-         "tracks": {"n": ["a b"],
-                    "g": ["vss", "a", "vss", "b", "sae", "saeb", "eq"],
-                    "p": ["tail", "a", "vss", "b"]},
-         "shield": {"g": 13.5, "p": 13.5}},
-        {"n": [(0.3, 0.13, "vss eqb", "eq", 2.2),
-               (1.0, 0.13, "cbl cblb", "eq", 4.6),
+               (2.0, 0.13, "vss b vss b vss b vss", HOLD)],
+         "p": [(0.3, 0.13, "eqb vss", "eq", 2.2),
+               (1.0, 0.13, "cbl cblb", "eq", 4.0),
                (1.0, 0.13, "a b", "eq", MIDDLE - 0.405),
-               (0.6, 0.13, "saeb vss", "sae", 11.2)],
-         "p": [(0.6, 0.13, "vdd eqb", "eq", 2.2),
-               (2.0, 0.13, "cbl cblb", "eqb", 4.6),
+               (0.6, 0.13, "vss saeb", "sae", 12.8)],
+         "straps": "a b saeb",
+         "tracks": {"n": [], "g": ["eq", "a b", "saeb", "sae"], "p": ["eqb cbl", "cblb"]}},
+        {"n": [(0.5, 0.3, "vss a tail b tail a vss", "vss b a a b vss"),
+               (2.0, 0.13, "vss tail vss", "sae sae"),
+               (0.5, 0.3, "vss b tail a tail b vss", "vss a b b a vss")],
+         "p": [(0.6, 0.13, "vdd eqb", "eq", 2.0),
+               (2.0, 0.13, "cbl cblb", "eqb", 3.9),
                (2.0, 0.13, "a cbl", "b", MIDDLE - 2.07),
                (2.0, 0.13, "b cblb", "a"),
                (2.0, 0.13, "cblb b", "a"),
                (2.0, 0.13, "cbl a", "b"),
-               (1.2, 0.13, "saeb vdd", "sae", 11.2)],
-         "tracks": {"n": ["a b", "cbl eqb saeb", "cblb"],
-                    "g": ["eqb", "eq", "a", "b", "sae"],
-                    "p": ["a", "b", "cbl saeb", "cblb eqb"]}},
+               (1.2, 0.13, "saeb vdd", "sae", 11.4)],
+         "straps": "a b",
+         "tracks": {"n": ["tail"],
+                    "g": ["eqb", "a", "vss", "b", "sae eq"],
+                    "p": ["cbl saeb", "cblb eqb"]}},
     ],
     "jumpers": {"eqb": [2.6], "saeb": [12.0]},
 }
@@ -200,11 +200,13 @@ TRIM = {
         {"top": "nmos",
          "n": units("a4", "a5", "a") + units("b5", "b4", "b"),
          "p": units("a6", "a7", "a") + units("b7", "b6", "b"),
-         "tracks": {"n": ["a b", "a4 a5 b4 b5"], "g": ["vdd", "ena2 enb2"], "p": ["a b", "a6 a7 b6 b7"]}},
+         "straps": "a b",
+         "tracks": {"n": ["a4 a5 b4 b5"], "g": ["ena2 enb2", "a b", "vdd"], "p": ["a6 a7 b6 b7"]}},
         {"top": "nmos",
          "n": units("a2", "a3", "a") + units("b3", "b2", "b"),
          "p": [(*stack[:4], x) for stack, x in zip(units("a1", "b1", "a"), (4.91, 6.08, 9.06))],
-         "tracks": {"n": ["a b", "a2 a3 b2 b3"], "g": ["vdd", "ena1 enb1", "ena0 enb0"], "p": ["a b", "a1 b1"]}},
+         "straps": "a b",
+         "tracks": {"n": ["a2 a3 b2 b3"], "g": ["ena0 enb0", "a b", "vdd", "ena1 enb1"], "p": ["a1 b1"]}},
     ],
     "jumpers": {"trim0b": [1.05], "trim1b": [1.5], "trim2b": [13.35], "trim3b": [14.95], "ena0": [2.46], "ena2": [4.5],
                 "ena1": [6.2], "enb1": [9.55], "enb2": [10.71], "enb0": [12.1]},
@@ -470,20 +472,23 @@ class Block:
                 if partner and kind == "n":
                     sheet.box(METAL[1], min(x, partner[0]) - STUB / 2, middle - STUB / 2, max(x, partner[0]) + STUB / 2, middle + STUB / 2, net)
                 if y_track is not None and (not partner or (kind == "n") == (y_track < middle)):
-                    key = (index, "g", net)
-                    entry = tracks.setdefault(key, [self.global_y(index, y_track), []])
-                    sheet.via(1, x, y_track, net, "v", "h")
-                    entry[1].append(x)
+                    entry = tracks.setdefault((index, "g", net), [self.global_y(index, y_track), []])
+                    near = [other for other in entry[1] if abs(other - x) < 0.5]
+                    if near:
+                        # Two straps of one net side by side share the cut.
+                        sheet.box(METAL[1], min(x, near[0]) - 0.105, y_track - 0.145, max(x, near[0]) + 0.105, y_track + 0.145, net)
+                    else:
+                        sheet.via(1, x, y_track, net, "v", "h")
+                        entry[1].append(x)
 
         def clear(x, low, high):
-            """The gate contact's x moved off the straps beside its stub, which runs from low to high."""
-            for _ in range(3):
-                near = [strap for strap, bottom, top in straps
-                        if abs(strap - x) < STRAP_CLEAR - 1e-6 and bottom < high + 0.3 and top > low - 0.3]
-                if not near:
-                    return x
-                strap = near[0]
-                x = strap + STRAP_CLEAR if x > strap else strap - STRAP_CLEAR
+            """The nearest x to a gate contact's own with no strap beside its stub, which runs from low to high."""
+            blocking = [strap for strap, bottom, top in straps if bottom < high + 0.45 and top > low - 0.45]
+            candidates = sorted([x] + [strap + side * STRAP_CLEAR for strap in blocking for side in (-1, 1)],
+                                key=lambda candidate: abs(candidate - x))
+            for candidate in candidates:
+                if abs(candidate - x) <= 1.0 and all(abs(strap - candidate) >= STRAP_CLEAR - 1e-6 for strap in blocking):
+                    return round(candidate, 3)
             raise ValueError(f"{self.name} pair {index}: no room for a gate contact near x = {x:.3f}")
 
         # THROUGH GATES
@@ -538,27 +543,52 @@ class Block:
                         sheet.box(METAL[1], x - half, y_shift + strip.bottom / 1000, x + half, y_shift + strip.top / 1000, net)
 
                 # GATES
+                # Neighbouring fingers of one net share a poly bar, with contacts only where no
+                # strap runs beside them.
                 sign = 1 if up else -1
                 y_head = edge_gate + sign * HEAD
+                runs = []
                 for finger_index, (net, finger) in enumerate(zip(stack.gates, stack.fingers)):
                     x_finger = x0 + finger.center().x / 1000
                     if (kind, round(x_finger, 3)) in through:
                         continue
-                    y_gate = pair.track_y("g", net)
-                    x = clear(x_finger, *sorted((y_head, y_head if y_gate is None else y_gate)))
                     end = y_shift + (finger.top if up else finger.bottom) / 1000
-                    half = max(finger.width() / 1000, 0.30) / 2
                     sheet.box(POLY, x_finger - finger.width() / 2000, end, x_finger + finger.width() / 2000, y_head, net)
-                    sheet.box(POLY, min(x, x_finger) - half, y_head - 0.15, max(x, x_finger) + half, y_head + 0.15, net)
-                    sheet.square(CONT, x, y_head, 0.16)
-                    sheet.box(METAL[1], x - STUB / 2, y_head - 0.13, x + STUB / 2, y_head + 0.13, net)
-                    if net == rail and stack.strips[finger_index] == rail:
-                        # Dummy: the gate goes to the strip on its left, which is on the rail too.
-                        strip = stack.metal[finger_index]
-                        x_strip = x0 + strip.center().x / 1000
-                        sheet.box(METAL[1], x_strip - STUB / 2, edge_gate - sign * 0.1, x_strip + STUB / 2, y_head + sign * 0.08, net)
-                        sheet.box(METAL[1], x_strip, y_head - sign * 0.13, x, y_head + sign * 0.08, net)
+                    if runs and runs[-1][-1][1] == net and runs[-1][-1][0] == finger_index - 1 and net != rail:
+                        runs[-1].append((finger_index, net, x_finger))
                     else:
+                        runs.append([(finger_index, net, x_finger)])
+                half = max(stack.length, 0.30) / 2
+                for run in runs:
+                    net, xs = run[0][1], [x for _, _, x in run]
+                    sheet.box(POLY, xs[0] - half, y_head - 0.15, xs[-1] + half, y_head + 0.15, net)
+                    if net == rail:
+                        # Dummy: the gate goes to a neighbouring strip on the rail.
+                        finger_index = run[0][0]
+                        side = finger_index if stack.strips[finger_index] == rail else finger_index + 1
+                        x_strip = x0 + stack.metal[side].center().x / 1000
+                        x = xs[0]
+                        sheet.box(POLY, min(x, x_strip) - 0.15, y_head - 0.15, max(x, x_strip) + 0.15, y_head + 0.15, net)
+                        sheet.square(CONT, x_strip, y_head, 0.16)
+                        sheet.box(METAL[1], x_strip - STUB / 2, edge_gate - sign * 0.1, x_strip + STUB / 2, y_head + sign * 0.13, net)
+                        continue
+                    y_gate = pair.track_y("g", net)
+                    span = sorted((y_head, y_head if y_gate is None else y_gate))
+                    candidates = xs + [(first + second) / 2 for first, second in zip(xs, xs[1:])]
+                    if len(xs) > 2:
+                        # Past the end of the stack, where no strip of the device runs.
+                        ends = [xs[0] - 0.5] * (run[0][0] == 0) + [xs[-1] + 0.5] * (run[-1][0] == len(stack.gates) - 1)
+                        candidates = ends + candidates
+                    chosen = []
+                    for x in candidates:
+                        if len(chosen) < max(1, len(xs) // 4) and clear(x, *span) == x and all(abs(x - other) > 0.6 for other in chosen):
+                            chosen.append(x)
+                    if not chosen:
+                        chosen = [clear(xs[0], *span)]
+                    for x in chosen:
+                        sheet.box(POLY, min(x, xs[0]) - 0.15, y_head - 0.15, max(x, xs[0]) + 0.15, y_head + 0.15, net)
+                        sheet.square(CONT, x, y_head, 0.16)
+                        sheet.box(METAL[1], x - STUB / 2, y_head - 0.13, x + STUB / 2, y_head + 0.13, net)
                         drop("g", net, x, y_head)
 
     def global_y(self, index, y):

@@ -12,8 +12,8 @@ xgb b saeb vss vss sg13_lv_nmos w=0.8u l=0.13u  ; as xga
 xn1 a b tail vss sg13_lv_nmos w=2u l=0.3u ng=2  ; 0.6 um2 keeps the latch offset near the trim step range
 xn2 b a tail vss sg13_lv_nmos w=2u l=0.3u ng=2  ; as xn1
 xft tail sae vss vss sg13_lv_nmos w=4u l=0.13u ng=2  ; keeps N1 and N2 off until sae
-xdna a vss a vss sg13_lv_nmos w=1u l=0.3u ng=2  ; dummy fingers closing the N1 and N2 diffusions, off
-xdnb b vss b vss sg13_lv_nmos w=1u l=0.3u ng=2  ; as xdna
+xdna a vss vss vss sg13_lv_nmos w=1u l=0.3u ng=2  ; dummy fingers closing the N1 and N2 diffusions, off
+xdnb b vss vss vss sg13_lv_nmos w=1u l=0.3u ng=2  ; as xdna
 
 * EQUALIZERS
 xeab a eq b vss sg13_lv_nmos w=1u l=0.13u  ; A and B sit near 0.1 V, so an NMOS is enough
