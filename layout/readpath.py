@@ -80,32 +80,34 @@ HOLD = " ".join(["eq"] * 6)
 CONVEYOR = {
     "ports": "cbl cblb a b sae eq vdd vss",
     "pairs": [
-        {"top": "nmos",
-         "n": [(2.0, 0.13, "vss a vss a vss a vss", HOLD),
-               (0.8, 0.13, "a vss b", "saeb saeb"),
-               (2.0, 0.13, "vss b vss b vss b vss", HOLD)],
-         "p": [(0.3, 0.13, "eqb vss", "eq", 2.2),
-               (1.0, 0.13, "cbl cblb", "eq", 4.0),
+        {"n": [(0.3, 0.13, "vss eqb", "eq", 1.68),
+               (2.0, 0.13, "vss a vss a vss a vss", HOLD, 2.79),
+               (0.8, 0.13, "vss a", "saeb", 6.45),
                (1.0, 0.13, "a b", "eq", MIDDLE - 0.405),
-               (0.6, 0.13, "vss saeb", "sae", 12.8)],
-         "straps": "a b saeb",
-         "tracks": {"n": [], "g": ["eq", "a b", "saeb", "sae"], "p": ["eqb cbl", "cblb"]}},
-        {"n": [(0.5, 0.3, "vss a tail b tail a vss", "vss b a a b vss"),
+               (0.8, 0.13, "b vss", "saeb", 9.04),
+               (2.0, 0.13, "vss b vss b vss b vss", HOLD, 10.15),
+               (0.6, 0.13, "vss saeb", "sae", 13.81)],
+         "p": [(0.6, 0.13, "vdd eqb", "eq", 1.68),
+               (2.0, 0.13, "cbl cblb", "eqb", 2.79),
+               (1.2, 0.13, "vdd saeb", "sae", 13.81)],
+         "straps": "a b eqb saeb",
+         "through": "eq sae",
+         "tracks": {"n": [], "g": ["eqb", "sae", "saeb", "eq", "a b"], "p": ["cbl", "cblb"]}},
+        {"n": [(1.0, 0.13, "cbl cblb", "eq", 1.2),
+               (0.5, 0.3, "vss a tail b tail a vss", "vss b a a b vss", 2.81),
                (2.0, 0.13, "vss tail vss", "sae sae"),
                (0.5, 0.3, "vss b tail a tail b vss", "vss a b b a vss")],
-         "p": [(0.6, 0.13, "vdd eqb", "eq", 2.0),
-               (2.0, 0.13, "cbl cblb", "eqb", 3.9),
-               (2.0, 0.13, "a cbl", "b", MIDDLE - 2.07),
+         "p": [(2.0, 0.13, "a cbl", "b", MIDDLE - 2.07),
                (2.0, 0.13, "b cblb", "a"),
                (2.0, 0.13, "cblb b", "a"),
-               (2.0, 0.13, "cbl a", "b"),
-               (1.2, 0.13, "saeb vdd", "sae", 11.4)],
+               (2.0, 0.13, "cbl a", "b")],
          "straps": "a b",
-         "tracks": {"n": ["tail"],
-                    "g": ["eqb", "a", "vss", "b", "sae eq"],
-                    "p": ["cbl saeb", "cblb eqb"]}},
+         "tracks": {"n": ["tail", "cbl", "cblb"],
+                    "g": ["a", "vss", "b", "sae eq"],
+                    "p": ["cbl", "cblb"]},
+         "shield": {"g": 13.6}},
     ],
-    "jumpers": {"eqb": [2.6], "saeb": [12.0]},
+    "jumpers": {},
 }
 
 # CHAIN
@@ -510,7 +512,10 @@ class Block:
                 x = clear(x_line, y_track - 0.15, y_track + 0.15)
                 sheet.box(POLY, min(x, x_line) - 0.15, y_track - 0.15, max(x, x_line) + 0.15, y_track + 0.15, net)
                 sheet.square(CONT, x, y_track, 0.16)
-                sheet.box(METAL[1], x - 0.105, y_track - 0.285, x + 0.105, y_track + 0.145, net)
+                # Metal1 area (M1.d): the pad grows along the track, away from the nearest strap.
+                nearest = min(straps, key=lambda strap: abs(strap[0] - x), default=(x - 1, 0, 0))[0]
+                grow = 0.24 if x >= nearest else -0.24
+                sheet.box(METAL[1], min(x - 0.105, x - 0.105 + grow), y_track - 0.105, max(x + 0.105, x + 0.105 + grow), y_track + 0.105, net)
                 entry = tracks.setdefault((index, "g", net), [self.global_y(index, y_track), []])
                 if not any(abs(other - x) < 0.01 for other in entry[1]):
                     sheet.via(1, x, y_track, net, "v", "h")
@@ -700,7 +705,7 @@ BLOCKS = {"outbuf": OUTBUF, "chain": CHAIN, "conveyor": CONVEYOR, "trim": TRIM}
 # READ PATH
 # Blocks from the bottom up. Each shares its lower rail with the block below, and
 # is turned over where that rail asks for it or where "turn" says so.
-STACK = [("outbuf", True), ("trim", False), ("conveyor", None), ("chain", None)]
+STACK = [("outbuf", True), ("conveyor", False), ("trim", True), ("chain", False)]
 READPATH_PORTS = {"cbl": "top", "cblb": "top", "sense": "top", "trim0": "top", "trim1": "top",
                   "trim2": "top", "trim3": "top", "dl": "bottom"}
 
