@@ -140,25 +140,30 @@ CHAIN = {
 OUTBUF = {
     "ports": "a b dl vdd vss",
     "pairs": [
-        {"n": [(2.0, 0.13, "vss d2", "d1", 1.61),
-               (0.5, 0.13, "dq vss d1", "qb q", 3.23),
-               (1.0, 0.13, "qb xr vss xq q", "bn q qb an", 4.85),
-               (1.5, 0.13, "an vss bn", "a b", MIDDLE - 0.66),
-               (4.5, 0.13, "vss d3 vss", "d2 d2", 9.11)],
-         "p": [(2.0, 0.13, "d2 vdd d2", "d1 d1", 1.61),
-               (1.0, 0.13, "dq vdd d1", "qb q", 3.23),
-               (1.0, 0.13, "vdd qb vdd q vdd", "bn q qb an", 4.85),
-               (0.6, 0.13, "an vdd bn", "a b", MIDDLE - 0.66),
-               (4.5, 0.13, "vdd d3 vdd d3 vdd", "d2 d2 d2 d2", 9.11)],
-         "tracks": {"n": ["d2 d1 q bn", "dq qb an d3"],
-                    "g": ["a b", "d1 an", "qb", "q", "bn", "d2"],
-                    "p": ["d2 d1 q bn", "dq qb an d3"]}},
+        {"n": [(2.0, 0.13, "d2 vss", "d1", 2.84),
+               (0.5, 0.13, "d1 vss", "q", 4.46),
+               (1.5, 0.13, "vss an", "a", 5.57),
+               (1.0, 0.13, "q xq vss", "an qb", 6.68),
+               (1.0, 0.13, "vss xr qb", "q bn", 8.3),
+               (1.5, 0.13, "bn vss", "b", 9.92),
+               (0.5, 0.13, "vss dq", "qb", 11.03),
+               (4.5, 0.13, "vss d3 vss", "d2 d2", 12.14)],
+         "p": [(2.0, 0.13, "d2 vdd d2", "d1 d1", 2.84),
+               (1.0, 0.13, "d1 vdd", "q", 4.46),
+               (0.6, 0.13, "vdd an", "a", 5.57),
+               (1.0, 0.13, "q vdd q", "an qb", 6.68),
+               (1.0, 0.13, "qb vdd qb", "q bn", 8.3),
+               (0.6, 0.13, "bn vdd", "b", 9.92),
+               (1.0, 0.13, "vdd dq", "qb", 11.03),
+               (4.5, 0.13, "vdd d3 vdd d3 vdd", "d2 d2 d2 d2", 12.14)],
+         "straps": "d2 d1 an q qb bn dq d3",
+         "through": "d1 q a an qb b bn d2",
+         "tracks": {"n": [], "g": ["q", "an", "d2", "bn", "qb", "a b d1 d3"], "p": []}},
         {"n": [(5.0, 0.13, " ".join(["vss dl"] * 4 + ["vss"]), " ".join(["d3"] * 8))],
          "p": [(5.0, 0.13, " ".join(["vdd dl"] * 8 + ["vdd"]), " ".join(["d3"] * 16))],
          "tracks": {"n": ["dl"], "g": ["d3"], "p": ["dl"]}},
     ],
-    "jumpers": {"d2": [2.27], "dq": [3.38], "d1": [4.40], "qb": [5.0], "q": [6.53], "an": [7.70], "bn": [8.60],
-                "d3": [10.79], "dl": [MIDDLE - 2.0, MIDDLE, MIDDLE + 2.0]},
+    "jumpers": {"d3": [12.8], "dl": [MIDDLE - 2.0, MIDDLE, MIDDLE + 2.0]},
 }
 
 # TRIM
@@ -514,8 +519,8 @@ class Block:
                 sheet.square(CONT, x, y_track, 0.16)
                 # Metal1 area (M1.d): the pad grows along the track, away from the nearest strap.
                 nearest = min(straps, key=lambda strap: abs(strap[0] - x), default=(x - 1, 0, 0))[0]
-                grow = 0.24 if x >= nearest else -0.24
-                sheet.box(METAL[1], min(x - 0.105, x - 0.105 + grow), y_track - 0.105, max(x + 0.105, x + 0.105 + grow), y_track + 0.105, net)
+                grow = 0.11 if x >= nearest else -0.11
+                sheet.box(METAL[1], min(x - 0.105, x - 0.105 + grow), y_track - 0.145, max(x + 0.105, x + 0.105 + grow), y_track + 0.145, net)
                 entry = tracks.setdefault((index, "g", net), [self.global_y(index, y_track), []])
                 if not any(abs(other - x) < 0.01 for other in entry[1]):
                     sheet.via(1, x, y_track, net, "v", "h")
