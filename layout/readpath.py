@@ -731,8 +731,8 @@ def draw_readpath(layout, blocks):
         place = db.Trans(db.Trans.M0, 0, nm(y + block.height)) if turn else db.Trans(0, nm(y))
         sheet.cell.insert(db.CellInstArray(block.sheet.cell.cell_index(), place))
         for net, (x, low, high) in block.ports.items():
-            ends = sorted((place * db.Point(nm(x), nm(low))).y / 1000 for low in (low, high))
-            joints.setdefault(net, []).append((x, (ends[0] + ends[1]) / 2))
+            ends = sorted((place * db.Point(nm(x), nm(end))).y / 1000 for end in (low, high))
+            joints.setdefault(net, []).append((x, *ends))
         y, rail = y + block.height, top
     height = y
 
@@ -759,21 +759,28 @@ def draw_readpath(layout, blocks):
         sheet.label(3, x, height / 2, net)
 
     # SIGNAL LINES
+    # Metal4 bridges the gaps between the blocks' Metal3 lines of a net, and runs on to the edge
+    # for a port of the read path.
     for net, places in joints.items():
         if net in ("vdd", "vss"):
             continue
         x = COLUMN[net]
-        if any(abs(x_joint - x) > 0.001 for x_joint, _ in places):
+        if any(abs(x_joint - x) > 0.001 for x_joint, _, _ in places):
             raise ValueError(f"readpath: a block carries {net} off its column {x}")
-        ys = [y_joint for _, y_joint in places]
+        spans = sorted((bottom + 0.15, top - 0.15) for _, bottom, top in places)
         side = READPATH_PORTS.get(net)
-        top_end = high + RING if side == "top" else max(ys) + 0.15
-        bottom_end = low if side == "bottom" else min(ys) - 0.15
-        sheet.box(METAL[4], x - WIRE / 2, bottom_end, x + WIRE / 2, top_end, net)
-        for y_joint in ys:
-            sheet.via(3, x, y_joint, net)
+        if side == "top":
+            spans.append((high + RING, high + RING))
+        if side == "bottom":
+            spans.insert(0, (low, low))
+        for (first, upper), (lower, last) in zip(spans, spans[1:]):
+            start, end = sorted((upper, lower))
+            sheet.box(METAL[4], x - WIRE / 2, start - 0.15, x + WIRE / 2, end + 0.15, net)
+            for y, inner in ((upper, first < upper), (lower, lower < last)):
+                if inner:
+                    sheet.via(3, x, y, net)
         if side:
-            sheet.label(4, x, top_end - 0.1 if side == "top" else bottom_end + 0.1, net)
+            sheet.label(4, x, high + RING - 0.1 if side == "top" else low + 0.1, net)
     return sheet, (right + RING - left) * (high + RING - low)
 
 
