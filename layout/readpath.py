@@ -211,9 +211,9 @@ TRIM = {
          "tracks": {"n": ["a4 a5 b4 b5"], "g": ["ena2 enb2", "a b", "vdd"], "p": ["a6 a7 b6 b7"]}},
         {"top": "nmos",
          "n": units("a2", "a3", "a") + units("b3", "b2", "b"),
-         "p": [(*stack[:4], x) for stack, x in zip(units("a1", "b1", "a"), (4.91, 6.08, 9.06))],
+         "p": units("a1", "b1", "a"),
          "straps": "a b",
-         "tracks": {"n": ["a2 a3 b2 b3"], "g": ["ena0 enb0", "a b", "vdd", "ena1 enb1"], "p": ["a1 b1"]}},
+         "tracks": {"n": ["a2 a3 b2 b3"], "g": ["ena0 enb0", "vdd", "a b", "ena1 enb1"], "p": ["a1 b1"]}},
     ],
     "jumpers": {"trim0b": [1.05], "trim1b": [1.5], "trim2b": [13.35], "trim3b": [14.95], "ena0": [2.46], "ena2": [4.5],
                 "ena1": [6.2], "enb1": [9.55], "enb2": [10.71], "enb0": [12.1]},
@@ -584,14 +584,14 @@ class Block:
                         continue
                     y_gate = pair.track_y("g", net)
                     span = sorted((y_head, y_head if y_gate is None else y_gate))
-                    candidates = xs + [(first + second) / 2 for first, second in zip(xs, xs[1:])]
+                    candidates = [(first + second) / 2 for first, second in zip(xs, xs[1:])] + xs
                     if len(xs) > 2:
                         # Past the end of the stack, where no strip of the device runs.
                         ends = [xs[0] - 0.5] * (run[0][0] == 0) + [xs[-1] + 0.5] * (run[-1][0] == len(stack.gates) - 1)
                         candidates = ends + candidates
                     chosen = []
                     for x in candidates:
-                        if len(chosen) < max(1, len(xs) // 4) and clear(x, *span) == x and all(abs(x - other) > 0.6 for other in chosen):
+                        if len(chosen) < max(1, len(xs) // 4) and abs(clear(x, *span) - x) < 0.001 and all(abs(x - other) > 0.6 for other in chosen):
                             chosen.append(x)
                     if not chosen:
                         chosen = [clear(xs[0], *span)]
