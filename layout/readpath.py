@@ -115,19 +115,20 @@ CHAIN = {
     "ports": "sense sae eq vdd vss",
     "pairs": [
         {"n": [(0.15, 0.18, "vss h1", "sense", 1.1),
-               (0.15, 0.18, "vss d1", "h1", 2.32),
-               (1.0, 0.13, "vss xe eq", "d1 sense", 3.54),
-               (0.15, 0.22, "vss u1", "d1", 5.16),
-               (0.15, 0.22, "vss d2", "u1", 6.42),
-               (0.6, 0.13, "vss xa sn", "d2 sense", 7.68),
-               (1.5, 0.13, "vss sae", "sn", 9.3)],
-         "p": [(0.3, 0.18, "vdd h1", "sense", 1.1),
-               (0.3, 0.18, "vdd d1", "h1", 2.32),
-               (1.0, 0.13, "eq vdd eq", "d1 sense", 3.54),
-               (0.3, 0.22, "vdd u1", "d1", 5.16),
-               (0.3, 0.22, "vdd d2", "u1", 6.42),
-               (0.6, 0.13, "sn vdd sn", "d2 sense", 7.68),
-               (1.5, 0.13, "vdd sae vdd", "sn sn", 9.3)],
+               (0.15, 0.18, "vss d1", "h1"),
+               (1.0, 0.13, "vss xe eq", "d1 sense"),
+               (0.15, 0.22, "vss u1", "d1"),
+               (0.15, 0.22, "vss d2", "u1"),
+               (0.6, 0.13, "vss xa sn", "d2 sense"),
+               (1.5, 0.13, "vss sae", "sn")],
+         "p": [(0.3, 0.18, "vdd h1", "sense"),
+               (0.3, 0.18, "vdd d1", "h1"),
+               (1.0, 0.13, "eq vdd eq", "d1 sense"),
+               (0.3, 0.22, "vdd u1", "d1"),
+               (0.3, 0.22, "vdd d2", "u1"),
+               (0.6, 0.13, "sn vdd sn", "d2 sense"),
+               (1.5, 0.13, "vdd sae vdd", "sn sn")],
+         "columns": True,
          "straps": "h1 d1 u1 d2 eq sn sae",
          "through": "sense h1 d1 u1 d2 sn",
          "tracks": {"n": [], "g": ["eq sn", "sense", "h1 u1 sae", "d1 d2"], "p": []}},
@@ -329,6 +330,10 @@ class Pair:
         self.upper = table.get("top", "pmos")
         self.top_rail = "vdd" if self.upper == "pmos" else "vss"
         self.rows = {"n": self.row(layout, "nmos", table["n"]), "p": self.row(layout, self.upper, table["p"])}
+        if table.get("columns"):
+            # Each upper stack stands over the lower stack of the same place in its row.
+            for lower, upper in zip(self.rows["n"], self.rows["p"]):
+                upper.x = lower.x
         self.tracks = {channel: {net: index for index, line in enumerate(lines) for net in line.split()}
                        for channel, lines in table["tracks"].items()}
         self.straps = set(table.get("straps", "").split())
