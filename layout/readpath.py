@@ -131,7 +131,7 @@ CHAIN = {
          "columns": True,
          "straps": "h1 d1 u1 d2 eq sn sae",
          "through": "sense h1 d1 u1 d2 sn",
-         "tracks": {"n": [], "g": ["eq sn", "sense", "h1 u1 sae", "d1 d2"], "p": []}},
+         "tracks": {"n": [], "g": ["eq sn", "sense", "h1 u1", "d1 d2", "sae"], "p": []}},
     ],
     "jumpers": {},
 }
