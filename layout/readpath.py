@@ -1,7 +1,6 @@
 import atexit
 import math
 import os
-import re
 import shutil
 import sys
 import tempfile
@@ -58,12 +57,10 @@ WIDTH = GROUP - 2 * (RING_GAP + RING)
 MIDDLE = WIDTH / 2
 
 # Metal4 lines of the read path, one a net, shared by every block so that one straight line
-# reaches each block's port. A and B lie mirrored about the middle with sae between them and a
-# vss line on each side of sae.
+# reaches each block's port. A and B lie mirrored about the middle with sae between them.
 COLUMN = {"a": MIDDLE - 0.88, "b": MIDDLE + 0.88, "sae": MIDDLE, "eq": 4.2, "cbl": MIDDLE - 3.08,
           "cblb": MIDDLE + 3.08, "sense": 2.4, "dl": MIDDLE,
           "trim0": 2.9, "trim1": 3.34, "trim2": 13.9, "trim3": 14.5}
-SHIELDS = [MIDDLE - 0.44, MIDDLE + 0.44]
 
 # PLACEMENT
 # A stack is (finger width, length, strip nets, gate nets[, x]), and a row without any x is
@@ -374,7 +371,7 @@ class Pair:
 class Block:
     """One cell of pairs stacked with shared rails; the first pair has vss at the bottom."""
 
-    def __init__(self, layout, name, table, width=None):
+    def __init__(self, layout, name, table):
         self.name, self.table = name, table
         self.pairs = [Pair(layout, pair) for pair in table["pairs"]]
         self.flips, rail = [], "vss"
@@ -666,17 +663,6 @@ class Block:
             raise ValueError(f"{self.name}: no jumper carries the ports {missing}")
 
 
-def plan(block):
-    """Print where each strip and finger of a block lands, to choose tracks and jumpers."""
-    for index, pair in enumerate(block.pairs):
-        for kind in "np":
-            for stack in pair.rows[kind]:
-                x0 = stack.x - stack.active.left / 1000
-                strips = " ".join(f"{net}@{x0 + box.center().x / 1000:.3f}" for net, box in zip(stack.strips, stack.metal))
-                gates = " ".join(f"{net}@{x0 + box.center().x / 1000:.3f}" for net, box in zip(stack.gates, stack.fingers))
-                print(f"pair {index} {kind} x {stack.x:.3f}-{stack.x + stack.span:.3f}  strips {strips}  gates {gates}")
-
-
 # CHECKS
 def spacing_errors(sheet):
     """Wires of different nets on one layer that touch or come closer than the layer's space."""
@@ -713,8 +699,8 @@ def layer_errors(sheet):
 BLOCKS = {"outbuf": OUTBUF, "chain": CHAIN, "conveyor": CONVEYOR, "trim": TRIM}
 
 # READ PATH
-# Blocks from the bottom up. Each shares its lower rail with the block below, and
-# is turned over where that rail asks for it or where "turn" says so.
+# Blocks from the bottom up, each sharing its lower rail with the block below; "turn" puts a
+# block upside down.
 STACK = [("outbuf", True), ("conveyor", False), ("trim", True), ("chain", False)]
 READPATH_PORTS = {"cbl": "top", "cblb": "top", "sense": "top", "trim0": "top", "trim1": "top",
                   "trim2": "top", "trim3": "top", "dl": "bottom"}
@@ -723,14 +709,10 @@ READPATH_PORTS = {"cbl": "top", "cblb": "top", "sense": "top", "trim0": "top", "
 def draw_readpath(layout, blocks):
     sheet = Sheet(layout, "readpath")
     width = blocks["outbuf"].width
-    y, rail, joints = 0.0, "vss", {}
+    y, rail, joints, rails = 0.0, "vss", {}, [(0.0, "vss")]
     for name, turn in STACK:
         block = blocks[name]
-        bottom, top = ("vss", block.top_rail)
-        if turn is None:
-            turn = bottom != rail
-        if turn:
-            bottom, top = top, bottom
+        bottom, top = (block.top_rail, "vss") if turn else ("vss", block.top_rail)
         if bottom != rail:
             raise ValueError(f"readpath: {name} cannot sit on the {rail} rail")
         place = db.Trans(db.Trans.M0, 0, nm(y + block.height)) if turn else db.Trans(0, nm(y))
@@ -739,6 +721,7 @@ def draw_readpath(layout, blocks):
             ends = sorted((place * db.Point(nm(x), nm(end))).y / 1000 for end in (low, high))
             joints.setdefault(net, []).append((x, *ends))
         y, rail = y + block.height, top
+        rails.append((y, rail))
     height = y
 
     # PTAP RING
@@ -751,10 +734,7 @@ def draw_readpath(layout, blocks):
                            (left, low, right + RING, low + RING), (left, high, right + RING, high + RING)):
         sheet.box(METAL[1], x1, y1, x2, y2, "vss")
         sheet.box((14, 0), x1 - 0.03, y1 - 0.03, x2 + 0.03, y2 + 0.03)
-    rails = [0.0]
-    for name, turn in STACK:
-        rails.append(rails[-1] + blocks[name].height)
-    for y_rail, net in zip(rails, rail_nets(blocks)):
+    for y_rail, net in rails:
         if net == "vss":
             sheet.box(METAL[1], left, y_rail - VSS_HALF, 0, y_rail + VSS_HALF, "vss")
             sheet.box(METAL[1], width, y_rail - VSS_HALF, right + RING, y_rail + VSS_HALF, "vss")
@@ -787,16 +767,6 @@ def draw_readpath(layout, blocks):
         if side:
             sheet.label(4, x, high + RING - 0.1 if side == "top" else low + 0.1, net)
     return sheet, (right + RING - left) * (high + RING - low)
-
-
-def rail_nets(blocks):
-    """The rail net at each block joint, from the bottom of the stack up."""
-    nets, rail = ["vss"], "vss"
-    for name, turn in STACK:
-        block = blocks[name]
-        rail = block.top_rail if rail == "vss" else "vss"
-        nets.append(rail)
-    return nets
 
 
 def render(gds, png, width=480, height=1280):
