@@ -58,7 +58,7 @@ MIDDLE = WIDTH / 2
 
 # Metal4 lines of the read path, one a net, shared by every block so that one straight line
 # reaches each block's port. A and B lie mirrored about the middle with sae between them.
-COLUMN = {"a": MIDDLE - 0.88, "b": MIDDLE + 0.88, "sae": MIDDLE, "eq": 4.2, "cbl": MIDDLE - 3.08,
+COLUMN = {"a": MIDDLE - 0.88, "b": MIDDLE + 0.88, "sae": MIDDLE, "eq": 1.3, "cbl": MIDDLE - 3.08,
           "cblb": MIDDLE + 3.08, "sense": 2.4, "dl": MIDDLE,
           "trim0": 2.9, "trim1": 3.34, "trim2": 13.9, "trim3": 14.5}
 
@@ -646,6 +646,11 @@ class Block:
                     sheet.label(3, x, (low + high) / 2, net)
                     self.ports[net] = (x, low - 0.15, high + 0.15)
         spans = {(net, y): [min(xs) - 0.15, max(xs) + 0.15] for net, found in by_net.items() for _, _, y, xs in found}
+        for (net, y), span in spans.items():
+            if net in supplies:
+                # The track reaches as far to the left of the middle as to the right, so that A
+                # and B see the same neighbours.
+                span[:] = [min(span[0], self.width - span[1]), max(span[1], self.width - span[0])]
         for (net, y), (low, high) in spans.items():
             if high - low < 0.75:
                 # Metal2 needs 0.144 um2, so a short track grows to whichever side is free.
