@@ -243,9 +243,8 @@ class Stack:
         cell = layout.create_cell(self.kind, "SG13_dev", params)
 
         def boxes(layer):
-            found = {tuple(map(int, str(s.box).strip("()").replace(";", ",").split(",")))
-                     for s in cell.each_shape(layout.layer(*layer)) if s.is_box()}
-            return sorted(db.Box(*corners) for corners in found)
+            found = {(s.box.left, s.box.bottom, s.box.right, s.box.top) for s in cell.each_shape(layout.layer(*layer)) if s.is_box()}
+            return [db.Box(*corners) for corners in sorted(found)]
 
         active = db.Region(cell.begin_shapes_rec(layout.layer(*ACTIV))).bbox()
         fingers_found = boxes(POLY)
@@ -282,9 +281,8 @@ class Sheet:
             self.nets.setdefault(layer, {}).setdefault(net, db.Region()).insert(shape)
         return shape
 
-    def square(self, layer, x, y, side, net=None, tall=None):
-        half, rise = side / 2, (tall or side) / 2
-        return self.box(layer, x - half, y - rise, x + half, y + rise, net)
+    def square(self, layer, x, y, side, net=None):
+        return self.box(layer, x - side / 2, y - side / 2, x + side / 2, y + side / 2, net)
 
     def via(self, level, x, y, net, lower="v", upper="v"):
         """A cut from Metal level to level + 1; each metal has its line-end enclosure along its own way."""
