@@ -1,7 +1,6 @@
 import atexit
 import math
 import os
-import re
 import shutil
 import sys
 import tempfile
@@ -28,6 +27,8 @@ METAL = {1: (8, 0), 2: (10, 0), 3: (30, 0), 4: (50, 0)}
 VIA = {1: (19, 0), 2: (29, 0), 3: (49, 0)}
 TEXT = {1: (8, 25), 2: (10, 25), 3: (30, 25), 4: (50, 25)}
 SPACE = {POLY: 0.18, METAL[1]: 0.18, METAL[2]: 0.21, METAL[3]: 0.21, METAL[4]: 0.21}
+LAYER_SPACE = {ACTIV: 0.21, POLY: 0.18, CONT: 0.18, **{METAL[level]: SPACE[METAL[level]] for level in METAL},
+               **{VIA[level]: 0.22 for level in VIA}}
 
 # GRID (um)
 GAP = 0.30          # between active islands of a row
@@ -41,140 +42,179 @@ ROW_TRACK = 0.35    # active edge to the nearest source and drain track
 RAIL_TRACK = 0.40   # rail edge to the nearest track
 VSS_HALF = 0.25     # half height of the vss rail (ptap underneath)
 VDD_HALF = 0.42     # half height of the vdd rail (ntap underneath, 1 um for NBL.a)
-EDGE = 1.20         # cell side to the first active island
+EDGE = 1.10         # cell side to the first active island
 STRAP = 0.45        # cell side to the centre of a supply strap
 M1_AREA = 0.095     # Metal1 area with some margin over M1.d (0.09 um2)
+STRAP_CLEAR = 0.37  # strap centre to a gate contact's centre, room for a via's Metal1 beside the strap
 
-# Metal4 columns of the read path nets, shared by every block so that one
-# straight line reaches each block's port
-COLUMN = {"a": 4.71, "b": 6.51, "cbl": 8.85, "cblb": 9.36, "eq": 11.0, "sae": 12.0, "dl": 5.0, "sense": 8.1,
-          "trim0": 12.95, "trim1": 13.45, "trim2": 13.95, "trim3": 14.95}
+# WIDTH (um)
+# The read path sits under its column group, four data columns and a replica column of the bit
+# cell, and is exactly as wide as the group, ptap ring included.
+GROUP = 18.3
+RING = 0.36         # ptap ring active width
+RING_GAP = 0.64     # cell side to the ring's active
+WIDTH = GROUP - 2 * (RING_GAP + RING)
+MIDDLE = WIDTH / 2
 
-# OUTBUF
-# Stacks are (finger width, length, source and drain nets, gate nets[, x]),
-# placed left to right. Tracks list the nets on each Metal2 track, from the row
-# outward in the source and drain channels and from the P row down in the gate
-# channel.
-OUTBUF = {
-    "ports": "a b dl vdd vss",
-    "pairs": [
-        {"n": [(1.0, 0.13, "q xq vss xr qb", "an qb q bn", 2.26),
-               (1.5, 0.13, "an vss bn", "a b"),
-               (0.5, 0.13, "d1 vss dq", "q qb"),
-               (2.0, 0.13, "vss d2", "d1", 8.14),
-               (2.25, 0.13, "vss d3 vss d3 vss", "d2 d2 d2 d2", 9.76)],
-         "p": [(1.0, 0.13, "vdd q vdd qb vdd", "an qb q bn", 2.26),
-               (0.6, 0.13, "an vdd bn", "a b"),
-               (1.0, 0.13, "d1 vdd dq", "q qb"),
-               (2.0, 0.13, "d2 vdd d2", "d1 d1", 8.14),
-               (2.25, 0.13, "vdd d3 vdd d3 vdd d3 vdd d3 vdd", "d2 d2 d2 d2 d2 d2 d2 d2", 9.76)],
-         "tracks": {"n": ["an d1 d3", "q bn dq d2", "qb"],
-                    "g": ["a b", "an qb d1", "q d2", "bn"],
-                    "p": ["an d1 d3", "q bn dq d2", "qb"]}},
-        {"n": [(2.5, 0.13, " ".join(["vss dl"] * 8 + ["vss"]), " ".join(["d3"] * 16))],
-         "p": [(2.5, 0.13, " ".join(["vdd dl"] * 16 + ["vdd"]), " ".join(["d3"] * 32))],
-         "tracks": {"n": ["dl"], "g": ["d3"], "p": ["dl"]}},
-    ],
-    "jumpers": {"an": [2.665], "qb": [3.175], "q": [3.685], "bn": [4.195], "d1": [8.545], "dq": [7.69],
-                "d2": [9.31], "d3": [11.0], "dl": [5.0, 9.0, 13.0]},
-}
+# Metal4 lines of the read path, one a net, shared by every block so that one straight line
+# reaches each block's port. A and B lie mirrored about the middle with sae between them.
+COLUMN = {"a": MIDDLE - 0.88, "b": MIDDLE + 0.88, "sae": MIDDLE, "eq": 1.3, "cbl": MIDDLE - 3.08,
+          "cblb": MIDDLE + 3.08, "sense": 2.4, "dl": MIDDLE,
+          "trim0": 2.9, "trim1": 3.34, "trim2": 13.9, "trim3": 14.5}
+
+# PLACEMENT
+# A stack is (finger width, length, strip nets, gate nets[, x]), and a row without any x is
+# centred. Tracks list the nets on each Metal2 track, from the row outward in the source and drain
+# channels (n, p) and from the upper row down in the gate channel (g). A vss entry with no
+# devices on it is a shield, drawn from the vss strap to "shield" um.
 
 # CONVEYOR
-# P1 and P2 (and N1 and N2) are common-centroid in the order A B B A, with a
-# dummy at each end whose every terminal is on the rail. The hold devices of A
-# and B have one finger each in the middle and five more at the end of the row.
+# P1 and P2 are four one-finger islands in the order A B B A, over N1 and N2 in A B B A and
+# B A A B, each of those diffusions closed by an off dummy finger at both ends. A and B leave
+# every strip on a Metal1 strap into the gate channel, where one track each carries them, A
+# left of the middle and B right of it.
+HOLD = " ".join(["eq"] * 6)
 CONVEYOR = {
     "ports": "cbl cblb a b sae eq vdd vss",
     "pairs": [
-        {"n": [(2.0, 0.13, "vss tail vss", "sae sae"),
-               (1.0, 0.3, "vss vss", "vss"),
-               (1.0, 0.3, "a tail b tail a", "b a a b"),
-               (1.0, 0.3, "vss vss", "vss"),
-               (1.0, 0.13, "cbl cblb", "eq"),
-               (1.0, 0.13, "a vss b", "saeb saeb"),
-               (2.0, 0.13, "a vss b", "eq eq"),
-               (1.0, 0.13, "a b", "eq"),
-               (0.6, 0.13, "vss saeb", "sae"),
-               (0.3, 0.13, "eqb vss", "eq"),
-               (2.0, 0.13, "a vss a vss a vss b vss b vss b", " ".join(["eq"] * 10))],
-         "p": [(2.0, 0.13, "vdd vdd", "vdd", 2.73),
-               (2.0, 0.13, "cbl a", "b"),
-               (2.0, 0.13, "b cblb b", "a a"),
-               (2.0, 0.13, "a cbl", "b"),
-               (2.0, 0.13, "vdd vdd", "vdd"),
-               (2.0, 0.13, "cbl cblb", "eqb", 8.70),
-               (0.6, 0.13, "eqb vdd", "eq", 13.05),
-               (1.2, 0.13, "vdd saeb", "sae", 14.16)],
-         "tracks": {"n": ["a", "cbl eqb", "tail", "cblb saeb", "b"],
-                    "g": ["a eqb", "eq", "sae", "saeb", "b"],
-                    "p": ["b saeb", "cblb", "cbl", "a eqb"]}},
+        {"n": [(0.3, 0.13, "vss eqb", "eq", 1.68),
+               (2.0, 0.13, "vss a vss a vss a vss", HOLD, 2.79),
+               (1.0, 0.13, "vss a", "saeb", 6.45),
+               (1.0, 0.13, "a b", "eq", MIDDLE - 0.405),
+               (1.0, 0.13, "b vss", "saeb", 9.04),
+               (2.0, 0.13, "vss b vss b vss b vss", HOLD, 10.15),
+               (0.6, 0.13, "vss saeb", "sae", 13.81)],
+         "p": [(0.6, 0.13, "vdd eqb", "eq", 1.68),
+               (2.0, 0.13, "cbl cblb", "eqb", 2.79),
+               (1.2, 0.13, "vdd saeb", "sae", 13.81)],
+         "straps": "a b eqb saeb",
+         "through": "eq sae",
+         "tracks": {"n": [], "g": ["eqb", "sae", "saeb", "eq", "a b"], "p": ["cbl", "cblb"]}},
+        {"n": [(1.0, 0.13, "cbl cblb", "eq", 1.2),
+               (0.5, 0.3, "vss a tail b tail a vss", "vss b a a b vss", 2.81),
+               (2.0, 0.13, "vss tail vss", "sae sae"),
+               (0.5, 0.3, "vss b tail a tail b vss", "vss a b b a vss")],
+         "p": [(2.0, 0.13, "a cbl", "b", MIDDLE - 2.07),
+               (2.0, 0.13, "b cblb", "a"),
+               (2.0, 0.13, "cblb b", "a"),
+               (2.0, 0.13, "cbl a", "b")],
+         "straps": "a b",
+         "tracks": {"n": ["tail", "cbl", "cblb"],
+                    "g": ["a", "vss", "b", "sae eq"],
+                    "p": ["cbl", "cblb"]},
+         "shield": {"g": 13.6}},
     ],
-    "jumpers": {"saeb": [14.82], "eqb": [15.42]},
+    "jumpers": {},
 }
 
 # CHAIN
 CHAIN = {
     "ports": "sense sae eq vdd vss",
     "pairs": [
-        {"n": [(0.15, 0.18, "h1 vss d1", "sense h1", 4.34),
-               (0.15, 0.22, "u1 vss d2", "d1 u1", 6.18),
-               (1.0, 0.13, "eq xe vss", "sense d1", 8.1),
-               (0.6, 0.13, "sn xa vss", "sense d2", 9.72),
-               (1.5, 0.13, "vss sae", "sn", 11.34)],
-         "p": [(0.3, 0.18, "h1 vdd d1", "sense h1", 4.34),
-               (0.3, 0.22, "u1 vdd d2", "d1 u1", 6.18),
-               (1.0, 0.13, "vdd eq vdd", "sense d1", 8.1),
-               (0.6, 0.13, "vdd sn vdd", "sense d2", 9.72),
-               (1.5, 0.13, "vdd sae vdd", "sn sn", 11.34)],
-         "tracks": {"n": ["h1 u1 eq", "d1 d2 sn sae"],
-                    "g": ["sense", "h1 u1 sn", "d1", "d2"],
-                    "p": ["h1 u1 eq", "d1 d2 sn sae"]}},
+        {"n": [(0.15, 0.18, "vss h1", "sense", 1.1),
+               (0.15, 0.18, "vss d1", "h1"),
+               (1.0, 0.13, "vss xe eq", "d1 sense"),
+               (0.15, 0.22, "vss u1", "d1"),
+               (0.15, 0.22, "vss d2", "u1"),
+               (0.6, 0.13, "vss xa sn", "d2 sense"),
+               (1.5, 0.13, "vss sae", "sn")],
+         "p": [(0.3, 0.18, "vdd h1", "sense"),
+               (0.3, 0.18, "vdd d1", "h1"),
+               (1.0, 0.13, "eq vdd eq", "d1 sense"),
+               (0.3, 0.22, "vdd u1", "d1"),
+               (0.3, 0.22, "vdd d2", "u1"),
+               (0.6, 0.13, "sn vdd sn", "d2 sense"),
+               (1.5, 0.13, "vdd sae vdd", "sn sn")],
+         "columns": True,
+         "straps": "h1 d1 u1 d2 eq sn sae",
+         "through": "sense h1 d1 u1 d2 sn",
+         "tracks": {"n": [], "g": ["eq sn", "sense", "h1 u1", "d1 d2", "sae"], "p": []}},
     ],
-    "jumpers": {"h1": [4.49], "d1": [5.73], "u1": [6.33], "d2": [7.65], "sn": [10.38]},
+    "jumpers": {},
+}
+
+# OUTBUF
+# The input inverters sit in the middle under A and B, the latch and the first stages beside them.
+OUTBUF = {
+    "ports": "a b dl vdd vss",
+    "pairs": [
+        {"n": [(2.0, 0.13, "d2 vss", "d1", 2.84),
+               (0.5, 0.13, "d1 vss", "q", 4.46),
+               (1.5, 0.13, "vss an", "a", 5.57),
+               (1.0, 0.13, "q xq vss", "an qb", 6.68),
+               (1.0, 0.13, "vss xr qb", "q bn", 8.3),
+               (1.5, 0.13, "bn vss", "b", 9.92),
+               (0.5, 0.13, "vss dq", "qb", 11.03),
+               (4.5, 0.13, "vss d3 vss", "d2 d2", 12.14)],
+         "p": [(2.0, 0.13, "d2 vdd d2", "d1 d1", 2.84),
+               (1.0, 0.13, "d1 vdd", "q", 4.46),
+               (0.6, 0.13, "vdd an", "a", 5.57),
+               (1.0, 0.13, "q vdd q", "an qb", 6.68),
+               (1.0, 0.13, "qb vdd qb", "q bn", 8.3),
+               (0.6, 0.13, "bn vdd", "b", 9.92),
+               (1.0, 0.13, "vdd dq", "qb", 11.03),
+               (4.5, 0.13, "vdd d3 vdd d3 vdd", "d2 d2 d2 d2", 12.14)],
+         "straps": "d2 d1 an q qb bn dq d3",
+         "through": "d1 q a an qb b bn d2",
+         "tracks": {"n": [], "g": ["q", "an", "d2", "bn", "qb", "a b d1 d3"], "p": []}},
+        {"n": [(5.0, 0.13, " ".join(["vss dl"] * 4 + ["vss"]), " ".join(["d3"] * 8))],
+         "p": [(5.0, 0.13, " ".join(["vdd dl"] * 8 + ["vdd"]), " ".join(["d3"] * 16))],
+         "tracks": {"n": ["dl"], "g": ["d3"], "p": ["dl"]}},
+    ],
+    "jumpers": {"d3": [12.8], "dl": [MIDDLE - 2.0, MIDDLE, MIDDLE + 2.0]},
 }
 
 # TRIM
-# The unit devices sit in two NMOS rows, each pair of switches beside its pair
-# of long devices, A and B pairs alternating along each row and from one row to
-# the next. Units 7 share one long stack, with their switches in the other row.
-LONG = 0.75
+# Each unit's switch sits beside its long device, so the node between them stays inside one
+# channel. The A and B units of a bit are side by side, A left of the middle and B right of it,
+# bit 0 next to the conveyor.
+UNIT_W, UNIT_L = 0.15, 0.75     # long device of a unit
+SWITCH_W, SWITCH_L = 0.15, 0.13
+
+
+def units(first, second, side):
+    """One switch, the two long devices sharing vss, and the other switch."""
+    return [(SWITCH_W, SWITCH_L, f"{side} {first}", f"en{first[0]}{bit(first)}"),
+            (UNIT_W, UNIT_L, f"{first} vss {second}", "vdd vdd"),
+            (SWITCH_W, SWITCH_L, f"{second} {side if second[0] == side else second[0]}", f"en{second[0]}{bit(second)}")]
+
+
+def bit(unit):
+    return {1: 0, 2: 1, 3: 1}.get(int(unit[1:]), 2)
+
+
+LOGIC = 1.8  # enable gates, placed so that NMOS and PMOS fingers of one net line up
+
 TRIM = {
     "ports": "a b trim0 trim1 trim2 trim3 sae vdd vss",
     "pairs": [
+        {"n": [(0.3, 0.13, "ena0 vss ena0 vss ena2 vss ena2 vss ena1 vss ena1 vss", "sae trim0b trim3 trim3 trim2b sae sae sae trim1b trim3 sae", LOGIC),
+               (0.3, 0.13, "enb1 vss enb1 vss enb2 vss enb2 vss enb0 vss enb0", "sae trim1b trim3b sae trim2b trim3b sae trim0b sae trim3b", LOGIC + 6.21)],
+         "p": [(0.3, 0.13, "ena0 ena0n ena0m vdd ena2m ena2n ena2", "sae trim0b trim3 trim3 trim2b sae", LOGIC),
+               (0.3, 0.13, "ena1 ena1n ena1m vdd enb1m enb1n enb1", "sae trim1b trim3 trim3b trim1b sae", LOGIC + 3.66),
+               (0.3, 0.13, "enb2 enb2n enb2m vdd enb0m enb0n enb0", "sae trim2b trim3b trim3b trim0b sae", LOGIC + 7.83)],
+         "tracks": {"n": ["ena0 ena2 ena1 enb1 enb2 enb0"],
+                    "g": ["trim3", "trim3b", "trim0b", "trim1b", "trim2b", "sae"],
+                    "p": ["ena0 ena2 ena1 enb2 enb0", "enb1"]}},
+        {"n": [(0.15, 0.13, "trim0b vss trim1b", "trim0 trim1", 1.5),
+               (0.15, 0.13, "trim2b vss trim3b", "trim2 trim3", 13.4)],
+         "p": [(0.3, 0.13, "trim0b vdd trim1b", "trim0 trim1", 1.5),
+               (0.3, 0.13, "trim2b vdd trim3b", "trim2 trim3", 13.4)],
+         "tracks": {"n": ["trim0b trim2b", "trim1b trim3b"], "g": ["trim0 trim2", "trim1 trim3"],
+                    "p": ["trim0b trim2b", "trim1b trim3b"]}},
         {"top": "nmos",
-         "n": [(0.15, LONG, "a7 vss b7", "vdd vdd"),
-               (0.15, 0.13, "a1 a a2", "ena0 ena1"),
-               (0.15, LONG, "a1 vss a2", "vdd vdd"),
-               (0.15, 0.13, "b2 b b4", "enb1 enb2"),
-               (0.15, LONG, "b2 vss b4", "vdd vdd"),
-               (0.15, 0.13, "a3 a a4", "ena1 ena2"),
-               (0.15, LONG, "a3 vss a4", "vdd vdd")],
-         "p": [(0.15, 0.13, "a7 a", "ena2"),
-               (0.15, 0.13, "b b7", "enb2"),
-               (0.15, 0.13, "b1 b b3", "enb0 enb1"),
-               (0.15, LONG, "b1 vss b3", "vdd vdd"),
-               (0.15, 0.13, "a5 a a6", "ena2 ena2"),
-               (0.15, LONG, "a5 vss a6", "vdd vdd"),
-               (0.15, 0.13, "b5 b b6", "enb2 enb2"),
-               (0.15, LONG, "b5 vss b6", "vdd vdd")],
-         "tracks": {"n": ["a7 a1 b2 a3", "a", "b7 a2 b4 a4", "b"],
-                    "g": ["ena2", "enb2", "enb1", "enb0", "ena0 ena1", "vdd"],
-                    "p": ["a7 b1 a5 b5", "a", "b7 b3 a6 b6", "b"]}},
-        {"n": [(0.3, 0.13, "ena0 vss ena0 vss ena2 vss ena2 vss ena1 vss ena1 vss", "sae trim0b trim3 trim3 trim2b sae sae sae trim1b trim3 sae"),
-               (0.3, 0.13, "enb1 vss enb1 vss enb2 vss enb2 vss enb0 vss enb0", "sae trim1b trim3b sae trim2b trim3b sae trim0b sae trim3b"),
-               (0.15, 0.13, "trim0b vss trim1b", "trim0 trim1", 15.03),
-               (0.15, 0.13, "trim2b vss trim3b", "trim2 trim3", 16.77)],
-         "p": [(0.3, 0.13, "ena0 ena0n ena0m vdd ena2m ena2n ena2", "sae trim0b trim3 trim3 trim2b sae"),
-               (0.3, 0.13, "ena1 ena1n ena1m vdd enb1m enb1n enb1", "sae trim1b trim3 trim3b trim1b sae"),
-               (0.3, 0.13, "enb2 enb2n enb2m vdd enb0m enb0n enb0", "sae trim2b trim3b trim3b trim0b sae", 9.03),
-               (0.3, 0.13, "trim0b vdd trim1b", "trim0 trim1", 15.03),
-               (0.3, 0.13, "trim2b vdd trim3b", "trim2 trim3", 16.77)],
-         "tracks": {"n": ["ena0 ena2 ena1 enb1 enb2 enb0 trim1b trim3b", "trim0b trim2b"],
-                    "g": ["trim3", "trim3b", "trim0b", "trim1b", "trim2b", "trim1", "trim2", "sae trim0"],
-                    "p": ["ena0 ena2 ena1 enb1 enb2 enb0 trim1b trim3b", "trim0b trim2b"]}},
+         "n": units("a4", "a5", "a") + units("b5", "b4", "b"),
+         "p": units("a6", "a7", "a") + units("b7", "b6", "b"),
+         "straps": "a b",
+         "tracks": {"n": ["a4 a5 b4 b5"], "g": ["ena2 enb2", "a b", "vdd"], "p": ["a6 a7 b6 b7"]}},
+        {"top": "nmos",
+         "n": units("a2", "a3", "a") + units("b3", "b2", "b"),
+         "p": units("a1", "b1", "a"),
+         "straps": "a b",
+         "tracks": {"n": ["a2 a3 b2 b3"], "g": ["ena0 enb0", "vdd", "a b", "ena1 enb1"], "p": ["a1 b1"]}},
     ],
-    "jumpers": {"a7": [1.35], "b7": [3.09], "ena0": [1.86], "ena2": [3.9], "ena1": [5.6], "enb1": [8.07], "enb2": [10.11],
-                "enb0": [11.5], "trim0b": [15.45], "trim1b": [16.45], "trim2b": [16.95], "trim3b": [17.95]},
+    "jumpers": {"trim0b": [1.05], "trim1b": [1.5], "trim2b": [13.35], "trim3b": [14.95], "ena0": [2.46], "ena2": [4.5],
+                "ena1": [6.2], "enb1": [9.55], "enb2": [10.71], "enb0": [12.1]},
 }
 
 def nm(value):
@@ -203,9 +243,8 @@ class Stack:
         cell = layout.create_cell(self.kind, "SG13_dev", params)
 
         def boxes(layer):
-            found = {tuple(map(int, str(s.box).strip("()").replace(";", ",").split(",")))
-                     for s in cell.each_shape(layout.layer(*layer)) if s.is_box()}
-            return sorted(db.Box(*corners) for corners in found)
+            found = {(s.box.left, s.box.bottom, s.box.right, s.box.top) for s in cell.each_shape(layout.layer(*layer)) if s.is_box()}
+            return [db.Box(*corners) for corners in sorted(found)]
 
         active = db.Region(cell.begin_shapes_rec(layout.layer(*ACTIV))).bbox()
         fingers_found = boxes(POLY)
@@ -242,9 +281,8 @@ class Sheet:
             self.nets.setdefault(layer, {}).setdefault(net, db.Region()).insert(shape)
         return shape
 
-    def square(self, layer, x, y, side, net=None, tall=None):
-        half, rise = side / 2, (tall or side) / 2
-        return self.box(layer, x - half, y - rise, x + half, y + rise, net)
+    def square(self, layer, x, y, side, net=None):
+        return self.box(layer, x - side / 2, y - side / 2, x + side / 2, y + side / 2, net)
 
     def via(self, level, x, y, net, lower="v", upper="v"):
         """A cut from Metal level to level + 1; each metal has its line-end enclosure along its own way."""
@@ -287,8 +325,14 @@ class Pair:
         self.upper = table.get("top", "pmos")
         self.top_rail = "vdd" if self.upper == "pmos" else "vss"
         self.rows = {"n": self.row(layout, "nmos", table["n"]), "p": self.row(layout, self.upper, table["p"])}
+        if table.get("columns"):
+            # Each upper stack stands over the lower stack of the same place in its row.
+            for lower, upper in zip(self.rows["n"], self.rows["p"]):
+                upper.x = lower.x
         self.tracks = {channel: {net: index for index, line in enumerate(lines) for net in line.split()}
                        for channel, lines in table["tracks"].items()}
+        self.straps = set(table.get("straps", "").split())
+        self.straps_gates = set(table.get("through", "").split())
         count = {channel: len(table["tracks"].get(channel, [])) for channel in "ngp"}
         high = {kind: max(stack.height for stack in self.rows[kind]) for kind in "np"}
         self.n_bottom = VSS_HALF + max(ROW_TRACK + RAIL_TRACK + (count["n"] - 1) * PITCH, 0.35)
@@ -296,17 +340,19 @@ class Pair:
         self.p_bottom = self.n_top + 2 * (HEAD + HEAD_TRACK) + max(count["g"] - 1, 0) * PITCH
         self.p_top = self.p_bottom + high["p"]
         top_half = VDD_HALF if self.top_rail == "vdd" else VSS_HALF
-        self.height = self.p_top + max(ROW_TRACK + RAIL_TRACK + (count["p"] - 1) * PITCH, 0.35) + top_half
+        self.height = self.p_top + max(ROW_TRACK + RAIL_TRACK + (count["p"] - 1) * PITCH, 0.55) + top_half
         self.right = max(stack.x + stack.span for row in self.rows.values() for stack in row)
 
     @staticmethod
     def row(layout, kind, stacks):
-        placed, x = [], EDGE
-        for entry in stacks:
-            stack = Stack(layout, kind, *entry)
+        placed = [Stack(layout, kind, *entry) for entry in stacks]
+        if all(stack.x is None for stack in placed):
+            length = sum(stack.span for stack in placed) + GAP * (len(placed) - 1)
+            placed[0].x = round((WIDTH - length) / 2 / 0.005) * 0.005
+        x = EDGE
+        for stack in placed:
             stack.x = x if stack.x is None else stack.x
             x = stack.x + stack.span + GAP
-            placed.append(stack)
         return placed
 
     def track_y(self, channel, net):
@@ -323,7 +369,7 @@ class Pair:
 class Block:
     """One cell of pairs stacked with shared rails; the first pair has vss at the bottom."""
 
-    def __init__(self, layout, name, table, width=None):
+    def __init__(self, layout, name, table):
         self.name, self.table = name, table
         self.pairs = [Pair(layout, pair) for pair in table["pairs"]]
         self.flips, rail = [], "vss"
@@ -334,8 +380,11 @@ class Block:
             self.flips.append(rail == "vdd")
             rail = "vss" if rail == "vdd" else pair.top_rail
         self.top_rail = rail
-        self.natural = max(pair.right for pair in self.pairs) + EDGE
-        self.width = width or self.natural
+        self.width = WIDTH
+        for pair in self.pairs:
+            left = min(stack.x for row in pair.rows.values() for stack in row)
+            if left < EDGE - 1e-6 or pair.right > WIDTH - EDGE + 1e-6:
+                raise ValueError(f"{name}: a row runs from {left:.2f} to {pair.right:.2f} um, past {EDGE} um from the sides")
         self.height = sum(pair.height for pair in self.pairs)
         self.layout = layout
         self.ports = {}
@@ -359,6 +408,10 @@ class Block:
                     rails[net].append(global_y)
             base += pair.height
         sheet.trans = db.Trans()
+        for index, pair in enumerate(self.pairs):
+            for channel, end in pair.table.get("shield", {}).items():
+                entry = tracks.setdefault((index, channel, "vss"), [self.global_y(index, pair.track_y(channel, "vss")), []])
+                entry[1].append(end)
         self.draw_rails(sheet, rails)
         self.draw_jumpers(sheet, tracks)
         return sheet
@@ -394,8 +447,84 @@ class Block:
                 # A P and an N finger of one net land side by side: share the cut.
                 sheet.box(METAL[1], min(x, near[0]) - STUB / 2, y_track - 0.105, max(x, near[0]) + STUB / 2, y_track + 0.105, net)
                 return
-            sheet.via(1, x, y_track, net, "h", "h")
+            beside_strap = any(abs(strap - x) < 0.5 for strap, _, _ in straps)
+            sheet.via(1, x, y_track, net, "v" if beside_strap else "h", "h")
             xs.append(x)
+
+        # STRAPS
+        # A strap net leaves its strips straight into the gate channel: an NMOS and a PMOS strip
+        # that line up meet there, and a strap with a gate track takes a cut onto it. Gate contacts
+        # move sideways clear of every strap.
+        ends = {}
+        for kind in "np":
+            for stack in pair.rows[kind]:
+                x0 = stack.x - stack.active.left / 1000
+                y_shift = (pair.n_top - stack.height if kind == "n" else pair.p_bottom) - stack.active.bottom / 1000
+                for net, strip in zip(stack.strips, stack.metal):
+                    if net in pair.straps:
+                        edge = y_shift + (strip.top if kind == "n" else strip.bottom) / 1000
+                        ends.setdefault(net, []).append((kind, x0 + strip.center().x / 1000, edge))
+        middle = (pair.n_top + pair.p_bottom) / 2
+        straps = []
+        for net, found in ends.items():
+            y_track = pair.track_y("g", net)
+            for kind, x, edge in found:
+                partner = [x_other for kind_other, x_other, _ in found if kind_other != kind and abs(x_other - x) < 0.15]
+                reach = [y for y in (middle if partner else None, y_track) if y is not None]
+                if not reach:
+                    raise ValueError(f"{self.name} pair {index}: strap {net} reaches neither a partner nor a track")
+                far = max(reach) if kind == "n" else min(reach)
+                sheet.box(METAL[1], x - STUB / 2, min(edge, far), x + STUB / 2, max(edge, far), net)
+                straps.append((x, min(edge, far), max(edge, far)))
+                if partner and kind == "n":
+                    sheet.box(METAL[1], min(x, partner[0]) - STUB / 2, middle - STUB / 2, max(x, partner[0]) + STUB / 2, middle + STUB / 2, net)
+                if y_track is not None and (not partner or (kind == "n") == (y_track < middle)):
+                    entry = tracks.setdefault((index, "g", net), [self.global_y(index, y_track), []])
+                    near = [other for other in entry[1] if abs(other - x) < 0.5]
+                    if near:
+                        # Two straps of one net side by side share the cut.
+                        sheet.box(METAL[1], min(x, near[0]) - 0.105, y_track - 0.145, max(x, near[0]) + 0.105, y_track + 0.145, net)
+                    else:
+                        sheet.via(1, x, y_track, net, "v", "h")
+                        entry[1].append(x)
+
+        def clear(x, low, high):
+            """The nearest x to a gate contact's own with no strap beside its stub, which runs from low to high."""
+            blocking = [strap for strap, bottom, top in straps if bottom < high + 0.45 and top > low - 0.45]
+            candidates = sorted([x] + [strap + side * STRAP_CLEAR for strap in blocking for side in (-1, 1)],
+                                key=lambda candidate: abs(candidate - x))
+            for candidate in candidates:
+                if abs(candidate - x) <= 1.0 and all(abs(strap - candidate) >= STRAP_CLEAR - 1e-6 for strap in blocking):
+                    return round(candidate, 3)
+            raise ValueError(f"{self.name} pair {index}: no room for a gate contact near x = {x:.3f}")
+
+        # THROUGH GATES
+        # An NMOS and a PMOS finger of one gate net that line up share one poly line across the
+        # channel and one contact, at the net's gate track.
+        fingers = {kind: [(net, stack.x - stack.active.left / 1000 + finger.center().x / 1000, finger.width() / 1000)
+                          for stack in pair.rows[kind] for net, finger in zip(stack.gates, stack.fingers)]
+                   for kind in "np"} if pair.upper == "pmos" else {"n": [], "p": []}
+        through = {}
+        for net, x_n, length in fingers["n"]:
+            match = [x_p for net_p, x_p, _ in fingers["p"] if net_p == net and abs(x_p - x_n) < 0.1]
+            if match and pair.track_y("g", net) is not None and net in pair.straps_gates:
+                through[("n", round(x_n, 3))] = through[("p", round(match[0], 3))] = True
+                y_track = pair.track_y("g", net)
+                x_line = x_n if y_track < middle else match[0]
+                sheet.box(POLY, x_n - length / 2, pair.n_top, x_n + length / 2, middle + length / 2, net)
+                sheet.box(POLY, match[0] - length / 2, middle - length / 2, match[0] + length / 2, pair.p_bottom, net)
+                sheet.box(POLY, min(x_n, match[0]) - length / 2, middle - length / 2, max(x_n, match[0]) + length / 2, middle + length / 2, net)
+                x = clear(x_line, y_track - 0.15, y_track + 0.15)
+                sheet.box(POLY, min(x, x_line) - 0.15, y_track - 0.15, max(x, x_line) + 0.15, y_track + 0.15, net)
+                sheet.square(CONT, x, y_track, 0.16)
+                # Metal1 area (M1.d): the pad grows along the track, away from the nearest strap.
+                nearest = min(straps, key=lambda strap: abs(strap[0] - x), default=(x - 1, 0, 0))[0]
+                grow = 0.11 if x >= nearest else -0.11
+                sheet.box(METAL[1], min(x - 0.105, x - 0.105 + grow), y_track - 0.145, max(x + 0.105, x + 0.105 + grow), y_track + 0.145, net)
+                entry = tracks.setdefault((index, "g", net), [self.global_y(index, y_track), []])
+                if not any(abs(other - x) < 0.01 for other in entry[1]):
+                    sheet.via(1, x, y_track, net, "v", "h")
+                    entry[1].append(x)
 
         for kind, rail in (("n", "vss"), ("p", pair.top_rail)):
             for stack in pair.rows[kind]:
@@ -413,6 +542,8 @@ class Block:
                     sheet.box(METAL[1], x - STUB / 2, y_shift + strip.bottom / 1000, x + STUB / 2, y_shift + strip.top / 1000, net)
                     if net == rail:
                         sheet.box(METAL[1], x - STUB / 2, y_end, x + STUB / 2, 0.0 if up else pair.height, net)
+                    elif net in pair.straps:
+                        pass
                     elif self.count[net] > 1 or net in self.table["ports"].split():
                         drop("n" if up else "p", net, x, y_end)
                     elif strip.height() / 1000 * STUB < M1_AREA:
@@ -422,23 +553,52 @@ class Block:
                         sheet.box(METAL[1], x - half, y_shift + strip.bottom / 1000, x + half, y_shift + strip.top / 1000, net)
 
                 # GATES
+                # Neighbouring fingers of one net share a poly bar, with contacts only where no
+                # strap runs beside them.
                 sign = 1 if up else -1
                 y_head = edge_gate + sign * HEAD
+                runs = []
                 for finger_index, (net, finger) in enumerate(zip(stack.gates, stack.fingers)):
-                    x = x0 + finger.center().x / 1000
+                    x_finger = x0 + finger.center().x / 1000
+                    if (kind, round(x_finger, 3)) in through:
+                        continue
                     end = y_shift + (finger.top if up else finger.bottom) / 1000
-                    half = max(finger.width() / 1000, 0.30) / 2
-                    sheet.box(POLY, x - finger.width() / 2000, end, x + finger.width() / 2000, y_head, net)
-                    sheet.box(POLY, x - half, y_head - 0.15, x + half, y_head + 0.15, net)
-                    sheet.square(CONT, x, y_head, 0.16)
-                    sheet.box(METAL[1], x - STUB / 2, y_head - 0.13, x + STUB / 2, y_head + 0.13, net)
-                    if net == rail:
-                        # Dummy: the gate goes to the strip on its left, which is on the rail too.
-                        strip = stack.metal[finger_index]
-                        x_strip = x0 + strip.center().x / 1000
-                        sheet.box(METAL[1], x_strip - STUB / 2, edge_gate - sign * 0.1, x_strip + STUB / 2, y_head + sign * 0.08, net)
-                        sheet.box(METAL[1], x_strip, y_head - sign * 0.13, x, y_head + sign * 0.08, net)
+                    sheet.box(POLY, x_finger - finger.width() / 2000, end, x_finger + finger.width() / 2000, y_head, net)
+                    if runs and runs[-1][-1][1] == net and runs[-1][-1][0] == finger_index - 1 and net != rail:
+                        runs[-1].append((finger_index, net, x_finger))
                     else:
+                        runs.append([(finger_index, net, x_finger)])
+                half = max(stack.length, 0.30) / 2
+                for run in runs:
+                    net, xs = run[0][1], [x for _, _, x in run]
+                    sheet.box(POLY, xs[0] - half, y_head - 0.15, xs[-1] + half, y_head + 0.15, net)
+                    if net == rail:
+                        # Dummy: the gate goes to a neighbouring strip on the rail.
+                        finger_index = run[0][0]
+                        side = finger_index if stack.strips[finger_index] == rail else finger_index + 1
+                        x_strip = x0 + stack.metal[side].center().x / 1000
+                        x = xs[0]
+                        sheet.box(POLY, min(x, x_strip) - 0.15, y_head - 0.15, max(x, x_strip) + 0.15, y_head + 0.15, net)
+                        sheet.square(CONT, x_strip, y_head, 0.16)
+                        sheet.box(METAL[1], x_strip - STUB / 2, edge_gate - sign * 0.1, x_strip + STUB / 2, y_head + sign * 0.13, net)
+                        continue
+                    y_gate = pair.track_y("g", net)
+                    span = sorted((y_head, y_head if y_gate is None else y_gate))
+                    candidates = [(first + second) / 2 for first, second in zip(xs, xs[1:])] + xs
+                    if len(xs) > 2:
+                        # Past the end of the stack, where no strip of the device runs.
+                        ends = [xs[0] - 0.5] * (run[0][0] == 0) + [xs[-1] + 0.5] * (run[-1][0] == len(stack.gates) - 1)
+                        candidates = ends + candidates
+                    chosen = []
+                    for x in candidates:
+                        if len(chosen) < max(1, len(xs) // 4) and abs(clear(x, *span) - x) < 0.001 and all(abs(x - other) > 0.6 for other in chosen):
+                            chosen.append(x)
+                    if not chosen:
+                        chosen = [clear(xs[0], *span)]
+                    for x in chosen:
+                        sheet.box(POLY, min(x, xs[0]) - 0.15, y_head - 0.15, max(x, xs[0]) + 0.15, y_head + 0.15, net)
+                        sheet.square(CONT, x, y_head, 0.16)
+                        sheet.box(METAL[1], x - STUB / 2, y_head - 0.13, x + STUB / 2, y_head + 0.13, net)
                         drop("g", net, x, y_head)
 
     def global_y(self, index, y):
@@ -484,6 +644,11 @@ class Block:
                     sheet.label(3, x, (low + high) / 2, net)
                     self.ports[net] = (x, low - 0.15, high + 0.15)
         spans = {(net, y): [min(xs) - 0.15, max(xs) + 0.15] for net, found in by_net.items() for _, _, y, xs in found}
+        for (net, y), span in spans.items():
+            if net in supplies:
+                # The track reaches as far to the left of the middle as to the right, so that A
+                # and B see the same neighbours.
+                span[:] = [min(span[0], self.width - span[1]), max(span[1], self.width - span[0])]
         for (net, y), (low, high) in spans.items():
             if high - low < 0.75:
                 # Metal2 needs 0.144 um2, so a short track grows to whichever side is free.
@@ -501,17 +666,6 @@ class Block:
             raise ValueError(f"{self.name}: no jumper carries the ports {missing}")
 
 
-def plan(block):
-    """Print where each strip and finger of a block lands, to choose tracks and jumpers."""
-    for index, pair in enumerate(block.pairs):
-        for kind in "np":
-            for stack in pair.rows[kind]:
-                x0 = stack.x - stack.active.left / 1000
-                strips = " ".join(f"{net}@{x0 + box.center().x / 1000:.3f}" for net, box in zip(stack.strips, stack.metal))
-                gates = " ".join(f"{net}@{x0 + box.center().x / 1000:.3f}" for net, box in zip(stack.gates, stack.fingers))
-                print(f"pair {index} {kind} x {stack.x:.3f}-{stack.x + stack.span:.3f}  strips {strips}  gates {gates}")
-
-
 # CHECKS
 def spacing_errors(sheet):
     """Wires of different nets on one layer that touch or come closer than the layer's space."""
@@ -519,48 +673,58 @@ def spacing_errors(sheet):
     for layer, nets in sheet.nets.items():
         names = sorted(nets)
         merged = {net: nets[net].merged() for net in names}
+        space = nm(SPACE.get(layer, 0.18))
         for i, first in enumerate(names):
-            grown = merged[first].sized(nm(SPACE.get(layer, 0.18)) - 1)
             for second in names[i + 1:]:
-                clash = grown & merged[second]
-                if not clash.is_empty():
-                    box = clash.bbox()
+                clash = (merged[first] & merged[second]).bbox()
+                near = merged[first].separation_check(merged[second], space)
+                if not near.is_empty():
+                    clash = near.bbox()
+                if not clash.empty():
                     errors.append(f"{sheet.name}: {first} and {second} on {layer} near "
-                                  f"({box.center().x / 1000:.3f}, {box.center().y / 1000:.3f})")
+                                  f"({clash.center().x / 1000:.3f}, {clash.center().y / 1000:.3f})")
+    return errors
+
+
+def layer_errors(sheet):
+    """Shapes of one layer closer than its space anywhere in the cell, instances included."""
+    errors = []
+    layout = sheet.layout
+    for layer, space in LAYER_SPACE.items():
+        region = db.Region(sheet.cell.begin_shapes_rec(layout.layer(*layer))).merged()
+        for pair in region.space_check(nm(space)).each():
+            box = pair.bbox()
+            errors.append(f"{sheet.name}: {layer} closer than {space} um near "
+                          f"({box.center().x / 1000:.3f}, {box.center().y / 1000:.3f})")
     return errors
 
 
 BLOCKS = {"outbuf": OUTBUF, "chain": CHAIN, "conveyor": CONVEYOR, "trim": TRIM}
 
 # READ PATH
-# Blocks from the bottom up. Each shares its lower rail with the block below, and
-# is turned over where that rail asks for it or where "turn" says so.
-STACK = [("outbuf", True), ("trim", False), ("conveyor", None), ("chain", None)]
+# Blocks from the bottom up, each sharing its lower rail with the block below; "turn" puts a
+# block upside down.
+STACK = [("outbuf", True), ("conveyor", False), ("trim", True), ("chain", False)]
 READPATH_PORTS = {"cbl": "top", "cblb": "top", "sense": "top", "trim0": "top", "trim1": "top",
                   "trim2": "top", "trim3": "top", "dl": "bottom"}
-RING = 0.36         # ptap ring active width
-RING_GAP = 0.64     # cell side to the ring's active
 
 
 def draw_readpath(layout, blocks):
     sheet = Sheet(layout, "readpath")
     width = blocks["outbuf"].width
-    y, rail, joints = 0.0, "vss", {}
+    y, rail, joints, rails = 0.0, "vss", {}, [(0.0, "vss")]
     for name, turn in STACK:
         block = blocks[name]
-        bottom, top = ("vss", block.top_rail)
-        if turn is None:
-            turn = bottom != rail
-        if turn:
-            bottom, top = top, bottom
+        bottom, top = (block.top_rail, "vss") if turn else ("vss", block.top_rail)
         if bottom != rail:
             raise ValueError(f"readpath: {name} cannot sit on the {rail} rail")
         place = db.Trans(db.Trans.M0, 0, nm(y + block.height)) if turn else db.Trans(0, nm(y))
         sheet.cell.insert(db.CellInstArray(block.sheet.cell.cell_index(), place))
         for net, (x, low, high) in block.ports.items():
-            ends = sorted((place * db.Point(nm(x), nm(low))).y / 1000 for low in (low, high))
-            joints.setdefault(net, []).append((x, (ends[0] + ends[1]) / 2))
+            ends = sorted((place * db.Point(nm(x), nm(end))).y / 1000 for end in (low, high))
+            joints.setdefault(net, []).append((x, *ends))
         y, rail = y + block.height, top
+        rails.append((y, rail))
     height = y
 
     # PTAP RING
@@ -573,10 +737,7 @@ def draw_readpath(layout, blocks):
                            (left, low, right + RING, low + RING), (left, high, right + RING, high + RING)):
         sheet.box(METAL[1], x1, y1, x2, y2, "vss")
         sheet.box((14, 0), x1 - 0.03, y1 - 0.03, x2 + 0.03, y2 + 0.03)
-    rails = [0.0]
-    for name, turn in STACK:
-        rails.append(rails[-1] + blocks[name].height)
-    for y_rail, net in zip(rails, rail_nets(blocks)):
+    for y_rail, net in rails:
         if net == "vss":
             sheet.box(METAL[1], left, y_rail - VSS_HALF, 0, y_rail + VSS_HALF, "vss")
             sheet.box(METAL[1], width, y_rail - VSS_HALF, right + RING, y_rail + VSS_HALF, "vss")
@@ -586,32 +747,29 @@ def draw_readpath(layout, blocks):
         sheet.label(3, x, height / 2, net)
 
     # SIGNAL LINES
+    # Metal4 bridges the gaps between the blocks' Metal3 lines of a net, and runs on to the edge
+    # for a port of the read path.
     for net, places in joints.items():
         if net in ("vdd", "vss"):
             continue
         x = COLUMN[net]
-        if any(abs(x_joint - x) > 0.001 for x_joint, _ in places):
+        if any(abs(x_joint - x) > 0.001 for x_joint, _, _ in places):
             raise ValueError(f"readpath: a block carries {net} off its column {x}")
-        ys = [y_joint for _, y_joint in places]
+        spans = sorted((bottom + 0.15, top - 0.15) for _, bottom, top in places)
         side = READPATH_PORTS.get(net)
-        top_end = high + RING if side == "top" else max(ys) + 0.15
-        bottom_end = low if side == "bottom" else min(ys) - 0.15
-        sheet.box(METAL[4], x - WIRE / 2, bottom_end, x + WIRE / 2, top_end, net)
-        for y_joint in ys:
-            sheet.via(3, x, y_joint, net)
+        if side == "top":
+            spans.append((high + RING, high + RING))
+        if side == "bottom":
+            spans.insert(0, (low, low))
+        for (first, upper), (lower, last) in zip(spans, spans[1:]):
+            start, end = sorted((upper, lower))
+            sheet.box(METAL[4], x - WIRE / 2, start - 0.15, x + WIRE / 2, end + 0.15, net)
+            for y, inner in ((upper, first < upper), (lower, lower < last)):
+                if inner:
+                    sheet.via(3, x, y, net)
         if side:
-            sheet.label(4, x, top_end - 0.1 if side == "top" else bottom_end + 0.1, net)
+            sheet.label(4, x, high + RING - 0.1 if side == "top" else low + 0.1, net)
     return sheet, (right + RING - left) * (high + RING - low)
-
-
-def rail_nets(blocks):
-    """The rail net at each block joint, from the bottom of the stack up."""
-    nets, rail = ["vss"], "vss"
-    for name, turn in STACK:
-        block = blocks[name]
-        rail = block.top_rail if rail == "vss" else "vss"
-        nets.append(rail)
-    return nets
 
 
 def render(gds, png, width=480, height=1280):
@@ -628,32 +786,40 @@ def render(gds, png, width=480, height=1280):
 def main():
     layout = db.Layout()
     layout.dbu = 0.001
-    if sys.argv[1:2] == ["plan"]:
-        for name in sys.argv[2:]:
-            plan(Block(layout, name, BLOCKS[name]))
-        return
-    blocks = {name: Block(layout, name, table) for name, table in BLOCKS.items()}
-    width = max(block.natural for block in blocks.values())
     folder = ROOT / "build" / "gds"
+    try:
+        blocks = {name: Block(layout, name, table) for name, table in BLOCKS.items()}
+        sheets = [block.draw() for block in blocks.values()]
+        top, area = draw_readpath(layout, blocks)
+        sheets.append(top)
+        errors = [error for sheet in sheets for error in spacing_errors(sheet) + layer_errors(sheet)]
+        if errors:
+            raise ValueError("\n".join(errors))
+    except ValueError as error:
+        # Nothing stale may stay behind for the checks that follow.
+        for name in [*BLOCKS, "readpath"]:
+            (folder / f"{name}.gds").unlink(missing_ok=True)
+        sys.exit(str(error))
+
+    # WRITE
+    # Every cell goes to a scratch folder first and moves in only once all are written.
     folder.mkdir(parents=True, exist_ok=True)
-    errors = []
-    sheets = []
+    scratch = Path(tempfile.mkdtemp(prefix="gds-", dir=folder.parent))
+    try:
+        for sheet in sheets:
+            options = db.SaveLayoutOptions()
+            options.select_cell(sheet.cell.cell_index())
+            layout.write(str(scratch / f"{sheet.name}.gds"), options)
+        for sheet in sheets:
+            os.replace(scratch / f"{sheet.name}.gds", folder / f"{sheet.name}.gds")
+    finally:
+        shutil.rmtree(scratch, True)
     for block in blocks.values():
-        block.width = width
-        sheets.append(block.draw())
         print(f"{block.name}: {block.width:.2f} x {block.height:.2f} um")
-    top, area = draw_readpath(layout, blocks)
-    sheets.append(top)
-    print(f"readpath: {area:.1f} um2")
-    for sheet in sheets:
-        errors += spacing_errors(sheet)
-        options = db.SaveLayoutOptions()
-        options.select_cell(sheet.cell.cell_index())
-        layout.write(str(folder / f"{sheet.name}.gds"), options)
-    if errors:
-        sys.exit("\n".join(errors))
+    print(f"readpath: {GROUP:.2f} x {area / GROUP:.2f} um, {area:.1f} um2")
     if sys.argv[1:2] == ["--png"]:
         render(folder / "readpath.gds", sys.argv[2])
+
 
 if __name__ == "__main__":
     main()
