@@ -455,6 +455,43 @@ Main job in a new folder
   through with 0 bit errors, code 0 on all four read paths and
   search_mismatches 0, in 589 CPU-s.
 
+Read path at the group's width
+------------------------------
+
+- Dummy fingers that closed the N1 and N2 diffusions were first drawn with
+  their outer strip tied to the inner one (source and drain on A, gate on
+  vss). netgen drops only a dummy whose every terminal is on one net, so LVS
+  failed. The dummies are now off devices (drain on A or B, gate and source
+  on vss), and the conveyor's schematic lists them as xdna and xdnb.
+- A PMOS row with no source and drain track put its pSD onto the ntap of the
+  vdd rail, which made a parasitic pnp in LVS and broke pSD.e and Cnt.g1 in
+  DRC. An empty outer channel now keeps 0.55 um.
+- A contact pad on a gate shared by an NMOS and a PMOS finger needs
+  0.09 um2 of Metal1 (M1.d). The first pad grew vertically into the via of
+  the next track, and it now grows along its own track.
+- The first spacing check of the drawing script grew every net's shapes and
+  looked for overlaps, which flagged diagonal spaces that the PDK's deck
+  accepts. It now measures the Euclidean separation.
+- Gate contact places were compared with a rounded value by equality and
+  never matched, so the fallback put a contact beside a strap. They are
+  compared within 1 nm now.
+- A deliberate break in a placement table left no GDS in build/gds, and a
+  second ``make layout`` ran the script again (``.DELETE_ON_ERROR`` and the
+  script's own scratch folder).
+- With twice the length on the build-up inverters the redrawn read path no
+  longer missed 3.0 ns at ss, so the planted chain fault now types them at
+  four times their length (0.88 um). Ten times their length (2.2 um) left the
+  latch undecided inside the sense pulse, so the testbench measured nothing.
+
+Access under mismatch
+---------------------
+
+- sae was first timed with the rule of dl's edges, which gave 2.67 ns from
+  sense to sae at ss instead of 1.04 ns. It is now timed on its own rising
+  edge in both reads.
+- ``signoff sim --samples 1`` is refused, so a quick trial of the testbench
+  takes two samples.
+
 Access at the slow corner
 -------------------------
 
