@@ -483,6 +483,16 @@ Read path at the group's width
   four times their length (0.88 um). Ten times their length (2.2 um) left the
   latch undecided inside the sense pulse, so the testbench measured nothing.
 
+- Hold devices of A and B at half their width (6 um) and the output
+  buffer's input NMOS at 2.5 um in place of 1.5 um, on the first redrawn
+  read path: readpath_access at ss went from 2.449 ns to 2.359 ns, but
+  ab_margin at ff fell to 0.082 V against its 0.1 V row (access testbench,
+  exact loads), because the bitline step at column select again lifts A and
+  B. Dropped. The input NMOS alone gave 2.415 ns on the read path alone but
+  only 2.473 ns against 2.477 ns in the access testbench, whose worst read
+  (dl falling) waits on the output latch's second stage, so it was not
+  taken either.
+
 Access under mismatch
 ---------------------
 
