@@ -165,56 +165,54 @@ OUTBUF = {
 }
 
 # TRIM
-# Each unit's switch sits beside its long device, so the node between them stays inside one
-# channel. The A and B units of a bit are side by side, A left of the middle and B right of it,
-# bit 0 next to the conveyor.
-UNIT_W, UNIT_L = 0.15, 0.75     # long device of a unit
-SWITCH_W, SWITCH_L = 0.15, 0.13
+# Units 4 to 7 in the lower row and 1 to 3 in the upper, each row one diffusion with A's units left
+# of the middle and B's mirrored right of it. A unit is a switch and a reset finger around its own
+# inner strip, and neighbouring switches share their A or B strip. The enable slices sit above,
+# bit 0 nearest the middle, and the code bit inverters above them.
+UNIT = 0.45
 
 
-def units(first, second, side):
-    """One switch, the two long devices sharing vss, and the other switch."""
-    return [(SWITCH_W, SWITCH_L, f"{side} {first}", f"en{first[0]}{bit(first)}"),
-            (UNIT_W, UNIT_L, f"{first} vss {second}", "vdd vdd"),
-            (SWITCH_W, SWITCH_L, f"{second} {side if second[0] == side else second[0]}", f"en{second[0]}{bit(second)}")]
+def slices(side):
+    """Per bit a NOR2 of the bit and the side select with its inverter, one NMOS over one PMOS stack."""
+    select = "trim3" if side == "a" else "trim3b"
+    order = (2, 1, 0) if side == "a" else (0, 1, 2)
+    turn = (lambda text: text) if side == "a" else (lambda text: " ".join(reversed(text.split())))
+    n, p = [], []
+    for bit in order:
+        enable, gates = f"en{side}{bit}", turn(f"en{side}{bit} {select} trim{bit}b")
+        n.append((0.3, 0.13, turn(f"off{side}{bit} vss {enable} vss"), gates))
+        p.append((0.3, 0.13, turn(f"off{side}{bit} vdd {enable}m {enable}"), gates))
+    return n, p
 
 
-def bit(unit):
-    return {1: 0, 2: 1, 3: 1}.get(int(unit[1:]), 2)
-
-
-LOGIC = 1.8  # enable gates, placed so that NMOS and PMOS fingers of one net line up
-
+ENABLES = " ".join(f"{kind}{side}{bit}" for kind in ("en", "off") for side in "ab" for bit in range(3))
 TRIM = {
     "ports": "a b trim0 trim1 trim2 trim3 sae vdd vss",
     "pairs": [
-        {"n": [(0.3, 0.13, "ena0 vss ena0 vss ena2 vss ena2 vss ena1 vss ena1 vss", "sae trim0b trim3 trim3 trim2b sae sae sae trim1b trim3 sae", LOGIC),
-               (0.3, 0.13, "enb1 vss enb1 vss enb2 vss enb2 vss enb0 vss enb0", "sae trim1b trim3b sae trim2b trim3b sae trim0b sae trim3b", LOGIC + 6.21)],
-         "p": [(0.3, 0.13, "ena0 ena0n ena0m vdd ena2m ena2n ena2", "sae trim0b trim3 trim3 trim2b sae", LOGIC),
-               (0.3, 0.13, "ena1 ena1n ena1m vdd enb1m enb1n enb1", "sae trim1b trim3 trim3b trim1b sae", LOGIC + 3.66),
-               (0.3, 0.13, "enb2 enb2n enb2m vdd enb0m enb0n enb0", "sae trim2b trim3b trim3b trim0b sae", LOGIC + 7.83)],
-         "tracks": {"n": ["ena0 ena2 ena1 enb1 enb2 enb0"],
-                    "g": ["trim3", "trim3b", "trim0b", "trim1b", "trim2b", "sae"],
-                    "p": ["ena0 ena2 ena1 enb2 enb0", "enb1"]}},
+        {"top": "nmos",
+         "n": [(UNIT, 0.13, "vss a4 a a5 vss a6 a a7 vss b7 b b6 vss b5 b b4 vss",
+                "offa2 ena2 ena2 offa2 offa2 ena2 ena2 offa2 offb2 enb2 enb2 offb2 offb2 enb2 enb2 offb2")],
+         "p": [(UNIT, 0.13, "a a1 vss a2 a a3 vss b3 b b2 vss b1 b",
+                "ena0 offa0 offa1 ena1 ena1 offa1 offb1 enb1 enb1 offb1 offb0 enb0")],
+         "tracks": {"n": ["a b"], "g": ["offa0 offb0", "ena0 enb0", "offa1 offb1", "ena1 enb1", "ena2 enb2", "offa2 offb2"], "p": ["a b"]}},
+        {"n": slices("a")[0] + slices("b")[0],
+         "p": slices("a")[1] + slices("b")[1],
+         "columns": True,
+         "straps": ENABLES,
+         "through": "trim3 trim3b trim0b trim1b trim2b " + ENABLES,
+         "tracks": {"n": [], "g": ["trim3", "trim3b", " ".join(f"off{side}{bit}" for side in "ab" for bit in range(3)),
+                                   "trim0b", "trim1b", "trim2b", "", " ".join(f"en{side}{bit}" for side in "ab" for bit in range(3))], "p": []}},
         {"n": [(0.15, 0.13, "trim0b vss trim1b", "trim0 trim1", 1.5),
                (0.15, 0.13, "trim2b vss trim3b", "trim2 trim3", 13.4)],
          "p": [(0.3, 0.13, "trim0b vdd trim1b", "trim0 trim1", 1.5),
                (0.3, 0.13, "trim2b vdd trim3b", "trim2 trim3", 13.4)],
          "tracks": {"n": ["trim0b trim2b", "trim1b trim3b"], "g": ["trim0 trim2", "trim1 trim3"],
                     "p": ["trim0b trim2b", "trim1b trim3b"]}},
-        {"top": "nmos",
-         "n": units("a4", "a5", "a") + units("b5", "b4", "b"),
-         "p": units("a6", "a7", "a") + units("b7", "b6", "b"),
-         "straps": "a b",
-         "tracks": {"n": ["a4 a5 b4 b5"], "g": ["ena2 enb2", "a b", "vdd"], "p": ["a6 a7 b6 b7"]}},
-        {"top": "nmos",
-         "n": units("a2", "a3", "a") + units("b3", "b2", "b"),
-         "p": units("a1", "b1", "a"),
-         "straps": "a b",
-         "tracks": {"n": ["a2 a3 b2 b3"], "g": ["ena0 enb0", "vdd", "a b", "ena1 enb1"], "p": ["a1 b1"]}},
     ],
-    "jumpers": {"trim0b": [1.05], "trim1b": [1.5], "trim2b": [13.35], "trim3b": [14.95], "ena0": [2.46], "ena2": [4.5],
-                "ena1": [6.2], "enb1": [9.55], "enb2": [10.71], "enb0": [12.1]},
+    "jumpers": {"trim0b": [1.05], "trim1b": [1.5], "trim2b": [13.35], "trim3b": [14.95],
+                "offa2": [2.06], "ena2": [3.08], "offa1": [4.19], "ena1": [5.21], "offa0": [6.32], "ena0": [7.85],
+                "enb0": [8.45], "offb0": [9.98], "enb1": [11.09], "offb1": [12.11], "enb2": [13.22], "offb2": [14.24]},
+    "stubs": {"sae": 0.5},
 }
 
 def nm(value):
@@ -518,7 +516,8 @@ class Block:
                 sheet.box(POLY, min(x, x_line) - 0.15, y_track - 0.15, max(x, x_line) + 0.15, y_track + 0.15, net)
                 sheet.square(CONT, x, y_track, 0.16)
                 # Metal1 area (M1.d): the pad grows along the track, away from the nearest strap.
-                nearest = min(straps, key=lambda strap: abs(strap[0] - x), default=(x - 1, 0, 0))[0]
+                beside = [strap for strap in straps if strap[1] < y_track + 0.3 and strap[2] > y_track - 0.3]
+                nearest = min(beside, key=lambda strap: abs(strap[0] - x), default=(x - 1, 0, 0))[0]
                 grow = 0.11 if x >= nearest else -0.11
                 sheet.box(METAL[1], min(x - 0.105, x - 0.105 + grow), y_track - 0.145, max(x + 0.105, x + 0.105 + grow), y_track + 0.145, net)
                 entry = tracks.setdefault((index, "g", net), [self.global_y(index, y_track), []])
@@ -658,9 +657,15 @@ class Block:
                         low, high = start, start + 0.75
                         break
                 else:
-                    raise ValueError(f"{self.name}: no room to lengthen the track of {net} at y = {y:.3f}")
+                    raise ValueError(f"{self.name}: no room to lengthen the track of {net} at y = {y:.3f} {low:.3f} {high:.3f} {others}")
                 spans[(net, y)] = [low, high]
             sheet.box(METAL[2], low, y - WIRE / 2, high, y + WIRE / 2, net)
+        for net, y in self.table.get("stubs", {}).items():
+            # A port that no device of the block uses still needs a drawn shape for its label.
+            x = COLUMN[net]
+            sheet.box(METAL[3], x - WIRE / 2, y, x + WIRE / 2, y + 1.0, net)
+            sheet.label(3, x, y + 0.5, net)
+            self.ports[net] = (x, y, y + 1.0)
         missing = [net for net in ports if net not in self.ports]
         if missing:
             raise ValueError(f"{self.name}: no jumper carries the ports {missing}")
@@ -704,7 +709,7 @@ BLOCKS = {"outbuf": OUTBUF, "chain": CHAIN, "conveyor": CONVEYOR, "trim": TRIM}
 # READ PATH
 # Blocks from the bottom up, each sharing its lower rail with the block below; "turn" puts a
 # block upside down.
-STACK = [("outbuf", True), ("conveyor", False), ("trim", True), ("chain", False)]
+STACK = [("outbuf", True), ("conveyor", False), ("trim", False), ("chain", False)]
 READPATH_PORTS = {"cbl": "top", "cblb": "top", "sense": "top", "trim0": "top", "trim1": "top",
                   "trim2": "top", "trim3": "top", "dl": "bottom"}
 
