@@ -127,7 +127,7 @@ CHAIN = {
          "columns": True,
          "straps": "h1 d1 u1 d2 eq sn sae",
          "through": "sense h1 d1 u1 d2 sn",
-         "tracks": {"n": [], "g": ["eq sn", "sense", "h1 u1", "d1 d2", "sae"], "p": []}},
+         "tracks": {"n": [], "g": ["eq u1 sn", "sense", "h1 sae", "d1 d2"], "p": []}},
     ],
     "jumpers": {},
 }
