@@ -65,14 +65,13 @@ COLUMN = {"a": MIDDLE - 0.88, "b": MIDDLE + 0.88, "sae": MIDDLE, "eq": 1.3, "cbl
 # PLACEMENT
 # A stack is (finger width, length, strip nets, gate nets[, x]), and a row without any x is
 # centred. Tracks list the nets on each Metal2 track, from the row outward in the source and drain
-# channels (n, p) and from the upper row down in the gate channel (g). A vss entry with no
-# devices on it is a shield, drawn from the vss strap to "shield" um.
+# channels (n, p) and from the upper row down in the gate channel (g).
 
 # CONVEYOR
 # P1 and P2 are four one-finger islands in the order A B B A, over N1 and N2 in A B B A and
 # B A A B, each of those diffusions closed by an off dummy finger at both ends. A and B leave
-# every strip on a Metal1 strap into the gate channel, where one track each carries them, A
-# left of the middle and B right of it.
+# every strip on a Metal1 strap into the gate channel, where one track each carries them with
+# eqb's track between the two.
 HOLD = " ".join(["eq"] * 6)
 CONVEYOR = {
     "ports": "cbl cblb a b sae eq vdd vss",
@@ -127,6 +126,7 @@ CHAIN = {
          "columns": True,
          "straps": "h1 d1 u1 d2 eq sn sae",
          "through": "sense h1 d1 u1 d2 sn",
+         "direct": "h1 u1",
          "tracks": {"n": [], "g": ["eq u1 sn", "sense", "h1 sae", "d1 d2"], "p": []}},
     ],
     "jumpers": {},
@@ -298,18 +298,12 @@ class Sheet:
     def place(self, cell, x, y):
         self.cell.insert(db.CellInstArray(cell.cell_index(), self.trans * db.Trans(nm(x), nm(y))))
 
-    def tie_up(self, pcell, length, thick, x, y):
-        """A ptap1 or ntap1 laid along y from (x, y)."""
+    def tie(self, pcell, length, thick, x, y, upright=False):
+        """A ptap1 or ntap1 laid along x with its active centred on y, or upright along y from (x, y)."""
         cell = self.layout.create_cell(pcell, "SG13_dev", {"w": f"{thick}u", "l": f"{round(length, 3)}u"})
-        active = db.Region(cell.begin_shapes_rec(self.layout.layer(*ACTIV))).bbox()
-        self.cell.insert(db.CellInstArray(cell.cell_index(), self.trans * db.Trans(nm(x) - active.left, nm(y) - active.bottom)))
-
-    def tie(self, pcell, length, thick, x, y):
-        """A ptap1 or ntap1 laid along x, its active centred on y."""
-        cell = self.layout.create_cell(pcell, "SG13_dev", {"w": f"{thick}u", "l": f"{round(length, 3)}u"})
-        turn = db.Trans(db.Trans.R90, 0, 0)
-        active = (turn * db.Region(cell.begin_shapes_rec(self.layout.layer(*ACTIV))).bbox())
-        move = db.Trans(nm(x) - active.left, nm(y) - active.center().y)
+        turn = db.Trans() if upright else db.Trans(db.Trans.R90, 0, 0)
+        active = turn * db.Region(cell.begin_shapes_rec(self.layout.layer(*ACTIV))).bbox()
+        move = db.Trans(nm(x) - active.left, nm(y) - (active.bottom if upright else active.center().y))
         self.cell.insert(db.CellInstArray(cell.cell_index(), self.trans * move * turn))
 
 
@@ -332,6 +326,7 @@ class Pair:
                        for channel, lines in table["tracks"].items()}
         self.straps = set(table.get("straps", "").split())
         self.straps_gates = set(table.get("through", "").split())
+        self.direct = set(table.get("direct", "").split())
         count = {channel: len(table["tracks"].get(channel, [])) for channel in "ngp"}
         high = {kind: max(stack.height for stack in self.rows[kind]) for kind in "np"}
         self.n_bottom = VSS_HALF + max(ROW_TRACK + RAIL_TRACK + (count["n"] - 1) * PITCH, 0.35)
@@ -407,10 +402,6 @@ class Block:
                     rails[net].append(global_y)
             base += pair.height
         sheet.trans = db.Trans()
-        for index, pair in enumerate(self.pairs):
-            for channel, end in pair.table.get("shield", {}).items():
-                entry = tracks.setdefault((index, channel, "vss"), [self.global_y(index, pair.track_y(channel, "vss")), []])
-                entry[1].append(end)
         self.draw_rails(sheet, rails)
         self.draw_jumpers(sheet, tracks)
         return sheet
@@ -477,7 +468,7 @@ class Block:
                 straps.append((x, min(edge, far), max(edge, far)))
                 if partner and kind == "n":
                     sheet.box(METAL[1], min(x, partner[0]) - STUB / 2, middle - STUB / 2, max(x, partner[0]) + STUB / 2, middle + STUB / 2, net)
-                if y_track is not None and (not partner or (kind == "n") == (y_track < middle)):
+                if y_track is not None and net not in pair.direct and (not partner or (kind == "n") == (y_track < middle)):
                     entry = tracks.setdefault((index, "g", net), [self.global_y(index, y_track), []])
                     near = [other for other in entry[1] if abs(other - x) < 0.5]
                     if near:
@@ -516,6 +507,11 @@ class Block:
                 x = clear(x_line, y_track - 0.15, y_track + 0.15)
                 sheet.box(POLY, min(x, x_line) - 0.15, y_track - 0.15, max(x, x_line) + 0.15, y_track + 0.15, net)
                 sheet.square(CONT, x, y_track, 0.16)
+                if net in pair.direct:
+                    # The net's own strap crosses the track, so Metal1 reaches it there in place of a track.
+                    x_strap = min((x_other for _, x_other, _ in ends[net]), key=lambda x_other: abs(x_other - x))
+                    sheet.box(METAL[1], min(x, x_strap) - 0.105, y_track - 0.145, max(x, x_strap) + 0.105, y_track + 0.145, net)
+                    continue
                 # Metal1 area (M1.d): the pad grows along the track, away from the nearest strap.
                 beside = [strap for strap in straps if strap[1] < y_track + 0.3 and strap[2] > y_track - 0.3]
                 nearest = min(beside, key=lambda strap: abs(strap[0] - x), default=(x - 1, 0, 0))[0]
@@ -658,7 +654,7 @@ class Block:
                         low, high = start, start + 0.75
                         break
                 else:
-                    raise ValueError(f"{self.name}: no room to lengthen the track of {net} at y = {y:.3f} {low:.3f} {high:.3f} {others}")
+                    raise ValueError(f"{self.name}: no room to lengthen the track of {net} at y = {y:.3f}")
                 spans[(net, y)] = [low, high]
             sheet.box(METAL[2], low, y - WIRE / 2, high, y + WIRE / 2, net)
         for net, y in self.table.get("stubs", {}).items():
@@ -736,7 +732,7 @@ def draw_readpath(layout, blocks):
     # PTAP RING
     left, right, low, high = -RING_GAP - RING, width + RING_GAP, -RING_GAP - RING, height + 1.1
     for x in (left, right):
-        sheet.tie_up("ptap1", high + RING - low, RING, x, low)
+        sheet.tie("ptap1", high + RING - low, RING, x, low, upright=True)
     for y_ring in (low, high):
         sheet.tie("ptap1", right - left - RING - 0.5, RING, left + RING + 0.25, y_ring + RING / 2)
     for x1, y1, x2, y2 in ((left, low, left + RING, high + RING), (right, low, right + RING, high + RING),
