@@ -153,7 +153,7 @@ OUTBUF = {
                (1.0, 0.13, "vdd dq", "qb", 11.03)],
          "straps": "d2 d1 an q qb bn dq",
          "through": "d1 q a an qb b bn",
-         "tracks": {"n": [], "g": ["q", "an", "d2", "bn", "qb", "a b d1"], "p": []}},
+         "tracks": {"n": [], "g": ["q", "a b d1", "qb", "d2", "an bn"], "p": []}},
         {"n": [(5.0, 0.13, " ".join(["vss dl"] * 4 + ["vss"]), " ".join(["d3"] * 8), MIDDLE - 2.19),
                (4.5, 0.13, "vss d3 vss", "d2 d2", 12.68)],
          "p": [(5.0, 0.13, " ".join(["vdd dl"] * 8 + ["vdd"]), " ".join(["d3"] * 16), MIDDLE - 4.23),
