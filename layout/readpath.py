@@ -26,9 +26,8 @@ ACTIV, POLY, CONT, NWELL = (1, 0), (5, 0), (6, 0), (31, 0)
 METAL = {1: (8, 0), 2: (10, 0), 3: (30, 0), 4: (50, 0)}
 VIA = {1: (19, 0), 2: (29, 0), 3: (49, 0)}
 TEXT = {1: (8, 25), 2: (10, 25), 3: (30, 25), 4: (50, 25)}
-SPACE = {POLY: 0.18, METAL[1]: 0.18, METAL[2]: 0.21, METAL[3]: 0.21, METAL[4]: 0.21}
-LAYER_SPACE = {ACTIV: 0.21, POLY: 0.18, CONT: 0.18, **{METAL[level]: SPACE[METAL[level]] for level in METAL},
-               **{VIA[level]: 0.22 for level in VIA}}
+SPACE = {ACTIV: 0.21, POLY: 0.18, CONT: 0.18, METAL[1]: 0.18, METAL[2]: 0.21, METAL[3]: 0.21, METAL[4]: 0.21,
+         **{VIA[level]: 0.22 for level in VIA}}
 
 # GRID (um)
 GAP = 0.30          # between active islands of a row
@@ -87,7 +86,7 @@ CONVEYOR = {
                (1.2, 0.13, "vdd saeb", "sae", 13.81)],
          "straps": "a b eqb saeb",
          "through": "eq sae",
-         "tracks": {"n": [], "g": ["eqb", "sae", "saeb", "eq", "a b"], "p": []}},
+         "tracks": {"n": [], "g": ["eqb sae", "saeb", "eq", "a b"], "p": []}},
         {"n": [(1.0, 0.13, "cbl cblb", "eq", 1.2),
                (0.5, 0.3, "vss a tail b tail a vss", "vss b a a b vss", 2.81),
                (2.0, 0.13, "vss tail vss", "sae sae"),
@@ -425,6 +424,11 @@ class Block:
             sheet.tie("ptap1", width - 0.6, 0.36, 0.3, pair.height)
             sheet.box(METAL[1], 0, pair.height - VSS_HALF, width, pair.height + VSS_HALF, "vss")
 
+        def contact(x, x_poly, y, net):
+            """A gate contact at (x, y) on a poly bar that reaches back to x_poly."""
+            sheet.box(POLY, min(x, x_poly) - 0.15, y - 0.15, max(x, x_poly) + 0.15, y + 0.15, net)
+            sheet.square(CONT, x, y, 0.16)
+
         def drop(channel, net, x, y):
             y_track = pair.track_y(channel, net)
             if y_track is None:
@@ -505,8 +509,7 @@ class Block:
                 sheet.box(POLY, match[0] - length / 2, middle - length / 2, match[0] + length / 2, pair.p_bottom, net)
                 sheet.box(POLY, min(x_n, match[0]) - length / 2, middle - length / 2, max(x_n, match[0]) + length / 2, middle + length / 2, net)
                 x = clear(x_line, y_track - 0.15, y_track + 0.15)
-                sheet.box(POLY, min(x, x_line) - 0.15, y_track - 0.15, max(x, x_line) + 0.15, y_track + 0.15, net)
-                sheet.square(CONT, x, y_track, 0.16)
+                contact(x, x_line, y_track, net)
                 if net in pair.direct:
                     # The net's own strap crosses the track, so Metal1 reaches it there in place of a track.
                     x_strap = min((x_other for _, x_other, _ in ends[net]), key=lambda x_other: abs(x_other - x))
@@ -573,9 +576,7 @@ class Block:
                         finger_index = run[0][0]
                         side = finger_index if stack.strips[finger_index] == rail else finger_index + 1
                         x_strip = x0 + stack.metal[side].center().x / 1000
-                        x = xs[0]
-                        sheet.box(POLY, min(x, x_strip) - 0.15, y_head - 0.15, max(x, x_strip) + 0.15, y_head + 0.15, net)
-                        sheet.square(CONT, x_strip, y_head, 0.16)
+                        contact(x_strip, xs[0], y_head, net)
                         sheet.box(METAL[1], x_strip - STUB / 2, edge_gate - sign * 0.1, x_strip + STUB / 2, y_head + sign * 0.13, net)
                         continue
                     y_gate = pair.track_y("g", net)
@@ -592,8 +593,7 @@ class Block:
                     if not chosen:
                         chosen = [clear(xs[0], *span)]
                     for x in chosen:
-                        sheet.box(POLY, min(x, xs[0]) - 0.15, y_head - 0.15, max(x, xs[0]) + 0.15, y_head + 0.15, net)
-                        sheet.square(CONT, x, y_head, 0.16)
+                        contact(x, xs[0], y_head, net)
                         sheet.box(METAL[1], x - STUB / 2, y_head - 0.13, x + STUB / 2, y_head + 0.13, net)
                         drop("g", net, x, y_head)
 
@@ -692,7 +692,7 @@ def layer_errors(sheet):
     """Shapes of one layer closer than its space anywhere in the cell, instances included."""
     errors = []
     layout = sheet.layout
-    for layer, space in LAYER_SPACE.items():
+    for layer, space in SPACE.items():
         region = db.Region(sheet.cell.begin_shapes_rec(layout.layer(*layer))).merged()
         for pair in region.space_check(nm(space)).each():
             box = pair.bbox()
