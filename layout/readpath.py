@@ -133,6 +133,8 @@ CHAIN = {
 
 # OUTBUF
 # The input inverters sit in the middle under A and B, the latch and the first stages beside them.
+# The third stage sits beside the data line driver, which keeps the upper pair low and the input
+# inverters' channel near the conveyor.
 OUTBUF = {
     "ports": "a b dl vdd vss",
     "pairs": [
