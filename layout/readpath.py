@@ -436,16 +436,17 @@ class Block:
             if y_track is None:
                 raise ValueError(f"{self.name} pair {index}: {net} has no track in channel {channel}")
             sheet.box(METAL[1], x - STUB / 2, y, x + STUB / 2, y_track, net)
-            key = (index, channel, net)
-            xs = tracks.setdefault(key, [self.global_y(index, y_track), []])[1]
-            near = [other for other in xs if abs(other - x) < CUT + 0.22]
+            cut(channel, net, x, y_track, CUT + 0.22, "v" if any(abs(strap - x) < 0.5 for strap, _, _ in straps) else "h")
+
+        def cut(channel, net, x, y_track, reach, way="v"):
+            """A via onto the net's track, or Metal1 over to a cut of the same net within reach."""
+            xs = tracks.setdefault((index, channel, net), [self.global_y(index, y_track), []])[1]
+            near = [other for other in xs if abs(other - x) < reach]
             if near:
-                # A P and an N finger of one net land side by side: share the cut.
                 sheet.box(METAL[1], min(x, near[0]) - STUB / 2, y_track - 0.105, max(x, near[0]) + STUB / 2, y_track + 0.105, net)
-                return
-            beside_strap = any(abs(strap - x) < 0.5 for strap, _, _ in straps)
-            sheet.via(1, x, y_track, net, "v" if beside_strap else "h", "h")
-            xs.append(x)
+            else:
+                sheet.via(1, x, y_track, net, way, "h")
+                xs.append(x)
 
         # STRAPS
         # A strap net leaves its strips straight into the gate channel: an NMOS and a PMOS strip
@@ -475,14 +476,7 @@ class Block:
                 if partner and kind == "n":
                     sheet.box(METAL[1], min(x, partner[0]) - STUB / 2, middle - STUB / 2, max(x, partner[0]) + STUB / 2, middle + STUB / 2, net)
                 if y_track is not None and net not in pair.direct and (not partner or (kind == "n") == (y_track < middle)):
-                    entry = tracks.setdefault((index, "g", net), [self.global_y(index, y_track), []])
-                    near = [other for other in entry[1] if abs(other - x) < 0.5]
-                    if near:
-                        # Two straps of one net side by side share the cut.
-                        sheet.box(METAL[1], min(x, near[0]) - 0.105, y_track - 0.145, max(x, near[0]) + 0.105, y_track + 0.145, net)
-                    else:
-                        sheet.via(1, x, y_track, net, "v", "h")
-                        entry[1].append(x)
+                    cut("g", net, x, y_track, 0.5)
 
         def clear(x, low, high):
             """The nearest x to a gate contact's own with no strap beside its stub, which runs from low to high."""
@@ -522,10 +516,7 @@ class Block:
                 nearest = min(beside, key=lambda strap: abs(strap[0] - x), default=(x - 1, 0, 0))[0]
                 grow = 0.11 if x >= nearest else -0.11
                 sheet.box(METAL[1], min(x - 0.105, x - 0.105 + grow), y_track - 0.145, max(x + 0.105, x + 0.105 + grow), y_track + 0.145, net)
-                entry = tracks.setdefault((index, "g", net), [self.global_y(index, y_track), []])
-                if not any(abs(other - x) < 0.01 for other in entry[1]):
-                    sheet.via(1, x, y_track, net, "v", "h")
-                    entry[1].append(x)
+                cut("g", net, x, y_track, 0.01)
 
         for kind, rail in (("n", "vss"), ("p", pair.top_rail)):
             for stack in pair.rows[kind]:
