@@ -171,7 +171,7 @@ OUTBUF = {
 # of the middle and B's mirrored right of it. A unit is a switch and a reset finger around its own
 # inner strip, and neighbouring switches share their A or B strip. The enable slices sit above,
 # bit 0 nearest the middle, and the code bit inverters above them.
-UNIT = 0.45
+UNIT = 0.42
 
 
 def slices(side):
