@@ -26,9 +26,8 @@ ACTIV, POLY, CONT, NWELL = (1, 0), (5, 0), (6, 0), (31, 0)
 METAL = {1: (8, 0), 2: (10, 0), 3: (30, 0), 4: (50, 0)}
 VIA = {1: (19, 0), 2: (29, 0), 3: (49, 0)}
 TEXT = {1: (8, 25), 2: (10, 25), 3: (30, 25), 4: (50, 25)}
-SPACE = {POLY: 0.18, METAL[1]: 0.18, METAL[2]: 0.21, METAL[3]: 0.21, METAL[4]: 0.21}
-LAYER_SPACE = {ACTIV: 0.21, POLY: 0.18, CONT: 0.18, **{METAL[level]: SPACE[METAL[level]] for level in METAL},
-               **{VIA[level]: 0.22 for level in VIA}}
+SPACE = {ACTIV: 0.21, POLY: 0.18, CONT: 0.18, METAL[1]: 0.18, METAL[2]: 0.21, METAL[3]: 0.21, METAL[4]: 0.21,
+         **{VIA[level]: 0.22 for level in VIA}}
 
 # GRID (um)
 GAP = 0.30          # between active islands of a row
@@ -65,14 +64,13 @@ COLUMN = {"a": MIDDLE - 0.88, "b": MIDDLE + 0.88, "sae": MIDDLE, "eq": 1.3, "cbl
 # PLACEMENT
 # A stack is (finger width, length, strip nets, gate nets[, x]), and a row without any x is
 # centred. Tracks list the nets on each Metal2 track, from the row outward in the source and drain
-# channels (n, p) and from the upper row down in the gate channel (g). A vss entry with no
-# devices on it is a shield, drawn from the vss strap to "shield" um.
+# channels (n, p) and from the upper row down in the gate channel (g).
 
 # CONVEYOR
 # P1 and P2 are four one-finger islands in the order A B B A, over N1 and N2 in A B B A and
 # B A A B, each of those diffusions closed by an off dummy finger at both ends. A and B leave
-# every strip on a Metal1 strap into the gate channel, where one track each carries them, A
-# left of the middle and B right of it.
+# every strip on a Metal1 strap into the gate channel, where one track each carries them with
+# eqb's track between the two.
 HOLD = " ".join(["eq"] * 6)
 CONVEYOR = {
     "ports": "cbl cblb a b sae eq vdd vss",
@@ -85,24 +83,23 @@ CONVEYOR = {
                (2.0, 0.13, "vss b vss b vss b vss", HOLD, 10.15),
                (0.6, 0.13, "vss saeb", "sae", 13.81)],
          "p": [(0.6, 0.13, "vdd eqb", "eq", 1.68),
-               (2.0, 0.13, "cbl cblb", "eqb", 2.79),
                (1.2, 0.13, "vdd saeb", "sae", 13.81)],
          "straps": "a b eqb saeb",
          "through": "eq sae",
-         "tracks": {"n": [], "g": ["eqb", "sae", "saeb", "eq", "a b"], "p": ["cbl", "cblb"]}},
+         "tracks": {"n": [], "g": ["eqb sae", "saeb", "eq", "a b"], "p": []}},
         {"n": [(1.0, 0.13, "cbl cblb", "eq", 1.2),
                (0.5, 0.3, "vss a tail b tail a vss", "vss b a a b vss", 2.81),
                (2.0, 0.13, "vss tail vss", "sae sae"),
                (0.5, 0.3, "vss b tail a tail b vss", "vss a b b a vss")],
-         "p": [(2.0, 0.13, "a cbl", "b", MIDDLE - 2.07),
+         "p": [(2.0, 0.13, "cbl cblb", "eqb", 2.81),
+               (2.0, 0.13, "a cbl", "b", MIDDLE - 2.07),
                (2.0, 0.13, "b cblb", "a"),
                (2.0, 0.13, "cblb b", "a"),
                (2.0, 0.13, "cbl a", "b")],
          "straps": "a b",
          "tracks": {"n": ["tail", "cbl", "cblb"],
-                    "g": ["a", "vss", "b", "sae eq"],
-                    "p": ["cbl", "cblb"]},
-         "shield": {"g": 13.6}},
+                    "g": ["a", "eqb", "b", "sae eq"],
+                    "p": ["cbl", "cblb"]}},
     ],
     "jumpers": {},
 }
@@ -128,13 +125,16 @@ CHAIN = {
          "columns": True,
          "straps": "h1 d1 u1 d2 eq sn sae",
          "through": "sense h1 d1 u1 d2 sn",
-         "tracks": {"n": [], "g": ["eq sn", "sense", "h1 u1", "d1 d2", "sae"], "p": []}},
+         "direct": "h1 u1",
+         "tracks": {"n": [], "g": ["eq u1 sn", "sense", "h1 sae", "d1 d2"], "p": []}},
     ],
     "jumpers": {},
 }
 
 # OUTBUF
 # The input inverters sit in the middle under A and B, the latch and the first stages beside them.
+# The third stage sits beside the data line driver, which keeps the upper pair low and the input
+# inverters' channel near the conveyor.
 OUTBUF = {
     "ports": "a b dl vdd vss",
     "pairs": [
@@ -144,77 +144,77 @@ OUTBUF = {
                (1.0, 0.13, "q xq vss", "an qb", 6.68),
                (1.0, 0.13, "vss xr qb", "q bn", 8.3),
                (1.5, 0.13, "bn vss", "b", 9.92),
-               (0.5, 0.13, "vss dq", "qb", 11.03),
-               (4.5, 0.13, "vss d3 vss", "d2 d2", 12.14)],
+               (0.5, 0.13, "vss dq", "qb", 11.03)],
          "p": [(2.0, 0.13, "d2 vdd d2", "d1 d1", 2.84),
                (1.0, 0.13, "d1 vdd", "q", 4.46),
                (0.6, 0.13, "vdd an", "a", 5.57),
                (1.0, 0.13, "q vdd q", "an qb", 6.68),
                (1.0, 0.13, "qb vdd qb", "q bn", 8.3),
                (0.6, 0.13, "bn vdd", "b", 9.92),
-               (1.0, 0.13, "vdd dq", "qb", 11.03),
-               (4.5, 0.13, "vdd d3 vdd d3 vdd", "d2 d2 d2 d2", 12.14)],
-         "straps": "d2 d1 an q qb bn dq d3",
-         "through": "d1 q a an qb b bn d2",
-         "tracks": {"n": [], "g": ["q", "an", "d2", "bn", "qb", "a b d1 d3"], "p": []}},
-        {"n": [(5.0, 0.13, " ".join(["vss dl"] * 4 + ["vss"]), " ".join(["d3"] * 8))],
-         "p": [(5.0, 0.13, " ".join(["vdd dl"] * 8 + ["vdd"]), " ".join(["d3"] * 16))],
-         "tracks": {"n": ["dl"], "g": ["d3"], "p": ["dl"]}},
+               (1.0, 0.13, "vdd dq", "qb", 11.03)],
+         "straps": "d2 d1 an q qb bn dq",
+         "through": "d1 q a an qb b bn",
+         "tracks": {"n": [], "g": ["q", "a b d1", "qb", "d2", "an bn"], "p": []}},
+        {"n": [(5.0, 0.13, " ".join(["vss dl"] * 4 + ["vss"]), " ".join(["d3"] * 8), MIDDLE - 2.19),
+               (4.5, 0.13, "vss d3 vss", "d2 d2", 12.68)],
+         "p": [(5.0, 0.13, " ".join(["vdd dl"] * 8 + ["vdd"]), " ".join(["d3"] * 16), MIDDLE - 4.23),
+               (4.5, 0.13, "vdd d3 vdd d3 vdd", "d2 d2 d2 d2", 12.68)],
+         "straps": "d3",
+         "through": "d2",
+         "tracks": {"n": ["dl"], "g": ["d3", "d2"], "p": ["dl"]}},
     ],
-    "jumpers": {"d3": [12.8], "dl": [MIDDLE - 2.0, MIDDLE, MIDDLE + 2.0]},
+    "jumpers": {"dl": [MIDDLE - 2.0, MIDDLE, MIDDLE + 2.0]},
 }
 
 # TRIM
-# Each unit's switch sits beside its long device, so the node between them stays inside one
-# channel. The A and B units of a bit are side by side, A left of the middle and B right of it,
-# bit 0 next to the conveyor.
-UNIT_W, UNIT_L = 0.15, 0.75     # long device of a unit
-SWITCH_W, SWITCH_L = 0.15, 0.13
+# Units 4 to 7 in the lower row and 1 to 3 in the upper, each row one diffusion with A's units left
+# of the middle and B's mirrored right of it. A unit is a switch and a reset finger around its own
+# inner strip, and neighbouring switches share their A or B strip. The enable slices sit above,
+# bit 0 nearest the middle, and the code bit inverters above them.
+UNIT = 0.42
 
 
-def units(first, second, side):
-    """One switch, the two long devices sharing vss, and the other switch."""
-    return [(SWITCH_W, SWITCH_L, f"{side} {first}", f"en{first[0]}{bit(first)}"),
-            (UNIT_W, UNIT_L, f"{first} vss {second}", "vdd vdd"),
-            (SWITCH_W, SWITCH_L, f"{second} {side if second[0] == side else second[0]}", f"en{second[0]}{bit(second)}")]
+def slices(side):
+    """Per bit a NOR2 of the bit and the side select with its inverter, one NMOS over one PMOS stack."""
+    select = "trim3" if side == "a" else "trim3b"
+    order = (2, 1, 0) if side == "a" else (0, 1, 2)
+    turn = (lambda text: text) if side == "a" else (lambda text: " ".join(reversed(text.split())))
+    n, p = [], []
+    for bit in order:
+        enable, gates = f"en{side}{bit}", turn(f"en{side}{bit} {select} trim{bit}b")
+        n.append((0.3, 0.13, turn(f"off{side}{bit} vss {enable} vss"), gates))
+        p.append((0.3, 0.13, turn(f"off{side}{bit} vdd {enable}m {enable}"), gates))
+    return n, p
 
 
-def bit(unit):
-    return {1: 0, 2: 1, 3: 1}.get(int(unit[1:]), 2)
-
-
-LOGIC = 1.8  # enable gates, placed so that NMOS and PMOS fingers of one net line up
-
+ENABLES = " ".join(f"{kind}{side}{bit}" for kind in ("en", "off") for side in "ab" for bit in range(3))
 TRIM = {
     "ports": "a b trim0 trim1 trim2 trim3 sae vdd vss",
     "pairs": [
-        {"n": [(0.3, 0.13, "ena0 vss ena0 vss ena2 vss ena2 vss ena1 vss ena1 vss", "sae trim0b trim3 trim3 trim2b sae sae sae trim1b trim3 sae", LOGIC),
-               (0.3, 0.13, "enb1 vss enb1 vss enb2 vss enb2 vss enb0 vss enb0", "sae trim1b trim3b sae trim2b trim3b sae trim0b sae trim3b", LOGIC + 6.21)],
-         "p": [(0.3, 0.13, "ena0 ena0n ena0m vdd ena2m ena2n ena2", "sae trim0b trim3 trim3 trim2b sae", LOGIC),
-               (0.3, 0.13, "ena1 ena1n ena1m vdd enb1m enb1n enb1", "sae trim1b trim3 trim3b trim1b sae", LOGIC + 3.66),
-               (0.3, 0.13, "enb2 enb2n enb2m vdd enb0m enb0n enb0", "sae trim2b trim3b trim3b trim0b sae", LOGIC + 7.83)],
-         "tracks": {"n": ["ena0 ena2 ena1 enb1 enb2 enb0"],
-                    "g": ["trim3", "trim3b", "trim0b", "trim1b", "trim2b", "sae"],
-                    "p": ["ena0 ena2 ena1 enb2 enb0", "enb1"]}},
+        {"top": "nmos",
+         "n": [(UNIT, 0.13, "vss a4 a a5 vss a6 a a7 vss b7 b b6 vss b5 b b4 vss",
+                "offa2 ena2 ena2 offa2 offa2 ena2 ena2 offa2 offb2 enb2 enb2 offb2 offb2 enb2 enb2 offb2")],
+         "p": [(UNIT, 0.13, "a a1 vss a2 a a3 vss b3 b b2 vss b1 b",
+                "ena0 offa0 offa1 ena1 ena1 offa1 offb1 enb1 enb1 offb1 offb0 enb0")],
+         "tracks": {"n": ["a b"], "g": ["offa0 offb0", "ena0 enb0", "offa1 offb1", "ena1 enb1", "ena2 enb2", "offa2 offb2"], "p": ["a b"]}},
+        {"n": slices("a")[0] + slices("b")[0],
+         "p": slices("a")[1] + slices("b")[1],
+         "columns": True,
+         "straps": ENABLES,
+         "through": "trim3 trim3b trim0b trim1b trim2b " + ENABLES,
+         "tracks": {"n": [], "g": ["trim3", "trim3b", " ".join(f"off{side}{bit}" for side in "ab" for bit in range(3)),
+                                   "trim0b", "trim1b", "trim2b", "", " ".join(f"en{side}{bit}" for side in "ab" for bit in range(3))], "p": []}},
         {"n": [(0.15, 0.13, "trim0b vss trim1b", "trim0 trim1", 1.5),
                (0.15, 0.13, "trim2b vss trim3b", "trim2 trim3", 13.4)],
          "p": [(0.3, 0.13, "trim0b vdd trim1b", "trim0 trim1", 1.5),
                (0.3, 0.13, "trim2b vdd trim3b", "trim2 trim3", 13.4)],
          "tracks": {"n": ["trim0b trim2b", "trim1b trim3b"], "g": ["trim0 trim2", "trim1 trim3"],
                     "p": ["trim0b trim2b", "trim1b trim3b"]}},
-        {"top": "nmos",
-         "n": units("a4", "a5", "a") + units("b5", "b4", "b"),
-         "p": units("a6", "a7", "a") + units("b7", "b6", "b"),
-         "straps": "a b",
-         "tracks": {"n": ["a4 a5 b4 b5"], "g": ["ena2 enb2", "a b", "vdd"], "p": ["a6 a7 b6 b7"]}},
-        {"top": "nmos",
-         "n": units("a2", "a3", "a") + units("b3", "b2", "b"),
-         "p": units("a1", "b1", "a"),
-         "straps": "a b",
-         "tracks": {"n": ["a2 a3 b2 b3"], "g": ["ena0 enb0", "vdd", "a b", "ena1 enb1"], "p": ["a1 b1"]}},
     ],
-    "jumpers": {"trim0b": [1.05], "trim1b": [1.5], "trim2b": [13.35], "trim3b": [14.95], "ena0": [2.46], "ena2": [4.5],
-                "ena1": [6.2], "enb1": [9.55], "enb2": [10.71], "enb0": [12.1]},
+    "jumpers": {"trim0b": [1.05], "trim1b": [1.5], "trim2b": [13.35], "trim3b": [14.95],
+                "offa2": [2.06], "ena2": [3.08], "offa1": [4.19], "ena1": [5.21], "offa0": [6.32], "ena0": [7.85],
+                "enb0": [8.45], "offb0": [9.98], "enb1": [11.09], "offb1": [12.11], "enb2": [13.22], "offb2": [14.24]},
+    "stubs": {"sae": 0.5},
 }
 
 def nm(value):
@@ -299,18 +299,12 @@ class Sheet:
     def place(self, cell, x, y):
         self.cell.insert(db.CellInstArray(cell.cell_index(), self.trans * db.Trans(nm(x), nm(y))))
 
-    def tie_up(self, pcell, length, thick, x, y):
-        """A ptap1 or ntap1 laid along y from (x, y)."""
+    def tie(self, pcell, length, thick, x, y, upright=False):
+        """A ptap1 or ntap1 laid along x with its active centred on y, or upright along y from (x, y)."""
         cell = self.layout.create_cell(pcell, "SG13_dev", {"w": f"{thick}u", "l": f"{round(length, 3)}u"})
-        active = db.Region(cell.begin_shapes_rec(self.layout.layer(*ACTIV))).bbox()
-        self.cell.insert(db.CellInstArray(cell.cell_index(), self.trans * db.Trans(nm(x) - active.left, nm(y) - active.bottom)))
-
-    def tie(self, pcell, length, thick, x, y):
-        """A ptap1 or ntap1 laid along x, its active centred on y."""
-        cell = self.layout.create_cell(pcell, "SG13_dev", {"w": f"{thick}u", "l": f"{round(length, 3)}u"})
-        turn = db.Trans(db.Trans.R90, 0, 0)
-        active = (turn * db.Region(cell.begin_shapes_rec(self.layout.layer(*ACTIV))).bbox())
-        move = db.Trans(nm(x) - active.left, nm(y) - active.center().y)
+        turn = db.Trans() if upright else db.Trans(db.Trans.R90, 0, 0)
+        active = turn * db.Region(cell.begin_shapes_rec(self.layout.layer(*ACTIV))).bbox()
+        move = db.Trans(nm(x) - active.left, nm(y) - (active.bottom if upright else active.center().y))
         self.cell.insert(db.CellInstArray(cell.cell_index(), self.trans * move * turn))
 
 
@@ -333,6 +327,7 @@ class Pair:
                        for channel, lines in table["tracks"].items()}
         self.straps = set(table.get("straps", "").split())
         self.straps_gates = set(table.get("through", "").split())
+        self.direct = set(table.get("direct", "").split())
         count = {channel: len(table["tracks"].get(channel, [])) for channel in "ngp"}
         high = {kind: max(stack.height for stack in self.rows[kind]) for kind in "np"}
         self.n_bottom = VSS_HALF + max(ROW_TRACK + RAIL_TRACK + (count["n"] - 1) * PITCH, 0.35)
@@ -408,10 +403,6 @@ class Block:
                     rails[net].append(global_y)
             base += pair.height
         sheet.trans = db.Trans()
-        for index, pair in enumerate(self.pairs):
-            for channel, end in pair.table.get("shield", {}).items():
-                entry = tracks.setdefault((index, channel, "vss"), [self.global_y(index, pair.track_y(channel, "vss")), []])
-                entry[1].append(end)
         self.draw_rails(sheet, rails)
         self.draw_jumpers(sheet, tracks)
         return sheet
@@ -435,21 +426,27 @@ class Block:
             sheet.tie("ptap1", width - 0.6, 0.36, 0.3, pair.height)
             sheet.box(METAL[1], 0, pair.height - VSS_HALF, width, pair.height + VSS_HALF, "vss")
 
+        def contact(x, x_poly, y, net):
+            """A gate contact at (x, y) on a poly bar that reaches back to x_poly."""
+            sheet.box(POLY, min(x, x_poly) - 0.15, y - 0.15, max(x, x_poly) + 0.15, y + 0.15, net)
+            sheet.square(CONT, x, y, 0.16)
+
         def drop(channel, net, x, y):
             y_track = pair.track_y(channel, net)
             if y_track is None:
                 raise ValueError(f"{self.name} pair {index}: {net} has no track in channel {channel}")
             sheet.box(METAL[1], x - STUB / 2, y, x + STUB / 2, y_track, net)
-            key = (index, channel, net)
-            xs = tracks.setdefault(key, [self.global_y(index, y_track), []])[1]
-            near = [other for other in xs if abs(other - x) < CUT + 0.22]
+            cut(channel, net, x, y_track, CUT + 0.22, "v" if any(abs(strap - x) < 0.5 for strap, _, _ in straps) else "h")
+
+        def cut(channel, net, x, y_track, reach, way="v"):
+            """A via onto the net's track, or Metal1 over to a cut of the same net within reach."""
+            xs = tracks.setdefault((index, channel, net), [self.global_y(index, y_track), []])[1]
+            near = [other for other in xs if abs(other - x) < reach]
             if near:
-                # A P and an N finger of one net land side by side: share the cut.
                 sheet.box(METAL[1], min(x, near[0]) - STUB / 2, y_track - 0.105, max(x, near[0]) + STUB / 2, y_track + 0.105, net)
-                return
-            beside_strap = any(abs(strap - x) < 0.5 for strap, _, _ in straps)
-            sheet.via(1, x, y_track, net, "v" if beside_strap else "h", "h")
-            xs.append(x)
+            else:
+                sheet.via(1, x, y_track, net, way, "h")
+                xs.append(x)
 
         # STRAPS
         # A strap net leaves its strips straight into the gate channel: an NMOS and a PMOS strip
@@ -478,15 +475,8 @@ class Block:
                 straps.append((x, min(edge, far), max(edge, far)))
                 if partner and kind == "n":
                     sheet.box(METAL[1], min(x, partner[0]) - STUB / 2, middle - STUB / 2, max(x, partner[0]) + STUB / 2, middle + STUB / 2, net)
-                if y_track is not None and (not partner or (kind == "n") == (y_track < middle)):
-                    entry = tracks.setdefault((index, "g", net), [self.global_y(index, y_track), []])
-                    near = [other for other in entry[1] if abs(other - x) < 0.5]
-                    if near:
-                        # Two straps of one net side by side share the cut.
-                        sheet.box(METAL[1], min(x, near[0]) - 0.105, y_track - 0.145, max(x, near[0]) + 0.105, y_track + 0.145, net)
-                    else:
-                        sheet.via(1, x, y_track, net, "v", "h")
-                        entry[1].append(x)
+                if y_track is not None and net not in pair.direct and (not partner or (kind == "n") == (y_track < middle)):
+                    cut("g", net, x, y_track, 0.5)
 
         def clear(x, low, high):
             """The nearest x to a gate contact's own with no strap beside its stub, which runs from low to high."""
@@ -515,16 +505,18 @@ class Block:
                 sheet.box(POLY, match[0] - length / 2, middle - length / 2, match[0] + length / 2, pair.p_bottom, net)
                 sheet.box(POLY, min(x_n, match[0]) - length / 2, middle - length / 2, max(x_n, match[0]) + length / 2, middle + length / 2, net)
                 x = clear(x_line, y_track - 0.15, y_track + 0.15)
-                sheet.box(POLY, min(x, x_line) - 0.15, y_track - 0.15, max(x, x_line) + 0.15, y_track + 0.15, net)
-                sheet.square(CONT, x, y_track, 0.16)
+                contact(x, x_line, y_track, net)
+                if net in pair.direct:
+                    # The net's own strap crosses the track, so Metal1 reaches it there in place of a track.
+                    x_strap = min((x_other for _, x_other, _ in ends[net]), key=lambda x_other: abs(x_other - x))
+                    sheet.box(METAL[1], min(x, x_strap) - 0.105, y_track - 0.145, max(x, x_strap) + 0.105, y_track + 0.145, net)
+                    continue
                 # Metal1 area (M1.d): the pad grows along the track, away from the nearest strap.
-                nearest = min(straps, key=lambda strap: abs(strap[0] - x), default=(x - 1, 0, 0))[0]
+                beside = [strap for strap in straps if strap[1] < y_track + 0.3 and strap[2] > y_track - 0.3]
+                nearest = min(beside, key=lambda strap: abs(strap[0] - x), default=(x - 1, 0, 0))[0]
                 grow = 0.11 if x >= nearest else -0.11
                 sheet.box(METAL[1], min(x - 0.105, x - 0.105 + grow), y_track - 0.145, max(x + 0.105, x + 0.105 + grow), y_track + 0.145, net)
-                entry = tracks.setdefault((index, "g", net), [self.global_y(index, y_track), []])
-                if not any(abs(other - x) < 0.01 for other in entry[1]):
-                    sheet.via(1, x, y_track, net, "v", "h")
-                    entry[1].append(x)
+                cut("g", net, x, y_track, 0.01)
 
         for kind, rail in (("n", "vss"), ("p", pair.top_rail)):
             for stack in pair.rows[kind]:
@@ -577,9 +569,7 @@ class Block:
                         finger_index = run[0][0]
                         side = finger_index if stack.strips[finger_index] == rail else finger_index + 1
                         x_strip = x0 + stack.metal[side].center().x / 1000
-                        x = xs[0]
-                        sheet.box(POLY, min(x, x_strip) - 0.15, y_head - 0.15, max(x, x_strip) + 0.15, y_head + 0.15, net)
-                        sheet.square(CONT, x_strip, y_head, 0.16)
+                        contact(x_strip, xs[0], y_head, net)
                         sheet.box(METAL[1], x_strip - STUB / 2, edge_gate - sign * 0.1, x_strip + STUB / 2, y_head + sign * 0.13, net)
                         continue
                     y_gate = pair.track_y("g", net)
@@ -596,8 +586,7 @@ class Block:
                     if not chosen:
                         chosen = [clear(xs[0], *span)]
                     for x in chosen:
-                        sheet.box(POLY, min(x, xs[0]) - 0.15, y_head - 0.15, max(x, xs[0]) + 0.15, y_head + 0.15, net)
-                        sheet.square(CONT, x, y_head, 0.16)
+                        contact(x, xs[0], y_head, net)
                         sheet.box(METAL[1], x - STUB / 2, y_head - 0.13, x + STUB / 2, y_head + 0.13, net)
                         drop("g", net, x, y_head)
 
@@ -661,6 +650,12 @@ class Block:
                     raise ValueError(f"{self.name}: no room to lengthen the track of {net} at y = {y:.3f}")
                 spans[(net, y)] = [low, high]
             sheet.box(METAL[2], low, y - WIRE / 2, high, y + WIRE / 2, net)
+        for net, y in self.table.get("stubs", {}).items():
+            # A port that no device of the block uses still needs a drawn shape for its label.
+            x = COLUMN[net]
+            sheet.box(METAL[3], x - WIRE / 2, y, x + WIRE / 2, y + 1.0, net)
+            sheet.label(3, x, y + 0.5, net)
+            self.ports[net] = (x, y, y + 1.0)
         missing = [net for net in ports if net not in self.ports]
         if missing:
             raise ValueError(f"{self.name}: no jumper carries the ports {missing}")
@@ -690,7 +685,7 @@ def layer_errors(sheet):
     """Shapes of one layer closer than its space anywhere in the cell, instances included."""
     errors = []
     layout = sheet.layout
-    for layer, space in LAYER_SPACE.items():
+    for layer, space in SPACE.items():
         region = db.Region(sheet.cell.begin_shapes_rec(layout.layer(*layer))).merged()
         for pair in region.space_check(nm(space)).each():
             box = pair.bbox()
@@ -704,7 +699,7 @@ BLOCKS = {"outbuf": OUTBUF, "chain": CHAIN, "conveyor": CONVEYOR, "trim": TRIM}
 # READ PATH
 # Blocks from the bottom up, each sharing its lower rail with the block below; "turn" puts a
 # block upside down.
-STACK = [("outbuf", True), ("conveyor", False), ("trim", True), ("chain", False)]
+STACK = [("outbuf", True), ("conveyor", False), ("trim", False), ("chain", False)]
 READPATH_PORTS = {"cbl": "top", "cblb": "top", "sense": "top", "trim0": "top", "trim1": "top",
                   "trim2": "top", "trim3": "top", "dl": "bottom"}
 
@@ -730,7 +725,7 @@ def draw_readpath(layout, blocks):
     # PTAP RING
     left, right, low, high = -RING_GAP - RING, width + RING_GAP, -RING_GAP - RING, height + 1.1
     for x in (left, right):
-        sheet.tie_up("ptap1", high + RING - low, RING, x, low)
+        sheet.tie("ptap1", high + RING - low, RING, x, low, upright=True)
     for y_ring in (low, high):
         sheet.tie("ptap1", right - left - RING - 0.5, RING, left + RING + 0.25, y_ring + RING / 2)
     for x1, y1, x2, y2 in ((left, low, left + RING, high + RING), (right, low, right + RING, high + RING),
