@@ -26,7 +26,7 @@ xa1n sn sense xa vss sg13_lv_nmos w=0.6u l=0.13u  ; drives one inverter
 xa2n xa d2 vss vss sg13_lv_nmos w=0.6u l=0.13u  ; drives one inverter
 xa1p sn sense vdd vdd sg13_lv_pmos w=0.6u l=0.13u  ; drives one inverter
 xa2p sn d2 vdd vdd sg13_lv_pmos w=0.6u l=0.13u  ; drives one inverter
-xsn sae sn vss vss sg13_lv_nmos w=1.5u l=0.13u  ; footer, gating inverter and trim inverter
+xsn sae sn vss vss sg13_lv_nmos w=1.5u l=0.13u  ; footer and the saeb inverter
 xsp sae sn vdd vdd sg13_lv_pmos w=3u l=0.13u  ; as xsn
 
 .ends chain
