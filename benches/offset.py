@@ -13,10 +13,9 @@ from numsense.search import (UNITS, Trial, best_code, final_code, margin_gain, n
 
 ROOT = Path(__file__).resolve().parent.parent
 COLUMNS = 4
-RESOLUTION = 0.02       # bracket of a switching point, of the minimum cell current
-UNIT_GUESS = 0.06       # unit step on A expected from the design, of the minimum cell current
+STEP_GUESS = 0.06       # trim step expected from the design, of the minimum cell current
 B_TO_A = 0.82           # unit step on B against A expected from the design
-FULL_SCALE_RESOLUTION = 0.04  # coarser, since the range only needs to be known to a few percent
+RESOLUTION = 0.1        # bracket of a switching point, of the measured trim step
 MAX_READS = 12          # new reads for one switching point
 SATURATION = 0.3        # V, margins above this are not used for estimates
 A_CODES = list(range(8))                      # trim3 = 0, units on A
@@ -175,16 +174,18 @@ class Bench:
             self.session.command("resume")
         raise MeasureError(f"{what}: undecided after every time point of {STOP:g} s")
 
-    def point(self, code, column, guess, resolution=RESOLUTION):
-        """Switching point at one code and column, from the reads so far and new ones placed by the margins.
-        The margin gain of the brackets closed so far turns the margin of a single read into an estimate, so
-        a point near its first read closes in two reads."""
+    def point(self, code, column, guess, resolution=None):
+        """Switching point at one code and column, bracketed to resolution (A; a tenth of the measured step by
+        default), from the reads so far and new ones placed by the margins. The margin gain of the brackets
+        closed so far turns the margin of a single read into an estimate, so a point near its first read
+        closes in two reads."""
         code = 0 if code == 8 else code
+        resolution = resolution or RESOLUTION * self.step
         key = (code, column, resolution)
         if key not in self.points:
             known = [trial for (c, k, _), trial in self.reads.items() if (c, k) == (code, column)]
-            result = switching_point(lambda current: self.read(code, column, current), guess, resolution * self.minimum,
-                                     resolution * self.minimum, known, MAX_READS, SATURATION, self.gain())
+            result = switching_point(lambda current: self.read(code, column, current), guess, resolution,
+                                     STEP_GUESS * self.minimum, known, MAX_READS, SATURATION, self.gain())
             ends = {trial.current: trial for trial in result.trials}
             self.gains.append(margin_gain(ends[result.low], ends[result.high], SATURATION))
             self.points[key] = result.point
@@ -216,19 +217,26 @@ class Bench:
             decisions.append(self.read(next_code(first, decisions), column, current).decision)
         return final_code(first, decisions)
 
+    def scale(self):
+        """Switching points at code 0 and at full scale on each side, bracketed first to the expected step and
+        then to a tenth of the step that they give. The first brackets set the margin gain, so each second
+        bracket mostly closes in the two reads beside its regula falsi estimate."""
+        expected = STEP_GUESS * self.minimum
+        untrimmed = self.point(0, 0, 0.0, expected)
+        full_a = self.point(7, 0, untrimmed - 2 * UNITS / (1 + B_TO_A) * expected, expected)
+        full_b = self.point(15, 0, untrimmed + B_TO_A * (untrimmed - full_a), expected)
+        self.step = abs(full_b - full_a) / (2 * UNITS)
+        return [self.point(code, 0, guess) for code, guess in ((0, untrimmed), (7, full_a), (15, full_b))]
+
     def offset(self):
         self.prepare()
-        untrimmed = self.point(0, 0, 0.0)
+        untrimmed, full_a, full_b = self.scale()
         found = self.search(0, 0.0)
-
-        # FULL SCALE ON EACH SIDE
-        full_a = self.point(7, 0, untrimmed - 7 * UNIT_GUESS * self.minimum, FULL_SCALE_RESOLUTION)
-        full_b = self.point(15, 0, untrimmed + B_TO_A * abs(untrimmed - full_a), FULL_SCALE_RESOLUTION)
 
         # BEST CODE
         # The code that the search found is measured first. Where it lands over half a step from zero, the
         # two codes predicted nearest zero are measured as well.
-        step = abs(full_b - full_a) / (2 * UNITS)
+        step = self.step
 
         def predicted(code):
             return predicted_point(untrimmed, full_a, full_b, code)
@@ -260,7 +268,7 @@ class Bench:
         """The calibration search with a known offset of each sign injected on column 0. A code that leaves
         the read path further from balance than code 0 counts as a wrong code."""
         self.prepare()
-        untrimmed = self.point(0, 0, 0.0)
+        untrimmed = self.scale()[0]
         wrong = 0
         for sign, name in ((1, "positive"), (-1, "negative")):
             injected = sign * 0.5 * self.minimum

@@ -272,8 +272,8 @@ def offset_figures(minimum, untrimmed, full_a, full_b, columns, searched):
     """Figures of the offset bench. Currents are in A: the switching points at code 0, at full scale on A
     (code 7) and on B (code 15), of every column at the best code (column 0 first) and of column 0 at the
     code that the search found. The step is signed along the trim code table, so a trim that moves the
-    decision the wrong way has a negative step and ranges that do not cover. The residual is counted in
-    steps of the step's size."""
+    decision the wrong way has a negative step and ranges that do not cover. The residual, the untrimmed
+    offset and the offset at the searched code are also counted in steps of the step's size."""
     values = [minimum, untrimmed, full_a, full_b, searched, *columns]
     if not columns or not all(isinstance(value, (int, float)) and math.isfinite(value) for value in values):
         raise InputError("offset figures need finite switching points for every column")
@@ -297,6 +297,8 @@ def offset_figures(minimum, untrimmed, full_a, full_b, columns, searched):
         "residual_steps": abs(columns[0] / step),
         "offset_search_ua": searched * 1e6,
         "offset_search_ratio": abs(searched) / minimum,
+        "untrimmed_steps": untrimmed / abs(step),
+        "search_offset_steps": abs(searched / step),
     }
 
 
