@@ -134,47 +134,52 @@ CHAIN = {
 }
 
 # TRIM
-# The unit devices sit in two NMOS rows, each pair of switches beside its pair
-# of long devices, A and B pairs alternating along each row and from one row to
-# the next. Units 7 share one long stack, with their switches in the other row.
-LONG = 0.75
+# The units sit in two NMOS rows, each switch beside its reset device on one
+# diffusion. Units 1 to 3 of A lie under those of B, and units 4 to 7 of B
+# under those of A, so A and B each have units and tracks in both rows. Gate
+# tracks of the upper row's units lie nearer that row.
+UNIT = 0.45         # unit switch and reset width
 TRIM = {
     "ports": "a b trim0 trim1 trim2 trim3 sae vdd vss",
+    "idle": ["sae"],
     "pairs": [
         {"top": "nmos",
-         "n": [(0.15, LONG, "a7 vss b7", "vdd vdd"),
-               (0.15, 0.13, "a1 a a2", "ena0 ena1"),
-               (0.15, LONG, "a1 vss a2", "vdd vdd"),
-               (0.15, 0.13, "b2 b b4", "enb1 enb2"),
-               (0.15, LONG, "b2 vss b4", "vdd vdd"),
-               (0.15, 0.13, "a3 a a4", "ena1 ena2"),
-               (0.15, LONG, "a3 vss a4", "vdd vdd")],
-         "p": [(0.15, 0.13, "a7 a", "ena2"),
-               (0.15, 0.13, "b b7", "enb2"),
-               (0.15, 0.13, "b1 b b3", "enb0 enb1"),
-               (0.15, LONG, "b1 vss b3", "vdd vdd"),
-               (0.15, 0.13, "a5 a a6", "ena2 ena2"),
-               (0.15, LONG, "a5 vss a6", "vdd vdd"),
-               (0.15, 0.13, "b5 b b6", "enb2 enb2"),
-               (0.15, LONG, "b5 vss b6", "vdd vdd")],
-         "tracks": {"n": ["a7 a1 b2 a3", "a", "b7 a2 b4 a4", "b"],
-                    "g": ["ena2", "enb2", "enb1", "enb0", "ena0 ena1", "vdd"],
-                    "p": ["a7 b1 a5 b5", "a", "b7 b3 a6 b6", "b"]}},
-        {"n": [(0.3, 0.13, "ena0 vss ena0 vss ena2 vss ena2 vss ena1 vss ena1 vss", "sae trim0b trim3 trim3 trim2b sae sae sae trim1b trim3 sae"),
-               (0.3, 0.13, "enb1 vss enb1 vss enb2 vss enb2 vss enb0 vss enb0", "sae trim1b trim3b sae trim2b trim3b sae trim0b sae trim3b"),
-               (0.15, 0.13, "trim0b vss trim1b", "trim0 trim1", 15.03),
-               (0.15, 0.13, "trim2b vss trim3b", "trim2 trim3", 16.77)],
-         "p": [(0.3, 0.13, "ena0 ena0n ena0m vdd ena2m ena2n ena2", "sae trim0b trim3 trim3 trim2b sae"),
-               (0.3, 0.13, "ena1 ena1n ena1m vdd enb1m enb1n enb1", "sae trim1b trim3 trim3b trim1b sae"),
-               (0.3, 0.13, "enb2 enb2n enb2m vdd enb0m enb0n enb0", "sae trim2b trim3b trim3b trim0b sae", 9.03),
-               (0.3, 0.13, "trim0b vdd trim1b", "trim0 trim1", 15.03),
-               (0.3, 0.13, "trim2b vdd trim3b", "trim2 trim3", 16.77)],
-         "tracks": {"n": ["ena0 ena2 ena1 enb1 enb2 enb0 trim1b trim3b", "trim0b trim2b"],
-                    "g": ["trim3", "trim3b", "trim0b", "trim1b", "trim2b", "trim1", "trim2", "sae trim0"],
-                    "p": ["ena0 ena2 ena1 enb1 enb2 enb0 trim1b trim3b", "trim0b trim2b"]}},
+         "n": [(UNIT, 0.13, "vss a1 a a2 vss", "offa0 ena0 ena1 offa1"),
+               (UNIT, 0.13, "vss a3 a", "offa1 ena1"),
+               (UNIT, 0.13, "vss b4 b b5 vss", "offb2 enb2 enb2 offb2"),
+               (UNIT, 0.13, "vss b6 b b7 vss", "offb2 enb2 enb2 offb2")],
+         "p": [(UNIT, 0.13, "vss b1 b b2 vss", "offb0 enb0 enb1 offb1"),
+               (UNIT, 0.13, "vss b3 b", "offb1 enb1"),
+               (UNIT, 0.13, "vss a4 a a5 vss", "offa2 ena2 ena2 offa2"),
+               (UNIT, 0.13, "vss a6 a a7 vss", "offa2 ena2 ena2 offa2")],
+         "tracks": {"n": ["a b"],
+                    "g": ["enb0 ena2", "offb0 offa2", "enb1", "offb1", "ena0 enb2", "offa0 offb2", "ena1", "offa1"],
+                    "p": ["a", "", "b"]}},
+        {"n": [
+               (0.3, 0.13, "vss ena0 vss offa0", "trim0b trim3 ena0"),
+               (0.3, 0.13, "vss enb0 vss offb0", "trim0b trim3b enb0"),
+               (0.3, 0.13, "vss ena1 vss offa1", "trim1b trim3 ena1"),
+               (0.3, 0.13, "vss enb1 vss offb1", "trim1b trim3b enb1"),
+               (0.3, 0.13, "vss ena2 vss offa2", "trim2b trim3 ena2"),
+               (0.3, 0.13, "vss enb2 vss offb2", "trim2b trim3b enb2"),
+               (0.15, 0.13, "trim0b vss trim1b", "trim0 trim1"),
+               (0.15, 0.13, "trim2b vss trim3b", "trim2 trim3")],
+         "p": [
+               (0.3, 0.13, "ena0 ena0m vdd offa0", "trim0b trim3 ena0"),
+               (0.3, 0.13, "enb0 enb0m vdd offb0", "trim0b trim3b enb0"),
+               (0.3, 0.13, "ena1 ena1m vdd offa1", "trim1b trim3 ena1"),
+               (0.3, 0.13, "enb1 enb1m vdd offb1", "trim1b trim3b enb1"),
+               (0.3, 0.13, "ena2 ena2m vdd offa2", "trim2b trim3 ena2"),
+               (0.3, 0.13, "enb2 enb2m vdd offb2", "trim2b trim3b enb2"),
+               (0.3, 0.13, "trim0b vdd trim1b", "trim0 trim1"),
+               (0.3, 0.13, "trim2b vdd trim3b", "trim2 trim3")],
+         "tracks": {"n": ["trim0b trim2b trim3b", "ena0 enb0 offb0 offa1 enb1 offb1 ena2 offa2 offb2", "offa0 ena1 trim1b", "enb2"],
+                    "g": ["trim0b ena1 enb1 trim2b", "trim3", "ena0 enb0 trim1b ena2 enb2 trim2", "trim3b", "trim0", "trim1"],
+                    "p": ["ena0 enb0 offb0 offa1 offb1 offa2 offb2 trim2b trim3b", "trim0b", "offa0 ena1 enb1 ena2 enb2", "trim1b"]}},
     ],
-    "jumpers": {"a7": [1.35], "b7": [3.09], "ena0": [1.86], "ena2": [3.9], "ena1": [5.6], "enb1": [8.07], "enb2": [10.11],
-                "enb0": [11.5], "trim0b": [15.45], "trim1b": [16.45], "trim2b": [16.95], "trim3b": [17.95]},
+    "jumpers": {"a": [COLUMN["a"], 1.2], "offa0": [2.88], "ena0": [2.205], "ena1": [5.75], "offa1": [7.14], "ena2": [10.38], "offa2": [11.4],
+                "offb0": [5.25], "enb0": [3.99], "enb1": [8.25], "offb1": [9.27], "enb2": [12.0], "offb2": [12.48],
+                "trim0b": [1.605], "trim1b": [7.78], "trim2b": [15.75], "trim3b": [16.77]},
 }
 
 def nm(value):
@@ -496,6 +501,12 @@ class Block:
                     raise ValueError(f"{self.name}: no room to lengthen the track of {net} at y = {y:.3f}")
                 spans[(net, y)] = [low, high]
             sheet.box(METAL[2], low, y - WIRE / 2, high, y + WIRE / 2, net)
+        for net in self.table.get("idle", []):
+            # A port that no device of the block uses still gets a labelled stub on its column.
+            x = COLUMN[net]
+            sheet.box(METAL[3], x - WIRE / 2, 0.3, x + WIRE / 2, 1.1, net)
+            sheet.label(3, x, 0.7, net)
+            self.ports[net] = (x, 0.3, 1.1)
         missing = [net for net in ports if net not in self.ports]
         if missing:
             raise ValueError(f"{self.name}: no jumper carries the ports {missing}")

@@ -1,9 +1,11 @@
+import math
 import sys
 
 import numpy as np
 import pytest
 
 from numsense import MeasureError
+from numsense.search import Trial
 
 from conftest import ROOT
 
@@ -83,3 +85,59 @@ def test_garbled_read_fails(split):
     garbled[:, 1:] = np.nan
     with pytest.raises(MeasureError):
         decide(garbled)
+
+
+# STEP AND RESOLUTION
+
+def latch(points, kept, gain=2e3, grid=30, tau=6.0, stop=0.3):
+    """Reads of a read path whose switching point at each code is given: the margin grows as exp(index / tau)
+    from gain times the distance, and the run ends once the margin passes stop. Every read is kept in kept,
+    as the bench keeps its own."""
+    reads = []
+
+    def read(code, column, current):
+        reads.append((code, current))
+        point = points[0 if code == 8 else code]
+        margins = []
+        for index in range(grid):
+            margins.append(gain * (point - current) * math.exp(index / tau))
+            if abs(margins[-1]) > stop:
+                break
+        margins += [math.nan] * (grid - len(margins))
+        kept[(code, column, current)] = Trial(current, int(current < point), tuple(margins))
+        return kept[(code, column, current)]
+
+    return read, reads
+
+
+def bench_on(points, minimum=40e-6):
+    bench = offset.Bench.__new__(offset.Bench)
+    bench.minimum, bench.points, bench.gains, bench.reads = minimum, {}, [], {}
+    bench.read, reads = latch(points, bench.reads)
+    return bench, reads
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_scale_resolves_a_tenth_of_the_step(sign):
+    # Full scales 13 uA and 15 uA from a code-0 point of +-1 uA give a step of 2 uA, so every point
+    # closes to 0.2 uA.
+    points = {0: sign * 1e-6, 7: sign * 1e-6 - 13e-6, 15: sign * 1e-6 + 15e-6}
+    bench, reads = bench_on(points)
+    untrimmed, full_a, full_b = bench.scale()
+    assert bench.step == pytest.approx(2e-6, rel=0.02)
+    for found, code in ((untrimmed, 0), (full_a, 7), (full_b, 15)):
+        assert found == pytest.approx(points[code], abs=0.1e-6)
+        currents = sorted(current for read_code, current in reads if read_code == code)
+        below = max(c for c in currents if c < points[code])
+        above = min(c for c in currents if c >= points[code])
+        assert above - below <= 0.2e-6 * (1 + 1e-6)
+    assert len(reads) <= 15
+
+
+def test_point_resolution_follows_the_step():
+    bench, reads = bench_on({3: 4.37e-6})
+    bench.step = 0.5e-6
+    assert bench.point(3, 0, 3e-6) == pytest.approx(4.37e-6, abs=0.025e-6)
+    bench.step = 5e-6
+    bench.points, bench.gains = {}, []
+    assert bench.point(3, 0, 3e-6) == pytest.approx(4.37e-6, abs=0.25e-6)

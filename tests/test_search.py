@@ -250,6 +250,16 @@ def test_offset_figures_known():
     assert figures["offset_search_ratio"] == pytest.approx(1 / 40)
 
 
+def test_offset_figures_in_steps_known_and_signed():
+    figures = offset_figures(40e-6, -2e-6, -30e-6, 26e-6, [0.5e-6], 3e-6)
+    assert figures["trim_step_ua"] == pytest.approx(4.0)
+    assert figures["untrimmed_steps"] == pytest.approx(-0.5)
+    assert figures["search_offset_steps"] == pytest.approx(0.75)
+    flipped = offset_figures(40e-6, 2e-6, -26e-6, 30e-6, [0.5e-6], -3e-6)
+    assert flipped["untrimmed_steps"] == pytest.approx(0.5)
+    assert flipped["search_offset_steps"] == pytest.approx(0.75)
+
+
 def test_offset_figures_worst_column_in_both_orders():
     forward = offset_figures(40e-6, 0.0, -28e-6, 28e-6, [0.1e-6, -3e-6, 2e-6], 0.0)
     backward = offset_figures(40e-6, 0.0, -28e-6, 28e-6, [2e-6, -3e-6, 0.1e-6], 0.0)
@@ -263,6 +273,7 @@ def test_offset_figures_trim_against_the_table():
     figures = offset_figures(40e-6, 0.0, 2e-6, -1.5e-6, [1e-6], 0.5e-6)
     assert figures["trim_step_ua"] == pytest.approx(-0.25)
     assert figures["residual_steps"] == pytest.approx(4.0)
+    assert figures["search_offset_steps"] == pytest.approx(2.0)
     assert figures["trim_cover_positive_ratio"] < 0 and figures["trim_cover_negative_ratio"] < 0
 
 
