@@ -218,13 +218,12 @@ class Bench:
         return final_code(first, decisions)
 
     def scale(self):
-        """Switching points at code 0 and at full scale on each side, bracketed first to the expected step and
-        then to a tenth of the step that they give. The first brackets set the margin gain, so each second
-        bracket mostly closes in the two reads beside its regula falsi estimate."""
-        expected = STEP_GUESS * self.minimum
-        untrimmed = self.point(0, 0, 0.0, expected)
-        full_a = self.point(7, 0, untrimmed - 2 * UNITS / (1 + B_TO_A) * expected, expected)
-        full_b = self.point(15, 0, untrimmed + B_TO_A * (untrimmed - full_a), expected)
+        """Switching points at code 0 and at full scale on each side, bracketed to a tenth of the expected
+        step. A point is closed further only where the step that they give is smaller than expected."""
+        first = RESOLUTION * STEP_GUESS * self.minimum
+        untrimmed = self.point(0, 0, 0.0, first)
+        full_a = self.point(7, 0, untrimmed - 2 * UNITS / (1 + B_TO_A) * STEP_GUESS * self.minimum, first)
+        full_b = self.point(15, 0, untrimmed + B_TO_A * (untrimmed - full_a), first)
         self.step = abs(full_b - full_a) / (2 * UNITS)
         return [self.point(code, 0, guess) for code, guess in ((0, untrimmed), (7, full_a), (15, full_b))]
 

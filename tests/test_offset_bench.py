@@ -117,21 +117,22 @@ def bench_on(points, minimum=40e-6):
     return bench, reads
 
 
-@pytest.mark.parametrize("sign", [1, -1])
-def test_scale_resolves_a_tenth_of_the_step(sign):
-    # Full scales 13 uA and 15 uA from a code-0 point of +-1 uA give a step of 2 uA, so every point
-    # closes to 0.2 uA.
-    points = {0: sign * 1e-6, 7: sign * 1e-6 - 13e-6, 15: sign * 1e-6 + 15e-6}
+@pytest.mark.parametrize("points, step, most", [
+    ({0: 1e-6, 7: -12e-6, 15: 16e-6}, 2e-6, 12),            # the step is larger than expected
+    ({0: -1e-6, 7: -15e-6, 15: 13e-6}, 2e-6, 12),           # the same with the offset's sign turned
+    ({0: 0.3e-6, 7: -2.9e-6, 15: 3.5e-6}, 0.457e-6, 18),    # smaller, so the brackets close further
+])
+def test_scale_resolves_a_tenth_of_the_step(points, step, most):
     bench, reads = bench_on(points)
-    untrimmed, full_a, full_b = bench.scale()
-    assert bench.step == pytest.approx(2e-6, rel=0.02)
-    for found, code in ((untrimmed, 0), (full_a, 7), (full_b, 15)):
-        assert found == pytest.approx(points[code], abs=0.1e-6)
-        currents = sorted(current for read_code, current in reads if read_code == code)
+    found = bench.scale()
+    assert bench.step == pytest.approx(step, rel=0.03)
+    for value, code in zip(found, (0, 7, 15)):
+        assert value == pytest.approx(points[code], abs=0.05 * step)
+        currents = [current for read_code, current in reads if read_code == code]
         below = max(c for c in currents if c < points[code])
         above = min(c for c in currents if c >= points[code])
-        assert above - below <= 0.2e-6 * (1 + 1e-6)
-    assert len(reads) <= 15
+        assert above - below <= 0.1 * bench.step * (1 + 1e-6)
+    assert len(reads) <= most
 
 
 def test_point_resolution_follows_the_step():
