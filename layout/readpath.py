@@ -138,7 +138,7 @@ CHAIN = {
 # diffusion. Units 1 to 3 of A lie under those of B, and units 4 to 7 of B
 # under those of A, so A and B each have units and tracks in both rows. Gate
 # tracks of the upper row's units lie nearer that row.
-UNIT = 0.45         # unit switch and reset width
+UNIT = 0.42         # unit switch and reset width
 TRIM = {
     "ports": "a b trim0 trim1 trim2 trim3 sae vdd vss",
     "idle": ["sae"],
@@ -177,7 +177,7 @@ TRIM = {
                     "g": ["trim0b ena1 enb1 trim2b", "trim3", "ena0 enb0 trim1b ena2 enb2 trim2", "trim3b", "trim0", "trim1"],
                     "p": ["ena0 enb0 offb0 offa1 offb1 offa2 offb2 trim2b trim3b", "trim0b", "offa0 ena1 enb1 ena2 enb2", "trim1b"]}},
     ],
-    "jumpers": {"a": [COLUMN["a"], 1.2], "offa0": [2.88], "ena0": [2.205], "ena1": [5.75], "offa1": [7.14], "ena2": [10.38], "offa2": [11.4],
+    "jumpers": {"a": [COLUMN["a"], 1.2, 3.45], "offa0": [2.88], "ena0": [2.205], "ena1": [5.75], "offa1": [7.14], "ena2": [10.38], "offa2": [11.4],
                 "offb0": [5.25], "enb0": [3.99], "enb1": [8.25], "offb1": [9.27], "enb2": [12.0], "offb2": [12.48],
                 "trim0b": [1.605], "trim1b": [7.78], "trim2b": [15.75], "trim3b": [16.77]},
 }

@@ -60,35 +60,35 @@ xob2p offb2 enb2 vdd vdd sg13_lv_pmos w=0.3u l=0.13u  ; as xea0n1
 * to the node for the whole read, which holds back the node's rise as a cell
 * current on that side would. That step tracks the untrimmed offset over the
 * corners better than a conductance to vss, whose step grows with vdd - Vt.
-xa1s a ena0 a1 vss sg13_lv_nmos w=0.45u l=0.13u  ; minimum, the step is near half the untrimmed sigma
-xa1r a1 offa0 vss vss sg13_lv_nmos w=0.45u l=0.13u  ; minimum, shares its diffusion with xa1s
-xa2s a ena1 a2 vss sg13_lv_nmos w=0.45u l=0.13u  ; as xa1s
-xa2r a2 offa1 vss vss sg13_lv_nmos w=0.45u l=0.13u  ; as xa1r
-xa3s a ena1 a3 vss sg13_lv_nmos w=0.45u l=0.13u  ; as xa1s
-xa3r a3 offa1 vss vss sg13_lv_nmos w=0.45u l=0.13u  ; as xa1r
-xa4s a ena2 a4 vss sg13_lv_nmos w=0.45u l=0.13u  ; as xa1s
-xa4r a4 offa2 vss vss sg13_lv_nmos w=0.45u l=0.13u  ; as xa1r
-xa5s a ena2 a5 vss sg13_lv_nmos w=0.45u l=0.13u  ; as xa1s
-xa5r a5 offa2 vss vss sg13_lv_nmos w=0.45u l=0.13u  ; as xa1r
-xa6s a ena2 a6 vss sg13_lv_nmos w=0.45u l=0.13u  ; as xa1s
-xa6r a6 offa2 vss vss sg13_lv_nmos w=0.45u l=0.13u  ; as xa1r
-xa7s a ena2 a7 vss sg13_lv_nmos w=0.45u l=0.13u  ; as xa1s
-xa7r a7 offa2 vss vss sg13_lv_nmos w=0.45u l=0.13u  ; as xa1r
+xa1s a ena0 a1 vss sg13_lv_nmos w=0.42u l=0.13u  ; minimum, the step is near half the untrimmed sigma
+xa1r a1 offa0 vss vss sg13_lv_nmos w=0.42u l=0.13u  ; minimum, shares its diffusion with xa1s
+xa2s a ena1 a2 vss sg13_lv_nmos w=0.42u l=0.13u  ; as xa1s
+xa2r a2 offa1 vss vss sg13_lv_nmos w=0.42u l=0.13u  ; as xa1r
+xa3s a ena1 a3 vss sg13_lv_nmos w=0.42u l=0.13u  ; as xa1s
+xa3r a3 offa1 vss vss sg13_lv_nmos w=0.42u l=0.13u  ; as xa1r
+xa4s a ena2 a4 vss sg13_lv_nmos w=0.42u l=0.13u  ; as xa1s
+xa4r a4 offa2 vss vss sg13_lv_nmos w=0.42u l=0.13u  ; as xa1r
+xa5s a ena2 a5 vss sg13_lv_nmos w=0.42u l=0.13u  ; as xa1s
+xa5r a5 offa2 vss vss sg13_lv_nmos w=0.42u l=0.13u  ; as xa1r
+xa6s a ena2 a6 vss sg13_lv_nmos w=0.42u l=0.13u  ; as xa1s
+xa6r a6 offa2 vss vss sg13_lv_nmos w=0.42u l=0.13u  ; as xa1r
+xa7s a ena2 a7 vss sg13_lv_nmos w=0.42u l=0.13u  ; as xa1s
+xa7r a7 offa2 vss vss sg13_lv_nmos w=0.42u l=0.13u  ; as xa1r
 
 * UNITS ON B
-xb1s b enb0 b1 vss sg13_lv_nmos w=0.45u l=0.13u  ; as xa1s
-xb1r b1 offb0 vss vss sg13_lv_nmos w=0.45u l=0.13u  ; as xa1r
-xb2s b enb1 b2 vss sg13_lv_nmos w=0.45u l=0.13u  ; as xa1s
-xb2r b2 offb1 vss vss sg13_lv_nmos w=0.45u l=0.13u  ; as xa1r
-xb3s b enb1 b3 vss sg13_lv_nmos w=0.45u l=0.13u  ; as xa1s
-xb3r b3 offb1 vss vss sg13_lv_nmos w=0.45u l=0.13u  ; as xa1r
-xb4s b enb2 b4 vss sg13_lv_nmos w=0.45u l=0.13u  ; as xa1s
-xb4r b4 offb2 vss vss sg13_lv_nmos w=0.45u l=0.13u  ; as xa1r
-xb5s b enb2 b5 vss sg13_lv_nmos w=0.45u l=0.13u  ; as xa1s
-xb5r b5 offb2 vss vss sg13_lv_nmos w=0.45u l=0.13u  ; as xa1r
-xb6s b enb2 b6 vss sg13_lv_nmos w=0.45u l=0.13u  ; as xa1s
-xb6r b6 offb2 vss vss sg13_lv_nmos w=0.45u l=0.13u  ; as xa1r
-xb7s b enb2 b7 vss sg13_lv_nmos w=0.45u l=0.13u  ; as xa1s
-xb7r b7 offb2 vss vss sg13_lv_nmos w=0.45u l=0.13u  ; as xa1r
+xb1s b enb0 b1 vss sg13_lv_nmos w=0.42u l=0.13u  ; as xa1s
+xb1r b1 offb0 vss vss sg13_lv_nmos w=0.42u l=0.13u  ; as xa1r
+xb2s b enb1 b2 vss sg13_lv_nmos w=0.42u l=0.13u  ; as xa1s
+xb2r b2 offb1 vss vss sg13_lv_nmos w=0.42u l=0.13u  ; as xa1r
+xb3s b enb1 b3 vss sg13_lv_nmos w=0.42u l=0.13u  ; as xa1s
+xb3r b3 offb1 vss vss sg13_lv_nmos w=0.42u l=0.13u  ; as xa1r
+xb4s b enb2 b4 vss sg13_lv_nmos w=0.42u l=0.13u  ; as xa1s
+xb4r b4 offb2 vss vss sg13_lv_nmos w=0.42u l=0.13u  ; as xa1r
+xb5s b enb2 b5 vss sg13_lv_nmos w=0.42u l=0.13u  ; as xa1s
+xb5r b5 offb2 vss vss sg13_lv_nmos w=0.42u l=0.13u  ; as xa1r
+xb6s b enb2 b6 vss sg13_lv_nmos w=0.42u l=0.13u  ; as xa1s
+xb6r b6 offb2 vss vss sg13_lv_nmos w=0.42u l=0.13u  ; as xa1r
+xb7s b enb2 b7 vss sg13_lv_nmos w=0.42u l=0.13u  ; as xa1s
+xb7r b7 offb2 vss vss sg13_lv_nmos w=0.42u l=0.13u  ; as xa1r
 
 .ends trim
