@@ -60,8 +60,8 @@ xob2p offb2 enb2 vdd vdd sg13_lv_pmos w=0.3u l=0.13u  ; as xea0n1
 * to the node for the whole read, which holds back the node's rise as a cell
 * current on that side would. That step tracks the untrimmed offset over the
 * corners better than a conductance to vss, whose step grows with vdd - Vt.
-xa1s a ena0 a1 vss sg13_lv_nmos w=0.42u l=0.13u  ; minimum, the step is near half the untrimmed sigma
-xa1r a1 offa0 vss vss sg13_lv_nmos w=0.42u l=0.13u  ; minimum, shares its diffusion with xa1s
+xa1s a ena0 a1 vss sg13_lv_nmos w=0.42u l=0.13u  ; sets the step near half the untrimmed sigma
+xa1r a1 offa0 vss vss sg13_lv_nmos w=0.42u l=0.13u  ; as wide as xa1s, on one diffusion with it
 xa2s a ena1 a2 vss sg13_lv_nmos w=0.42u l=0.13u  ; as xa1s
 xa2r a2 offa1 vss vss sg13_lv_nmos w=0.42u l=0.13u  ; as xa1r
 xa3s a ena1 a3 vss sg13_lv_nmos w=0.42u l=0.13u  ; as xa1s
