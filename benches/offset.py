@@ -13,7 +13,7 @@ from numsense.search import (UNITS, Trial, best_code, final_code, margin_gain, n
 
 ROOT = Path(__file__).resolve().parent.parent
 COLUMNS = 4
-STEP_GUESS = 0.02       # trim step expected from the design, of the minimum cell current
+STEP_GUESS = 0.018      # trim step expected from the design, of the minimum cell current, under the smallest seen
 B_TO_A = 1.0            # unit step on B against A expected from the design
 RESOLUTION = 0.1        # bracket of a switching point, of the measured trim step
 MAX_READS = 12          # new reads for one switching point
