@@ -103,7 +103,6 @@ class Bench:
     def load(self):
         self.session.load(self.read_deck)
         self.an, self.bn = inner("an"), inner("bn")
-        self.session.command(f"save time v(xread.a) v(xread.b) v(xread.sae) v({self.an}) v({self.bn}) v(bl0)")
 
         # The direct Newton iteration of the operating point never converges on this circuit and ends in
         # gmin stepping anyway, so it is skipped. The solution is the same, in half the time.
@@ -112,6 +111,7 @@ class Bench:
         # Once A or B has passed STOP_LEVEL the run stops at every time point, and it is resumed until the
         # latch has split by DECIDED or an output inverter has switched.
         self.session.command("delete all")
+        self.session.command(f"save time v(xread.a) v(xread.b) v(xread.sae) v({self.an}) v({self.bn}) v(bl0)")
         self.session.command(f"stop when v(xread.a) > {STOP_LEVEL}")
         self.session.command(f"stop when v(xread.b) > {STOP_LEVEL}")
         self.session.command(f"stop when v({self.an}) < {self.vdd / 2}")
