@@ -586,22 +586,23 @@ Layout
 
 The read path is drawn by ``layout/readpath.py`` with ``klayout.db`` from the
 PDK's PCells (nmos, pmos, ptap1, ntap1), one PCell at a time, and ``make
-layout`` writes ``build/gds/``. Every block is a column of row pairs. A pair
-is an NMOS row with its gates up and a PMOS row with its gates down (the trim
-units use a second NMOS row), a ptap under the vss rail and a 1 um wide ntap
-under the vdd rail. Metal1 stubs run from every strip and gate contact to
-horizontal Metal2 tracks in the channels beside the rows, Metal3 jumpers join a
-net's tracks across rows, and Metal3 straps at the cell sides carry the
-supplies. The stacks of each block (finger width, length, strip and gate
-nets), the tracks and the jumpers are in a table at the top of the script. The
-script checks the spacing of every pair of nets on each wire layer before it
-writes the GDS.
+layout`` writes ``build/gds/``. It is 18.30 um wide with its ptap ring and
+68.13 um tall, so it fits under its column group (20.65 um). Every block is a
+column of row pairs: an NMOS row with its gates up and a PMOS row with its
+gates down (or a second NMOS row), a ptap under the vss rail and a 1 um wide
+ntap under the vdd rail. Each block has a placement table at the top of the
+script: its stacks (finger width, length, strip nets, gate nets and, where
+it matters, the x place), the nets that leave their strips on Metal1 straps
+into the gate channel, the gates that an NMOS and a PMOS finger share across
+the channel, and the nets of each Metal2 track. Metal3 columns join a net's
+tracks within a block, and Metal4 joins the blocks.
 
-The read path cell places the blocks in one column, sharing rails, from the
-top: chain, conveyor, trim and outbuf (turned over, so that its input pair
-faces the trim). Nets between blocks run on Metal4, one column per net, and a
-ptap ring surrounds the cell. Ports are labelled on Metal3 in each block and
-on Metal4 in the read path.
+The blocks are stacked from the top as chain, trim, conveyor and output
+buffer, so that A and B run from the trim switches through the conveyor
+into the buffer's input inverters on a short spine. A lies left of the
+middle and B mirrored right of it, with sae's column between them. The
+trim's fourteen unit switches sit in two rows right next to the conveyor,
+and its enable gates and code inverters above them, away from A and B.
 
 .. list-table:: Matching
    :header-rows: 1
@@ -609,17 +610,78 @@ on Metal4 in the read path.
    * - Devices
      - Arrangement
    * - P1, P2
-     - A B B A, one 2 um finger each, a dummy at each end
+     - four identical one-finger islands, A B B A
    * - N1, N2
-     - A B B A on one diffusion with shared tail, a dummy at each end
-   * - xga, xgb
-     - side by side on one diffusion with a shared vss strip
+     - A B B A and B A A B on two diffusions, each closed at both ends by an
+       off dummy finger on the same diffusion (xdna, xdnb in the schematic)
+   * - xga, xgb and the hold devices
+     - mirrored about the middle on one row
    * - trim units of A and B
-     - two NMOS rows, each pair of switches beside its pair of long devices,
-       A and B pairs alternating along each row and from one row to the next
+     - one diffusion a row, A's units left of the middle and B's mirrored
+       right, so that the A and B units of each bit sit side by side
 
-Every terminal of a dummy is on its rail, so LVS drops it as a shorted
-dummy.
+The script checks the spacing of every pair of nets on each wire layer, and
+the space of Activ, GatPoly, Cont, Metal1 to Metal4 and the vias over the
+whole hierarchy, PCell shapes included. It writes the GDS into a scratch
+folder and moves them into ``build/gds`` only when every check passed, and
+a failed run removes the old ones, so a second ``make layout`` runs again.
+
+``make wires`` extracts the read path (``signoff extract``) and prints the
+capacitance of each net of the wire budget beside its target
+(``scripts/wires.py``). A net's figure is the sum of every extracted
+capacitor on it, coupling included. The devices' own Metal1 strips and gate
+poly count as wire in that extraction. A split of A's capacitance from a
+Magic extraction outside signoff put about 5.8 fF on P1, P2, N1 and N2
+with their straps (2.9 fF of it to B, mostly P1's strips beside their own
+B gate poly and N2's gate poly), 3.3 fF on the hold, gating and equalizer
+devices, and the rest on the Metal3 and Metal4 columns, the trim's tracks
+and the buffer's gates. With these device sizes and the A B B A matching,
+5 fF on A and 1 fF between A and B are out of reach.
+
+.. list-table:: Extracted wire against the budget (fF, make wires on commit 02f1af6, and the 25 um drawing of commit 9df8e91)
+   :header-rows: 1
+
+   * - Net
+     - Target
+     - Now
+     - 25 um drawing
+   * - A, B
+     - 5, 5
+     - 14.5, 14.5
+     - 19.8, 20.3
+   * - between A and B
+     - 1
+     - 3.6
+     - 4.1
+   * - chain h1, d1, u1, d2, sn
+     - 0.5, 1.1, 0.8, 0.8, 0.9
+     - 1.0, 1.9, 1.0, 1.1, 2.1
+     - 2.0, 4.4, 3.1, 3.1, 3.5
+   * - q, qb, an, bn
+     - 1.9, 1.9, 1.2, 1.2
+     - 3.1, 3.1, 1.7, 1.7
+     - 7.4, 7.6, 4.6, 4.9
+   * - buffer d1, d2, d3, dl
+     - 3.1, 13.8, 61.5, 250
+     - 1.9, 7.0, 11.8, 17.8
+     - not measured
+   * - sae, eq
+     - 6.7, 4.3
+     - 7.7, 11.8
+     - 16.8, 10.7
+   * - saeb, eqb, tail
+     - 1.8, 2.0, 1.0
+     - 3.9, 1.7, 2.7
+     - 4.6, 5.1, 2.4
+   * - cbl, cblb, sense
+     - 5, 4, 2
+     - 7.2, 8.0, 4.5
+     - 9.7, 8.2, 3.9
+
+Every terminal of a dummy that closes a diffusion cannot be on its rail,
+because one strip is A or B, so those dummies are off devices (gate and
+source on vss) and appear in the schematic. The PMOS dummies of the old
+drawing are gone, since P1 and P2 are four islands.
 
 .. image:: readpath.png
    :width: 30%
@@ -642,85 +704,52 @@ extracted blocks inside the schematic read path, whose nets between blocks
 have neither layout nor wire load (readpath bench at tt, 1.670 ns against
 1.706 ns with the whole cell extracted).
 
-The figures below are from the CI run of commit 953e282: ``signoff run
-signoff/readpath.toml`` (SIGNOFF PASS, DRC clean, LVS matched on all five
-cells), its extracted netlist, and the access and power testbenches of
-``signoff/numsense.toml`` (mismatch off). The first drawn read path, with
-the first trim and 2 um hold devices, is given for comparison (commit
-0f42472).
+The stages of the read path alone at ss come from the readpath_access
+testbench, which prints each stage of both reads: sense to sae, sae to the
+output inverter's switching (regeneration), that inverter to q (output
+latch), and q to dl at 50% into 1 pF (buffer). The worse read is the one
+with dl falling, whose output latch waits on its second stage.
 
-.. list-table:: Drawn cells
+.. list-table:: Stages at ss, read path alone, extracted (ps, dl rising / falling)
    :header-rows: 1
 
-   * - Cell
-     - Area (um2)
-     - First drawing
-   * - chain
-     - 222
-     - 188
-   * - conveyor
-     - 306
-     - 259
-   * - trim
-     - 409
-     - 377
-   * - outbuf
-     - 461
-     - 389
-   * - readpath (with the ptap ring)
-     - 1500
-     - 1322
+   * - Stage
+     - Budget
+     - 25 um drawing (b0eaeeb)
+     - first redrawing (8e2714e)
+     - second pass (02f1af6)
+   * - sense to sae
+     - 600
+     - 1040
+     - 727
+     - 667
+   * - regeneration
+     - 650
+     - 1108 / 1122
+     - 1066 to 1096
+     - 971 / 1009
+   * - output latch
+     - 200
+     - 134 / 292
+     - 119 / 233
+     - 111 / 221
+   * - buffer
+     - 400
+     - 480 / 437
+     - 419 / 398
+     - 421 / 398
+   * - sense to dl
+     - 1850
+     - 2891
+     - 2449
+     - 2295
 
-.. list-table:: Extracted wiring capacitance of the read path (fF)
-   :header-rows: 1
-
-   * - Net
-     - A
-     - B
-     - sae
-     - eq
-     - dl
-   * - Total
-     - 19.8
-     - 20.3
-     - 16.8
-     - 10.7
-     - 21.1
-   * - First drawing
-     - 16.8
-     - 17.4
-     - 10.1
-     - 8.6
-     - 21.1
-
-A and B couple to each other by 4.1 fF of that. Their Metal2 tracks across
-the trim are kept one track apart for this reason (5.9 fF when they were
-neighbours).
-
-.. list-table:: Read access on the extracted read path (ns)
-   :header-rows: 1
-
-   * - Run
-     - tt
-     - ss
-     - ff
-   * - access bench
-     - 1.768
-     - 2.924
-     - 1.235
-   * - read path alone, sense to dl
-     - 1.763
-     - 2.877
-     - 1.250
-   * - access bench, first drawing
-     - 1.580
-     - 2.533
-     -
-
-Before the trim tracks were moved apart (commit e312293, 2.925 ns), the
-read path alone at ss split into 1.04 ns from sense to sae, 0.89 ns of
-regeneration to A or B at vdd/2, and 0.9 to 1.0 ns through the output
-buffer into 1 pF (readpath_access deck with added measures). The power testbench at tt gives 0.446 mW of read power.
+The column select to sense stage (about 20 ps from coldec) lies outside the
+read path and is in the access testbench's figure only. Both redrawings are
+runs of ``signoff run signoff/readpath.toml`` on the named commit, with the
+gating devices at 1 um and exact loads. Regeneration stays the largest
+stage over its budget, because A and B carry 14.5 fF of wire each against
+5 fF planned.
 
 Access under mismatch
 ---------------------
