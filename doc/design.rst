@@ -726,7 +726,7 @@ with dl falling, whose output latch waits on its second stage.
    * - regeneration
      - 650
      - 1108 / 1122
-     - 1066 to 1096
+     - 1066 / 1092
      - 971 / 1009
    * - output latch
      - 200
