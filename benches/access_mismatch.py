@@ -16,7 +16,7 @@ import offset
 
 ROOT = Path(__file__).resolve().parent.parent
 TITLE = "* access under mismatch"
-STEP_GUESS = offset.UNIT_GUESS  # trim step expected from the design, of the minimum cell current
+STEP_GUESS = offset.STEP_GUESS
 SHARE = 0.1             # bracket of a switching point, of the trim step
 REFINE = 1.5            # brackets set wider than 1.5 tenths of the measured step are narrowed to a tenth
 MAX_READS = 16          # new reads for one switching point
