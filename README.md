@@ -106,10 +106,15 @@ The main job runs the whole macro at the typical corner: the trim search with ev
 
     make array
 
-The read path and its four blocks are drawn by `layout/readpath.py` from the PDK's PCells into build/gds/ (no GDS is committed). The second command measures LU.b and the wide-metal spacing on them with the project's own script, apart from the PDK's DRC deck.
+The read path and its four blocks are drawn by `layout/readpath.py` from the PDK's PCells, and the bit cell by `layout/bitcell.py` from plain layers, into build/gds/ (no GDS is committed). The second command measures LU.b and the wide-metal spacing on them with the project's own script, apart from the PDK's DRC deck. The third extracts the read path and prints the capacitance of each net of the wire budget beside its target.
 
     make layout
     make rules
+    make wires
+
+The access of the extracted read path over ten fixed-seed mismatch samples at ss and ff, each sample at its own best trim code, runs outside CI (its CPU time does not fit there). It prints every sample with the mean, sigma and mean plus three sigma, and the design notes give its results.
+
+    make access-mismatch
 
 Each block's shortest testbench also runs at the crossings of the specification's ranges (slow and cold, fast and hot at low supply, each corner's passives against its transistors, both supply ends at typical). This is a long run outside CI, and its results are in the crossings note in doc/.
 
@@ -138,14 +143,19 @@ The project needs the `signoff` command, which is installed on the design machin
 
 signoff/readpath.toml signs off the drawn read path and its four blocks (DRC, LVS, C-only extraction) and holds the extracted read path alone to the access limit at tt, ss and ff (row readpath_access, at most 3.0 ns from sense to dl).
 
+signoff/bitcell.toml signs off the drawn bit cell and a block of 3 x 3 mirrored cells that checks their abutment (DRC, LVS, C-only extraction), and holds the extracted cell to one short row at tt, ss and ff (row bitcell_write_read: it writes 0 and 1 through the write driver and column mux and reads each back without flipping).
+
 signoff/numsense.limits.toml is the locked copy of the specification's rows, and signoff/numsense.toml adds the blocks, the testbenches and the project's own rows:
 
 | Row | Figure | Limit | Why |
 |---|---|---|---|
 | ab_margin | access.ab_margin_v | at least 0.1 V | A and B stay below the NMOS threshold of the corner until sae (DR1) |
+| access_heavy | access.t_access_heavy_ns | at most 3.0 ns at every corner | the access limit holds with 0.4 pF bitlines too |
 | trim_cover_positive, trim_cover_negative | offset.trim_cover_*_ratio | at least 0 at three sigma | the trim range covers the untrimmed offset (R4) |
 | offset_residual | offset.residual_steps | at most 1 in every sample | column 0 at the best code lies within one measured trim step of balance |
 | offset_search | offset.offset_search_ratio | at most 0.25 in every sample | the code that the search finds from zero input trims column 0 as well as the offset row asks |
+| trim_step_sigma | offset.untrimmed_steps | sigma at least 1/0.6 | the trim step is at most 0.6 of the untrimmed sigma at each corner (RB4) |
+| search_offset_steps | offset.search_offset_steps | at most 1.25 in every sample | column 0 at the searched code lies within 1.25 measured steps of balance (RB4) |
 | search_sign | search.search_wrong_codes | 0 | the search moves the code the right way for an offset of each sign (R3) |
 | array_search | array.search_mismatches | 0 | the controller's codes in the whole-macro run match the reference search on the same decisions |
 | decoders | decoders.decode_errors | 0 | decoders and trim select |
