@@ -784,42 +784,57 @@ A sample takes 8 to 12 offset reads and one timed run. At code 0 and without
 mismatch the deck gives the figure of readpath_access to 1 ps (2.892 ns
 against 2.891 ns at ss, 1.263 ns against 1.263 ns at ff, commit dd78582).
 
-.. list-table:: Access at each sample's best code, extracted read path (make access-mismatch, commit 0a04a8e)
+.. list-table:: Access at each sample's best code, extracted read path (make access-mismatch, commit 326a36d; the 25 um drawing, commit 0a04a8e)
    :header-rows: 1
 
    * - Figure
      - ss
      - ff
+     - ss, 25 um drawing
+     - ff, 25 um drawing
    * - mean (ns)
+     - 2.283
+     - 0.987
      - 2.880
      - 1.260
    * - sigma (ps)
+     - 18.4
+     - 7.5
      - 24.8
      - 11.1
    * - mean + 3 sigma (ns)
+     - 2.338
+     - 1.009
      - 2.954
      - 1.294
    * - worst sample (ns)
+     - 2.311
+     - 0.999
      - 2.916
      - 1.275
    * - best codes (samples)
+     - 0 to 11, nine codes
+     - 0 (4), 1, 2 (2), 3, 9 (2)
      - 0 (7), 1 (1), 2 (2)
      - 0 (6), 1 (3), 9 (1)
-   * - switching point at the best code (trim steps)
-     - 0.04 to 0.46
-     - 0.13 to 0.46
    * - CPU a sample (s)
+     - 19.9 to 32.2
+     - 12.9 to 15.2
      - 17.8 to 23.1
      - 13.5 to 15.2
 
-The run took 2 min 52 s of wall time on two cores. The same samples read at
-code 0 (the testbench with ``--code 0`` on the run folders of that run) give
+The run on the redrawn read path took 3 min 21 s of wall time on two cores,
+and that on the 25 um drawing 2 min 52 s. On the 25 um drawing the same
+samples read at code 0 (the testbench with ``--code 0`` on the run folders of that run) give
 2.888 ns with a sigma of 26.4 ps at ss and 1.261 ns with 10.1 ps at ff. The
 worst of them, sample 6 at ss, reads 2.948 ns at code 0 and 2.916 ns at its
 best code 2. The trim narrows the spread only a little, which we read as most
 of it coming from the timing path and not from the offset. The mismatch run in
 the replica-bitline timing section gave 40 ps at ss on other draws, and a
-sigma from ten samples is itself uncertain by about a quarter.
+sigma from ten samples is itself uncertain by about a quarter. On the redrawn
+read path the mean plus three sigma at ss (2.338 ns) lies 0.66 ns inside the
+3.0 ns limit, and its best codes spread over nine codes, because the trim
+step is now about half the untrimmed sigma.
 
 Own rule measurement
 --------------------
