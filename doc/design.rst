@@ -74,14 +74,19 @@ The data line holds its value between reads.
 Trim code
 ---------
 
-Each trim unit is a minimum NMOS switch on A or B with a long NMOS
-(0.15 um / 0.75 um, gate on vdd) below it to ground. Loading a node lowers
-its share of the conveyor current, which works like cell current on the
-bitline of that side. The switch gate is a NOR3 of its inverted code bit,
-trim3 (or its inverse on the B side) and sae, so an enabled unit conducts
-only until sae and lets go of its node together with the gating devices.
-No unit device switches at sae while its inner node floats, because the
-long device always holds that node at ground.
+Each trim unit is an NMOS switch (0.42 um / 0.13 um) from A or B to a small
+diffusion node, and a reset device of the same size that holds that node at
+ground while the unit is off. An enabled unit adds the capacitance of that
+node and of the two channels to A or B for the whole read, which holds back
+the node's rise as cell current on that side would. The step follows the
+conveyor's own charging of A and B, so it tracks the untrimmed offset over
+the corners far better than a conductance to ground, whose step grows with
+vdd - Vt (step over sigma 1.08 at ss and 1.83 at ff with the old unit,
+0.45 to 0.57 at every corner with this one, see the design failures). The
+enables are static: each is a NOR2 of its inverted code bit and trim3 (or
+its inverse on the B side), with an inverter for the reset gate, so no
+device of the trim switches during a read and sae reaches no device of the
+trim. The trim keeps sae as a port.
 
 .. list-table:: Trim code against the decision
    :header-rows: 1
@@ -112,8 +117,11 @@ cells. A read injects a current on the bitline of one column, positive when
 it is sunk from bl as a stored 0 does, and stops once one of the output
 inverters has switched, which is the decision that the output latch keeps.
 The switching point is the injected current at which the decision goes from
-A (dl = 1) to B. It is bracketed by two reads a resolution apart, 0.02 of
-the minimum cell current Imin (0.04 at full scale, codes 7 and 15). Imin is
+A (dl = 1) to B. It is bracketed by two reads a tenth of the measured trim
+step apart. Code 0 and the two full scales (codes 7 and 15) are first
+bracketed to a tenth of the step that the design expects (0.018 Imin, under
+the smallest measured), the step is taken from them, and a point is closed
+further only where the measured step is smaller. Imin is
 the smallest read current of the 128 half cells of a group with the
 bitline at the conveyor's input level. The margin V(A) - V(B) after sae
 only places the reads. The search reads its four decisions at zero input,
@@ -145,6 +153,12 @@ leave every unit off.
      - \|s\| of column 0 at the best code over \|trim_step\|
    * - offset_search_ratio
      - \|s\| of column 0 at the code that the search found, over Imin
+   * - untrimmed_steps
+     - s(0) over \|trim_step\|, whose sigma over the samples is the untrimmed
+       sigma in steps (row trim_step_sigma, at least 1/0.6)
+   * - search_offset_steps
+     - \|s\| of column 0 at the code that the search found, over
+       \|trim_step\|
 
 Input timing
 ------------
