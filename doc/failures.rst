@@ -455,6 +455,55 @@ Main job in a new folder
   through with 0 bit errors, code 0 on all four read paths and
   search_mismatches 0, in 589 CPU-s.
 
+Finer trim
+----------
+
+The runs named here are ``signoff sim`` of the offset testbench with 20
+mismatch samples a corner on the extracted read path, on the first redrawn
+read path's predecessor (the 25 um drawing) with each trim drawn into it
+for the measurement.
+
+- The old trim, with the two new rows (commit f9c2bb7): the step was 1.08
+  untrimmed sigma at ss and 1.83 at ff (trim_step_sigma 0.92 and 0.55
+  against at least 1.667), and the searched code left up to 1.47 steps at
+  ss (search_offset_steps, at most 1.25). Its unit is a triode conductance
+  whose step follows vdd - Vt, while the offset follows that step divided
+  by vdd - Vt.
+- A longer long device (2 um for 0.75 um), without mismatch: step over
+  sigma 0.80 (ss) to 1.33 (ff). More than half of the step at ss did not
+  scale with the length, because it came from the capacitance that an
+  enabled switch adds and from the charge it kicks into A or B when it
+  opens at sae, which grows over the corners faster than the offset.
+- Units whose gate swings between vdd and a lower node, so that the step
+  follows the swing: the enable pull-downs with their sources on that node
+  could not pull the enables down at ss, the units stayed on through
+  regeneration, and reads at full scale did not decide. Dropped.
+- Units left on through regeneration with a 0.15 um / 8 um device to
+  ground: 3 to 4 sigma a unit, since the long device loads the node while
+  it regenerates. Dropped.
+- The first measuring layout of the capacitive trim put all A units in one
+  row and all B units in the other, and the enables' Metal3 jumpers crossed
+  the B tracks only. The untrimmed offset without mismatch went to 1.04 uA
+  at ss and 2.43 uA at ff. Mixing the rows and a jumper on A brought it
+  back.
+- Capacitive units at 0.45 um with B's wiring 0.6 fF above A's (commit
+  0c31e70): trim_step_sigma 1.625 at tt (a step of 0.62 sigma), and the
+  mean offset of 0.33 to 0.88 uA left trim_cover_positive at 0.008 Imin at
+  sf.
+- Capacitive units at 0.42 um with A and B balanced within 0.14 fF (commit
+  80bce39): step over sigma 0.45 to 0.57 at every corner, search_offset_steps
+  at most 1.23, and trim_cover_positive at sf -1.1e-5 Imin, every other row
+  met. The window for the step is narrow, 3/7 of sigma (a range of seven
+  steps covering three sigma) to 0.6, and a sigma from 20 samples has a
+  standard error of about 16%, while every change of the layout draws the
+  mismatch of every device anew.
+- Swapping the trim's devices into an extracted netlist to explore dropped
+  the wire of the unit nets and moved the untrimmed offset by 1.1 uA at ss.
+  Editing the unit devices in place kept every capacitor.
+- ``signoff sim`` runs the samples of a testbench on every core unless
+  given ``-j``, and a testbench script edited during a run is used by its
+  later samples.
+
 Read path at the group's width
 ------------------------------
 
