@@ -459,9 +459,8 @@ Finer trim
 ----------
 
 The runs named here are ``signoff sim`` of the offset testbench with 20
-mismatch samples a corner on the extracted read path, on the first redrawn
-read path's predecessor (the 25 um drawing) with each trim drawn into it
-for the measurement.
+mismatch samples a corner on the extracted read path, the 25 um drawing
+with each trim drawn into it for the measurement.
 
 - The old trim, with the two new rows (commit f9c2bb7): the step was 1.08
   untrimmed sigma at ss and 1.83 at ff (trim_step_sigma 0.92 and 0.55
@@ -541,6 +540,34 @@ Read path at the group's width
   only 2.473 ns against 2.477 ns in the access testbench, whose worst read
   (dl falling) waits on the output latch's second stage, so it was not
   taken either.
+
+- The second layout pass took the trim's A and B strips into their gate
+  channel first, but at a 0.51 um finger pitch a switch's gate contact
+  could not clear an A strap without reaching the reset finger's poly. The
+  strips now drop into the outer channels, one track each side.
+- Two contacts on adjacent tracks within about 0.4 um of each other left
+  0.15 um between their Metal1 pads (trim select and bit inputs, the
+  latch's an and qb, the chain's d1 and sense, the conveyor's A and B).
+  Track orders now keep such nets two tracks apart.
+- The conveyor regrouped around one channel (an NMOS-only pair under an
+  NMOS and PMOS pair) left a vdd rail on top, on which the trim's NMOS units
+  cannot sit, and the chain cannot go between the conveyor and the trim for
+  the same reason. The conveyor keeps its two pairs.
+- Removing the vss shield between the A and B tracks took 1.3 fF off A but
+  raised A to B by 0.57 fF and the read path alone at ss from 2.335 ns to
+  2.356 ns, later cuts more than recovered it. eqb extended as a shield
+  between them added 1.2 fF to A and slowed the read path to 2.366 ns, and
+  the saeb inverter moved beside the footer raised A, B and A to B, so both
+  were undone. sae's column moved off the middle read 27 ps faster, but that
+  came from 0.64 fF more on B than on A, an offset and not a gain, so it was
+  rejected.
+- With the faster read path the chain fault at four times the build-up
+  length gave 3.00015 ns at ss, 0.15 ps over the limit, and five times left
+  the latch undecided. The fault now types 0.99 um (four and a half times).
+- The offset testbench on the second layout pass failed 21 of 100 samples
+  with "no bracket after 12 trials": with a step of a third of the old one,
+  a point several steps from its guess needs more reads to close to a tenth
+  of a step. A switching point may now take 16 reads.
 
 Access under mismatch
 ---------------------
