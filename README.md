@@ -1,8 +1,8 @@
 # numsense
 
-numsense is a current-mode SRAM read path for IHP SG13G2 (sg13_lv devices, 1.08 to 1.32 V, -40 to 105 C). It senses the cell current with a positive-feedback current conveyor that needs one PMOS source-gate drop above node A or B, so it fits in 1.08 V where the two-drop Seevinck conveyor does not. A gate-cross-coupled PMOS pair (P1, P2) takes the column bitlines on its sources. Triode NMOS gating devices hold nodes A and B low while the cell current builds a difference between them, and then a cross-coupled NMOS pair (N1, N2) with a switched footer turns the four devices into a latch. A signed 4-bit current trim on A and B cancels the latch offset, and the code is found by a successive-approximation search with every word line off.
+numsense is a current-mode SRAM read path for IHP SG13G2 (sg13_lv devices, 1.08 to 1.32 V, -40 to 105 C). It senses the cell current with a positive-feedback current conveyor that needs one PMOS source-gate drop above node A or B, so it fits in 1.08 V where the two-drop Seevinck conveyor does not. A gate-cross-coupled PMOS pair (P1, P2) takes the column bitlines on its sources. Triode NMOS gating devices hold nodes A and B low while the cell current builds a difference between them, and then a cross-coupled NMOS pair (N1, N2) with a switched footer turns the four devices into a latch. A signed 4-bit trim cancels the latch offset by switching small capacitances onto A or B, which hold that node back as cell current on the other side would, and the code is found by a successive-approximation search with every word line off.
 
-The first macro built on it is a 16 x 16 6T array with a 4:1 column mux and four read paths, so a word is 4 bits and there are 64 words. Every block is a hand-written SPICE subcircuit in `spice/`, except the array, the decoders and the macro top, which are regular netlists typed out by the scripts in `scripts/` (each generated file says so on its first line). A sleep mode (wake low with the clock low) lets the array ground rise under four footers, one a column group, and cuts the bit cells' leakage at the fast corner from 3.1 nA to 0.89 nA a bit while they keep their data.
+The first macro built on it is a 16 x 16 6T array with a 4:1 column mux and four read paths, so a word is 4 bits and there are 64 words. Every block is a hand-written SPICE subcircuit in `spice/`, except the array, the decoders and the macro top, which are regular netlists typed out by the scripts in `scripts/` (each generated file says so on its first line). The bit cell (4.13 um x 1.41 um) and the read path (18.30 um x 68.13 um, under a column group of five cells, 20.65 um) are drawn, and every testbench simulates their extracted netlists. A sleep mode (wake low with the clock low) lets the array ground rise under four footers, one a column group, and cuts the bit cells' leakage at the fast corner from 3.1 nA to 0.89 nA a bit while they keep their data.
 
 ```
  a[5:2] --> rowdec --> wl[15:0] -----------------------------+
