@@ -86,22 +86,24 @@ CONVEYOR = {
                (1.2, 0.13, "vdd saeb", "sae", 13.81)],
          "straps": "a b eqb saeb",
          "through": "eq sae",
-         "tracks": {"n": [], "g": ["eqb sae", "saeb", "eq", "a b"], "p": []}},
+         "risers": "eq",
+         "tracks": {"n": [], "g": ["eqb sae", "eq", "saeb", "a b"], "p": []}},
         {"n": [(1.0, 0.13, "cbl cblb", "eq", 1.2),
                (0.5, 0.3, "vss a tail b tail a vss", "vss b a a b vss", 2.81),
                (2.0, 0.13, "vss tail vss", "sae sae"),
                (0.5, 0.3, "vss b tail a tail b vss", "vss a b b a vss")],
-         "p": [(2.0, 0.13, "cbl cblb", "eqb", 2.81),
+         "p": [(2.0, 0.13, "cbl cblb", "eqb", 2.21),
                (2.0, 0.13, "a cbl", "b", MIDDLE - 2.07),
                (2.0, 0.13, "b cblb", "a"),
                (2.0, 0.13, "cblb b", "a"),
                (2.0, 0.13, "cbl a", "b")],
          "straps": "a b",
          "tracks": {"n": ["tail", "cbl", "cblb"],
-                    "g": ["a", "eqb", "b", "sae eq"],
+                    "g": ["a", "eqb sae", "b", "eq"],
                     "p": ["cbl", "cblb"]}},
     ],
     "jumpers": {},
+    "mirrored": "saeb",
 }
 
 # CHAIN
@@ -328,6 +330,7 @@ class Pair:
         self.straps = set(table.get("straps", "").split())
         self.straps_gates = set(table.get("through", "").split())
         self.direct = set(table.get("direct", "").split())
+        self.risers = set(table.get("risers", "").split())
         count = {channel: len(table["tracks"].get(channel, [])) for channel in "ngp"}
         high = {kind: max(stack.height for stack in self.rows[kind]) for kind in "np"}
         self.n_bottom = VSS_HALF + max(ROW_TRACK + RAIL_TRACK + (count["n"] - 1) * PITCH, 0.35)
@@ -574,6 +577,10 @@ class Block:
                         continue
                     y_gate = pair.track_y("g", net)
                     span = sorted((y_head, y_head if y_gate is None else y_gate))
+                    if net in pair.risers:
+                        # The poly rises to the track, so no Metal1 stub runs beside the straps or
+                        # under the A and B track on its way.
+                        span = [y_gate - 0.15, y_gate + 0.15]
                     candidates = [(first + second) / 2 for first, second in zip(xs, xs[1:])] + xs
                     if len(xs) > 2:
                         # Past the end of the stack, where no strip of the device runs.
@@ -586,6 +593,13 @@ class Block:
                     if not chosen:
                         chosen = [clear(xs[0], *span)]
                     for x in chosen:
+                        if net in pair.risers:
+                            sheet.box(POLY, min(x, xs[0]) - 0.075, y_head - 0.075, max(x, xs[0]) + 0.075, y_head + 0.075, net)
+                            sheet.box(POLY, x - 0.075, y_head, x + 0.075, y_gate, net)
+                            contact(x, x, y_gate, net)
+                            sheet.box(METAL[1], x - 0.105, y_gate - 0.145, x + 0.215, y_gate + 0.145, net)
+                            cut("g", net, x, y_gate, 0.01)
+                            continue
                         contact(x, xs[0], y_head, net)
                         sheet.box(METAL[1], x - STUB / 2, y_head - 0.13, x + STUB / 2, y_head + 0.13, net)
                         drop("g", net, x, y_head)
@@ -634,7 +648,7 @@ class Block:
                     self.ports[net] = (x, low - 0.15, high + 0.15)
         spans = {(net, y): [min(xs) - 0.15, max(xs) + 0.15] for net, found in by_net.items() for _, _, y, xs in found}
         for (net, y), span in spans.items():
-            if net in supplies:
+            if net in supplies or net in self.table.get("mirrored", "").split():
                 # The track reaches as far to the left of the middle as to the right, so that A
                 # and B see the same neighbours.
                 span[:] = [min(span[0], self.width - span[1]), max(span[1], self.width - span[0])]
