@@ -87,7 +87,8 @@ CONVEYOR = {
          "straps": "a b eqb saeb",
          "through": "eq sae",
          "risers": "eq",
-         "tracks": {"n": [], "g": ["eqb sae", "eq", "saeb", "a b"], "p": []}},
+         "mirrored": "eq",
+         "tracks": {"n": [], "g": ["eqb sae", "saeb", "eq", "a b"], "p": []}},
         {"n": [(1.0, 0.13, "cbl cblb", "eq", 1.2),
                (0.5, 0.3, "vss a tail b tail a vss", "vss b a a b vss", 2.81),
                (2.0, 0.13, "vss tail vss", "sae sae"),
@@ -103,7 +104,6 @@ CONVEYOR = {
                     "p": ["cbl", "cblb"]}},
     ],
     "jumpers": {},
-    "mirrored": "saeb",
 }
 
 # CHAIN
@@ -597,7 +597,7 @@ class Block:
                             sheet.box(POLY, min(x, xs[0]) - 0.075, y_head - 0.075, max(x, xs[0]) + 0.075, y_head + 0.075, net)
                             sheet.box(POLY, x - 0.075, y_head, x + 0.075, y_gate, net)
                             contact(x, x, y_gate, net)
-                            sheet.box(METAL[1], x - 0.105, y_gate - 0.145, x + 0.215, y_gate + 0.145, net)
+                            sheet.box(METAL[1], x - 0.105, y_gate - 0.145, x + 0.105, y_gate + 0.29, net)
                             cut("g", net, x, y_gate, 0.01)
                             continue
                         contact(x, xs[0], y_head, net)
@@ -647,8 +647,10 @@ class Block:
                     sheet.label(3, x, (low + high) / 2, net)
                     self.ports[net] = (x, low - 0.15, high + 0.15)
         spans = {(net, y): [min(xs) - 0.15, max(xs) + 0.15] for net, found in by_net.items() for _, _, y, xs in found}
+        mirrored = {(net, round(self.global_y(index, pair.track_y("g", net)), 3))
+                    for index, pair in enumerate(self.pairs) for net in pair.table.get("mirrored", "").split()}
         for (net, y), span in spans.items():
-            if net in supplies or net in self.table.get("mirrored", "").split():
+            if net in supplies or (net, round(y, 3)) in mirrored:
                 # The track reaches as far to the left of the middle as to the right, so that A
                 # and B see the same neighbours.
                 span[:] = [min(span[0], self.width - span[1]), max(span[1], self.width - span[0])]
