@@ -176,8 +176,11 @@ def switching_point(read, guess, resolution, step, trials=(), max_runs=8, satura
             if estimate is None or side * (estimate - near.current) <= 0:
                 current = near.current + side * step * 2 ** (len(same) - 1)
             else:
+                # Estimates that keep falling short must not crawl by a resolution a read, so the least move
+                # doubles with every further read of the same decision.
                 distance = min(abs(estimate - near.current), MAX_JUMP * step)
-                current = near.current + side * max(resolution, distance - 0.5 * resolution)
+                least = resolution * 2 ** max(len(same) - 3, 0)
+                current = near.current + side * max(least, distance - 0.5 * resolution)
         else:
             middle = 0.5 * (low.current + high.current)
             estimate = regula_falsi(low, high, saturation)

@@ -229,6 +229,15 @@ def test_switching_with_wrong_gain_still_brackets(scale):
     assert result.high - result.low <= 0.5e-6 * (1 + 1e-9)
 
 
+@pytest.mark.parametrize("point", [6.03e-6, -6.03e-6])
+def test_switching_with_far_too_steep_gain_does_not_crawl(point):
+    read, reads = reader(point)
+    result = switching_point(read, 0.0, 0.05e-6, 0.5e-6, max_runs=16, gain=tuple(40 * g for g in GAIN))
+    assert result.low < point < result.high
+    assert result.high - result.low <= 0.05e-6 * (1 + 1e-9)
+    assert len(reads) <= 16
+
+
 def test_switching_local_gain_beats_doubling():
     read, reads = reader(-15.37e-6)
     result = switching_point(read, 0.0, 0.5e-6, 0.5e-6, max_runs=12)
