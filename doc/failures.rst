@@ -569,6 +569,30 @@ Read path at the group's width
   a point several steps from its guess needs more reads to close to a tenth
   of a step. A switching point may now take 16 reads.
 
+- On the second layout pass the wire on A and B was balanced in total
+  (14.46 and 14.53 fF), yet the offset testbench without mismatch gave an
+  untrimmed offset of -0.64 uA at tt, +1.46 uA at ss (2.1 trim steps) and
+  +0.87 uA at ff, which pushed trim_cover_positive at ss below 0 in a run
+  with mismatch. The nets that switch during a read coupled unequally into
+  A and B (eq 0.36 fF more into A, sae and saeb each about 0.2 fF more into
+  B), and the sign change across corners showed that the offset came from
+  these kicks and not from a static load. An equalizer gate's Metal1 stub
+  crossing B's track was most of eq's excess on B's side. The eq gates now
+  reach their track in poly, eq's track runs as far on each side along A
+  and B, and sae moved between A and B in the upper pair. That gave
+  -1.10, +0.72 and +0.41 uA (commit e9962db).
+- Shielding eq with saeb's track balanced every control net within
+  0.05 fF but took 0.9 fF of eq coupling off each of A and B, and ff went to
+  -2.67 uA. eq's common-mode kick matters at ff, so eq was put back beside
+  A and B. Stretching eq's track along B only added 0.54 fF of eq to B and
+  moved ff to +1.80 uA. Both were undone.
+- Netlist trials on the extracted read path, outside signoff, gave the
+  offset's sensitivity to 0.3 fF added between A and a net: eq -2.4, eqb
+  +4.8, sae +2.1, saeb -7.9 and tail -1.4 uA at ss, and two to four times
+  more at ff. At tt a few hundredths of a femtofarad between A and the
+  output latch's q moved the offset by several microamperes, far from a
+  smooth function, and that part of the tt offset is not explained.
+
 Access under mismatch
 ---------------------
 
