@@ -692,6 +692,40 @@ and the buffer's gates. With these device sizes and the A B B A matching,
      - 7.2, 8.0, 4.5
      - 9.7, 8.2, 3.9
 
+The offset testbench without mismatch (``signoff sim`` at each corner with
+``--samples 0``, commit 9e4db9c) shows what the drawing itself adds to the
+latch's offset on the extracted read path. The schematic gives about
++0.2 uA at tt.
+
+.. list-table:: Untrimmed offset without mismatch, extracted read path
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - untrimmed offset (uA)
+     - -1.10
+     - +0.72
+     - +0.41
+   * - in trim steps
+     - -1.45
+     - +1.05
+     - +0.23
+   * - trim range on A, B (uA)
+     - 3.93, 6.66
+     - 5.04, 4.61
+     - 12.77, 11.94
+
+The offset comes from the nets that switch during a read (eq, eqb, sae,
+saeb, tail) coupling unequally into A and B, and its sign changes across
+the corners, so it is not a static load (design failures). Balancing eq
+and saeb within 0.03 fF halved it at ss and ff. The part at tt is not
+explained, and a few hundredths of a femtofarad between A and the output
+latch's q moved it by several microamperes in netlist trials. The offset
+also makes the two trim ranges unequal at tt. The mean of the mismatch
+samples is this offset, so it eats into the trim's cover on one side.
+
 Every terminal of a dummy that closes a diffusion cannot be on its rail,
 because one strip is A or B, so those dummies are off devices (gate and
 source on vss) and appear in the schematic. The PMOS dummies of the old
