@@ -766,31 +766,37 @@ with dl falling, whose output latch waits on its second stage.
      - 25 um drawing (b0eaeeb)
      - first redrawing (8e2714e)
      - second pass (02f1af6)
+     - balanced couplings (9e4db9c)
    * - sense to sae
      - 600
      - 1040
      - 727
+     - 667
      - 667
    * - regeneration
      - 650
      - 1108 / 1122
      - 1066 / 1092
      - 971 / 1009
+     - 981 / 993
    * - output latch
      - 200
      - 134 / 292
      - 119 / 233
+     - 111 / 221
      - 111 / 221
    * - buffer
      - 400
      - 480 / 437
      - 419 / 398
      - 421 / 398
+     - 421 / 398
    * - sense to dl
      - 1850
      - 2891
      - 2449
      - 2295
+     - 2280
 
 The column select to sense stage (about 20 ps from coldec) lies outside the
 read path and is in the access testbench's figure only. Both redrawings are
