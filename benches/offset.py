@@ -16,7 +16,7 @@ COLUMNS = 4
 STEP_GUESS = 0.018      # trim step expected from the design, of the minimum cell current, under the smallest seen
 B_TO_A = 1.0            # unit step on B against A expected from the design
 RESOLUTION = 0.1        # bracket of a switching point, of the measured trim step
-MAX_READS = 16          # new reads for one switching point
+MAX_READS = 24          # new reads for one switching point
 SATURATION = 0.3        # V, margins above this are not used for estimates
 A_CODES = list(range(8))                      # trim3 = 0, units on A
 B_CODES = [8 | units for units in range(1, 8)]  # trim3 = 1, units on B
