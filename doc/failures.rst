@@ -567,15 +567,18 @@ Read path at the group's width
 - The offset testbench on the second layout pass failed 21 of 100 samples
   with "no bracket after 12 trials": with a step of a third of the old one,
   a point several steps from its guess needs more reads to close to a tenth
-  of a step. A switching point may now take 16 reads.
+  of a step, and where the margins gave a gain that kept each estimate
+  short the search crept toward the point by a resolution a read. A
+  switching point may now take 16 reads, and the least move on an estimate
+  doubles with every further read of one decision.
 - The first clean-clone CI run with 16 reads (commit 9e4db9c) still lost 3
   of 100 samples (ff sample 19, sf samples 19 and 20). At ff the full scale
   on A lay at -13.8 uA against a guess of -9.0 uA, since the step there is
   0.029 Imin against the 0.018 Imin expected, and the margins gave a
-  gain that kept each estimate short, so the search crept by a resolution
-  and then needed 17 to 18 reads. The least move on an estimate now doubles
-  with every further read of one decision, and a point may take 24 reads.
-  The three samples then closed in 47 to 60 reads in all.
+  gain that kept each estimate short. The least move on an estimate
+  already doubled with every further read of one decision, but the point
+  still needed 17 to 18 reads. A point may now take 24 reads, and the three
+  samples then closed in 47 to 60 reads in all.
 
 - On the second layout pass the wire on A and B was balanced in total
   (14.46 and 14.53 fF), yet the offset testbench without mismatch gave an
