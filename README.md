@@ -20,7 +20,7 @@ The first macro built on it is a 16 x 16 6T array with a 4:1 column mux and four
                 readpath j: conveyor + trim + chain + outbuf --> dl[j] (1 pF, held)
 ```
 
-Six documents sit in doc/. The datasheet gives the pins, the operating conditions and the figures of every corner with their runs. Design notes gives the net names, the port order of every block, the data polarity, the trim code table, the input timing, the calibration controller, the read path model, the replica-bitline timing mode and the layout of the read path. Design review keeps the cases found in the plan and in the review of the first macro, with the fix and the testbench that covers each one. Design failures lists every failure met so far, with its cause and fix. Crossings gives the short testbenches at the crossings of the ranges, and Calibration gives the controller's search over 1,000 offsets a corner on the read path model.
+Six documents sit in doc/. The datasheet gives the pins, the operating conditions and the figures of every corner with their runs. Design notes gives the net names, the port order of every block, the data polarity, the trim code table, the input timing, the calibration controller, the read path model, the replica-bitline timing mode, the drawn bit cell, the column group's floorplan, the layout of the read path with its wire and stage tables, and the access under mismatch. Design review keeps the cases found in the plan, in the review of the first macro and in the review of the built specification, with the fix and the testbench that covers each one. Design failures lists every failure met so far, with its cause and fix. Crossings gives the short testbenches at the crossings of the ranges, and Calibration gives the controller's search over 1,000 offsets a corner on the read path model.
 
 ## Results
 
