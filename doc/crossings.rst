@@ -441,6 +441,11 @@ Met and missed
   were not run again. The leakage testbench now measures the sleeping array
   over 15 to 20 us, which settles the ground at ff only, so a new run at the
   cold crossings would print a leakage below the settled one.
+- They also predate the drawn bit cell, the read path redrawn to its
+  column group's width and the switched-capacitance trim, and the crossings
+  were not run again on those either. The rows that use the read path
+  (sense_stability, search_sign and the readpath and access testbenches)
+  are therefore known at the crossings only for the 25 um drawing.
 - In the recorded run the access bench at ss_bcs stopped without a figure,
   so its four rows were not measured there (met in the later run with the
   shunt). The operating point of the deck failed for the

@@ -490,9 +490,14 @@ Layout
 ------
 
 The read path (conveyor, trim, chain and output buffer) is drawn with the
-PDK's PCells and measures 1,500 um2 (signoff). DRC, LVS and C-only extraction pass in
-the CI run (signoff/readpath.toml). The array, decoders, bitline loads,
-column mux and write driver are schematics with estimated wire loads.
+PDK's PCells, 18.30 um wide and 68.13 um tall with its ptap ring
+(1,256 um2 as signoff measures it), so it fits under its column group of
+four data columns and a replica column (20.65 um). The bit cell is drawn
+from plain layers, 4.13 um by 1.41 um at the abutment pitch. DRC, LVS and
+C-only extraction pass for both in the CI run (signoff/readpath.toml and
+signoff/bitcell.toml), and every testbench simulates their extracted
+netlists. The footer, bitline loads, column mux, write driver and
+decoders are schematics with estimated wire loads.
 
 .. image:: readpath.png
    :alt: Layout of the read path
@@ -500,12 +505,18 @@ column mux and write driver are schematics with estimated wire loads.
 Known limits
 ------------
 
-- Access at ss is 67 ps inside the 3.0 ns limit, and the 2.0 ns stretch
-  goal is missed. Three recorded attempts (design failures) did not reach
-  it on the drawn read path.
+- The 2.0 ns stretch goal for access at ss is missed (ACCESS_SS ns in the
+  CI run). The drawn wire on A and B (14.5 fF each against 5 fF planned)
+  keeps the regeneration at about 0.98 ns.
+- The drawn read path adds an offset of its own, without mismatch -1.10 uA
+  at tt, +0.72 uA at ss and +0.41 uA at ff (design notes), which the trim
+  must cover on one side.
 - The offset testbench measures Imin with the cells' ground at vss, so it
   leaves out the footer's 10 mV, which lowers the cell current by about 4%
   at ss.
-- The A and B margin at ff is 8 mV above its 0.1 V project limit.
-- The replica-bitline timing mode is a schematic only, and the macro does
-  not use it yet.
+- Calibration reads use the 2.5 ns high phase of a 200 MHz clock, in which
+  a read of an input within a few trim steps may not decide at ss, so the
+  search can work on the last decision. A calibration timing is not chosen
+  yet.
+- The replica-bitline timing mode is a schematic only, the macro does not
+  use it yet, and its margin row is missed on the redrawn read path.
