@@ -9,7 +9,7 @@ drawn with a fixed seed (20261224 plus the place of the corner in the list tt,
 ss, ff, sf, fs) from a normal distribution with the mean and the sigma of the
 untrimmed offset that the offset testbench measured at that corner. The unit
 steps are the mean trim ranges of A and B over seven. The figures come from
-the offset testbench of the CI run of commit ae99945, 20 mismatch samples a
+the offset testbench of the CI run of commit 9bf7bfd, 20 mismatch samples a
 corner.
 
 The residual is the offset left at the code that the search ends on, given as
@@ -36,62 +36,62 @@ step marks an offset beyond the range.
      - Over one step
      - Bench failures
    * - tt
-     - 41.30
-     - 1.678
-     - 2.686
-     - 2.161
-     - 0.0278
-     - 0.0656
+     - 41.56
+     - 2.699
+     - 0.791
+     - 0.972
+     - 0.0125
+     - 0.0753
      - 0
-     - 1
+     - 55
      - 0
    * - ss
-     - 20.99
-     - 1.387
-     - 1.550
-     - 1.353
-     - 0.0365
-     - 0.0754
+     - 21.02
+     - 1.610
+     - 0.719
+     - 0.661
+     - 0.0188
+     - 0.0358
      - 0
-     - 9
+     - 34
      - 0
    * - ff
-     - 58.77
-     - 2.030
-     - 4.208
-     - 3.259
-     - 0.0280
-     - 0.0709
+     - 59.69
+     - 2.994
+     - 1.814
+     - 1.690
+     - 0.0161
+     - 0.0308
      - 0
-     - 0
+     - 8
      - 0
    * - sf
-     - 23.81
-     - 1.451
-     - 1.991
-     - 1.618
-     - 0.0383
-     - 0.0847
+     - 23.97
+     - 2.418
+     - 0.586
+     - 0.741
+     - 0.0191
+     - 0.1239
      - 0
-     - 1
+     - 79
      - 0
    * - fs
-     - 31.62
-     - 1.247
-     - 1.892
-     - 1.494
-     - 0.0270
-     - 0.0606
+     - 31.85
+     - 2.101
+     - 0.568
+     - 0.655
+     - 0.0124
+     - 0.0682
      - 0
-     - 7
+     - 74
      - 0
 
-Over the five corners, 0 of 5,000 searches leave more than 0.25 Imin and 18
+Over the five corners, 0 of 5,000 searches leave more than 0.25 Imin and 250
 leave more than one step. The testbench counted 0 failures of the controller,
 which are codes that differ from the ideal search and errors of the read
 timing or the handshake.
 
-The mean of the measured untrimmed offset lies between 0.16 uA and 0.50 uA at
+The mean of the measured untrimmed offset lies between -0.73 uA and 0.41 uA at
 the five corners. The model keeps its typical timing parameters at every
 corner, so the window of unresolved reads is the typical one. It has one step
 a side, so a spread of the trim units within a read path is not covered here.

@@ -18,7 +18,7 @@ and a pin overrides the code.
 Every figure below names its run and its source: the model (Icarus), the
 schematic (ngspice, estimated wire loads) or the extracted layout (ngspice,
 C-only extraction of the drawn read path). "CI run" means the run of
-``.ci/run`` on a clean clone of commit ae99945 (2026-12-25) beside the shared folder, with
+``.ci/run`` on a clean clone of commit 9bf7bfd (2026-12-25) beside the shared folder, with
 the lock compared.
 
 Pins
@@ -163,91 +163,91 @@ Characteristics
      - fs
    * - access, column select to dl (ns)
      - extracted, CI run
-     - 1.772
-     - 2.933
-     - 1.239
-     - 2.276
-     - 2.232
+     - 1.379
+     - 2.333
+     - 0.965
+     - 1.786
+     - 1.723
    * - access, worst read of the whole macro (ns)
      - extracted, CI run
-     - 1.854
-     - 2.916
-     - 1.238
-     - 2.274
-     - 2.246
+     - 1.410
+     - 2.264
+     - 0.980
+     - 1.878
+     - 1.834
    * - smallest read current Imin (uA)
      - schematic, CI run
-     - 41.30
-     - 20.99
-     - 58.77
-     - 23.81
-     - 31.62
+     - 41.56
+     - 21.02
+     - 59.69
+     - 23.97
+     - 31.85
    * - untrimmed offset, sigma (uA)
      - extracted, CI run
-     - 1.678
-     - 1.387
-     - 2.030
-     - 1.451
-     - 1.247
+     - 2.699
+     - 1.610
+     - 2.994
+     - 2.418
+     - 2.101
    * - untrimmed offset, sigma (Imin)
      - extracted, CI run
-     - 0.039
-     - 0.061
-     - 0.033
-     - 0.058
-     - 0.038
+     - 0.062
+     - 0.071
+     - 0.048
+     - 0.096
+     - 0.063
    * - trim range on A, mean (uA)
      - extracted, CI run
-     - 18.81
-     - 10.85
-     - 29.46
-     - 13.94
-     - 13.24
+     - 5.54
+     - 5.03
+     - 12.70
+     - 4.10
+     - 3.98
    * - trim range on B, mean (uA)
      - extracted, CI run
-     - 15.13
-     - 9.47
-     - 22.81
-     - 11.33
-     - 10.46
+     - 6.80
+     - 4.63
+     - 11.83
+     - 5.19
+     - 4.58
    * - trim step, mean (uA)
      - extracted, CI run
-     - 2.424
-     - 1.451
-     - 3.734
-     - 1.805
-     - 1.693
+     - 0.881
+     - 0.690
+     - 1.752
+     - 0.664
+     - 0.611
    * - trim step, mean (Imin)
      - extracted, CI run
-     - 0.056
-     - 0.064
-     - 0.061
-     - 0.071
-     - 0.051
+     - 0.020
+     - 0.030
+     - 0.028
+     - 0.026
+     - 0.018
    * - offset at the best code, worst column and sample (Imin)
      - extracted, CI run
-     - 0.086
-     - 0.107
-     - 0.083
-     - 0.093
-     - 0.077
+     - 0.036
+     - 0.053
+     - 0.090
+     - 0.089
+     - 0.046
    * - offset at the searched code, column 0, worst sample (Imin)
      - extracted, CI run
-     - 0.054
-     - 0.099
-     - 0.056
-     - 0.088
-     - 0.050
+     - 0.019
+     - 0.029
+     - 0.028
+     - 0.031
+     - 0.025
    * - read power at 200 MHz (mW)
-     - extracted, CI run at tt, single runs elsewhere
-     - 0.442
+     - extracted, CI run at tt; elsewhere the 25 um drawing, not rerun
+     - 0.423
      - 0.328
      - 0.568
      - 0.330
      - 0.338
    * - read energy (pJ)
      - extracted, as read power
-     - 2.210
+     - 2.113
      - 1.640
      - 2.842
      - 1.650
@@ -270,14 +270,14 @@ Characteristics
      - schematic, CI run at ff, operating points elsewhere
      - 0.012
      - 0.0007
-     - 0.890
+     - 0.886
      - 0.343
      - 0.183
    * - array ground in sleep (V)
      - schematic, as leakage in sleep
      - 0.304
      - 0.349
-     - 0.422
+     - 0.421
      - 0.404
      - 0.338
    * - leakage a bit awake and idle (nA)
@@ -289,58 +289,11 @@ Characteristics
      - 0.890
    * - V(A) and V(B) below the NMOS threshold until sae (V)
      - extracted, CI run
-     - 0.269
-     - 0.413
-     - 0.108
-     - 0.235
-     - 0.199
-
-The specification's limits are 3.0 ns for access at every corner, 0.25 Imin
-for the offset after trim, 0.6 mW for read power at tt and 90 mV for the
-read noise margin, and every figure above meets them. Leakage in sleep at
-ff also meets the 1 nA stretch goal.
-
-Notes on the table:
-
-- Access runs from the column select at 50% to dl at 50%, with 1 pF on dl
-  and 0.2 pF on each bitline, the worse of a rising and a falling dl, each
-  read following a write of the opposite value into another row of the same
-  column.
-- Imin is the smallest read current of the 128 half cells of a group with
-  the bitline at the conveyor's input level. Offsets are switching points
-  of transient reads of one read path with its group's bitline loads and
-  column mux, over 20 mismatch samples (fixed seeds). The trim step is the
-  mean over the samples of (range on A + range on B) / 14.
-- Read power counts the read path's supply and the bitline loads of its
-  four columns, alternating data at 200 MHz. The CI run takes it at tt
-  only. The other corners come from single runs of the same testbench
-  (``signoff sim``) outside CI on commit ae99945.
-- Read noise margin is the mean less three sigma of 30 mismatch samples of
-  a half-selected cell, schematic. The hold margin in sleep takes the same
-  samples with the word line off, the bitlines precharged and the cell's
-  ground forced to 0.5 V, above every settled sleep level in the table.
-- Leakage is the current into vssa with every word line off and clk low,
-  over 256 cells. In sleep (wake low) the CI run takes it at ff only, over
-  15 to 20 us of the leakage testbench, where the array ground has settled.
-  The other corners, and every corner awake (wake high), are operating
-  points of the same testbench's deck with the cell states as nodesets,
-  run outside CI on commit 2ebdd07, whose cells and footers are those of
-  ae99945. At ff the operating point agrees with the CI run to four digits.
-  The CI run's leakage testbench also times the wake-up at ff: the array
-  ground is back within 10 mV of vss 0.195 ns after wake rises.
-
-Read path model
----------------
-
-The model's parameters come from the model testbench of the CI run at each
-corner (transistors at 0.1 pF and 0.5 pF, and at 0.4 pF and 2 pF), and the
-model's access at 0.2 pF and 1 pF is compared there with the transistors
-(row model_access, at most 10%). Access here is from sense to dl, the read
-path alone with one column.
-
-.. list-table:: Model parameters and comparison at each corner (CI run)
-   :header-rows: 1
-
+     - 0.292
+     - 0.426
+     - 0.177
+     - 0.261
+     - 0.221
    * - Figure
      - tt
      - ss
@@ -348,71 +301,69 @@ path alone with one column.
      - sf
      - fs
    * - T_SAE, sense to sae (ns)
-     - 0.674
-     - 1.040
-     - 0.502
-     - 0.863
-     - 0.867
+     - 0.433
+     - 0.668
+     - 0.325
+     - 0.556
+     - 0.555
    * - R_GATE (ohm)
-     - 666
-     - 881
-     - 637
-     - 1032
-     - 791
+     - 297
+     - 459
+     - 152
+     - 397
+     - 344
    * - TAU_0 (ps)
-     - 191.7
-     - 240.8
-     - 166.0
-     - 237.8
-     - 263.2
+     - 149.1
+     - 192.1
+     - 112.2
+     - 180.6
+     - 201.6
    * - TAU_BL (ps per pF)
-     - -65.6
-     - 80.0
-     - -105.3
-     - -75.5
-     - -138.3
+     - -91.3
+     - 22.3
+     - -98.9
+     - -103.8
+     - -153.6
    * - T_RISE (ns), R_RISE (ohm)
-     - 0.423, 37.3
-     - 0.786, 82.4
-     - 0.241, 30.1
-     - 0.564, 40.8
-     - 0.489, 54.8
+     - 0.346, 37.6
+     - 0.664, 74.0
+     - 0.188, 37.0
+     - 0.465, 38.5
+     - 0.389, 59.0
    * - T_FALL (ns), R_FALL (ohm)
-     - 0.496, 35.9
-     - 0.906, 80.3
-     - 0.292, 32.1
-     - 0.652, 51.6
-     - 0.586, 44.8
+     - 0.404, 34.1
+     - 0.756, 68.8
+     - 0.229, 37.6
+     - 0.535, 46.2
+     - 0.465, 46.2
    * - cell read current (uA)
-     - 50.0
-     - 28.3
-     - 66.5
-     - 30.1
-     - 38.5
+     - 50.4
+     - 28.4
+     - 67.6
+     - 30.3
+     - 38.9
    * - access, transistors (ns)
-     - 1.763
-     - 2.877
-     - 1.250
-     - 2.262
-     - 2.215
+     - 1.377
+     - 2.281
+     - 0.987
+     - 1.780
+     - 1.713
    * - access, model (ns)
-     - 1.723
-     - 2.816
-     - 1.224
-     - 2.203
-     - 2.175
+     - 1.354
+     - 2.225
+     - 0.976
+     - 1.746
+     - 1.698
    * - model error, worse edge (%)
-     - 2.28
-     - 2.12
-     - 2.06
-     - 2.62
-     - 1.78
+     - 1.65
+     - 2.45
+     - 1.06
+     - 1.95
+     - 0.85
 
 The transistors are the extracted read path with one column of schematic
-cells, bitline load and column mux. The model reads 2% to 3% fast at every
-corner. At tt the regeneration time at 0.2 pF (0.55 ns) lies above those of
-both fit points (0.54 ns at 0.1 pF, 0.47 ns at 0.4 pF), which a straight
-line in the bitline load cannot follow.
+cells, bitline load and column mux. The model reads 1% to 2.5% fast at
+every corner.
 
 .. image:: datasheet_access.png
    :alt: Access against bitline load at each corner, model and transistors
@@ -441,35 +392,36 @@ timing at every corner. The note on calibration describes the run.
      - Over 0.25 Imin
      - Over one step
    * - tt
-     - 0.028
-     - 0.066
-     - 0
-     - 1
-   * - ss
-     - 0.037
+     - 0.013
      - 0.075
      - 0
-     - 9
+     - 55
+   * - ss
+     - 0.019
+     - 0.036
+     - 0
+     - 34
    * - ff
-     - 0.028
-     - 0.071
+     - 0.016
+     - 0.031
      - 0
-     - 0
+     - 8
    * - sf
-     - 0.038
-     - 0.085
+     - 0.019
+     - 0.124
      - 0
-     - 1
+     - 79
    * - fs
-     - 0.027
-     - 0.061
+     - 0.012
+     - 0.068
      - 0
-     - 7
+     - 74
 
-No search of the 5,000 leaves more than the 0.25 Imin of the offset row.
-The 18 that leave a little more than one step had a read so close to a
-decision boundary that the latch did not resolve it within the high phase
-(about 33 nA at the model's typical timing), and they ended one code away.
+No search of the 5,000 leaves more than the 0.25 Imin of the offset row,
+and 250 leave more than one step. The offsets beyond the trim's range, which
+the larger untrimmed sigma of the redrawn read path makes more frequent,
+end at full scale, and a read so close to a decision boundary that the
+latch does not resolve it within the high phase ends one code away.
 
 .. image:: datasheet_offset.png
    :alt: Column-0 offset before trim and at the searched code, 20 samples a corner

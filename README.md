@@ -24,81 +24,72 @@ Six documents sit in doc/. The datasheet gives the pins, the operating condition
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of commit ae99945 beside the shared folder, so that the lock was compared and passed (2026-12-25, 8 cores, HOME empty). The read path (conveyor, trim, chain and output buffer) is drawn, and every testbench that uses it simulates its extracted netlist (C only); the array, decoders, bitline loads, column mux and write driver are schematics with estimated wire loads. signoff marks all of them "on the schematic", because every one of these testbenches also holds blocks that are not drawn. The model's figures come from Icarus, with parameters measured in the same run on the extracted read path. CI took 1,373 s of wall time and 160.8 CPU-minutes (user 9,567 s, system 81 s, from `time -v` around it). Worst means the worst corner, or mean minus three sigma where a row takes mismatch samples.
+Every figure below comes from one run of `.ci/run` on a clean clone of commit 9bf7bfd, in a folder whose path has capital letters, beside the shared folder, so that the lock was compared and passed (2026-12-25, 8 cores, HOME empty). The bit cell and the read path (conveyor, trim, chain and output buffer) are drawn, and every testbench that uses them simulates their extracted netlists (C only); the decoders, footer, bitline loads, column mux and write driver are schematics with estimated wire loads. signoff marks the rows of those testbenches "on the schematic", because each also holds blocks that are not drawn. The model's figures come from Icarus, with parameters measured in the same run on the extracted read path. CI took CI_WALL s of wall time and CI_CPU CPU-minutes (user CI_USER s, system CI_SYS s, from `time -v` around it), and ended with SIGNOFF PASS for bitcell and readpath and SIGNOFF OPEN for numsense, whose failing rows all stand in signoff/pending. Worst means the worst corner, or mean minus three sigma where a row takes mismatch samples.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| access (read access, 1 pF dl, 0.2 pF bitlines; extracted read path) | at most 3.0 ns | 2.933 ns | ss | met |
-| access_slow_stretch | at most 2.0 ns | 2.933 ns | ss | missed (stretch), out of reach after three recorded attempts |
-| bitline_sensitivity (0.1 to 0.4 pF) | at most 10 % | 5.90 % | ss | met |
+| access (read access, 1 pF dl, 0.2 pF bitlines; extracted read path) | at most 3.0 ns | 2.333 ns | ss | met |
+| access_slow_stretch | at most 2.0 ns | 2.333 ns | ss | missed (stretch), out of reach after three recorded attempts |
+| bitline_sensitivity (0.1 to 0.4 pF) | at most 10 % | 5.76 % | ss | met |
 | function_tt (checkerboard and inverse, rows 0, 7, 8, 15) | 0 bit errors | 0 | tt | met |
 | function | 0 bit errors | 0 | all five corners | met |
-| offset (after trim, share of minimum cell current) | at most 0.25 | 0.107 | ss, sample 12 of 20 | met |
+| offset (after trim, share of minimum cell current) | at most 0.25 | 0.090 | ff, sample 14 of 20 | met |
 | read_snm (schematic) | at least 90 mV | 135.5 mV | fs, 3 sigma of 30 | met (design target 110 mV) |
-| read_power (200 MHz, extracted read path) | at most 0.6 mW | 0.442 mW | tt | met |
-| leakage_stretch (schematic, in sleep) | at most 1 nA a bit | 0.890 nA | ff | met (stretch) |
-| sense_stability (hysteresis, share of cell current) | at most 0.05 | 1.3e-8 | ss | met |
-| model_access (model against the extracted read path) | at most 10 % | 2.62 % | sf | met |
+| read_power (200 MHz, extracted read path) | at most 0.6 mW | 0.423 mW | tt | met |
+| leakage_stretch (schematic cells, in sleep) | at most 1 nA a bit | 0.886 nA | ff | met (stretch) |
+| sense_stability (hysteresis, share of cell current) | at most 0.05 | 8.5e-9 | ss | met |
+| model_access (model against the extracted read path) | at most 10 % | 2.45 % | ss | met |
 | logic_bench (calibration controller on the model, Icarus) | 0 failures | 0 | no corner | met |
 | logic_reset (Icarus) | 0 unknown output bits | 0 | no corner | met |
 | flow_violations (ORFS, routed controller) | 0 | 0 | no corner | met |
 | flow_setup (slow and fast corners, 5% derate) | at least 0 ns | 0.227 ns | no corner | met |
 | flow_hold (slow and fast corners, 5% derate) | at least 0 ns | 0.077 ns | no corner | met |
-| ab_margin (project) | at least 0.1 V | 0.108 V | ff | met |
+| ab_margin (project) | at least 0.1 V | 0.177 V | ff | met |
+| access_heavy (project, 0.4 pF bitlines) | at most 3.0 ns | 2.413 ns | ss | met |
 | sleep_hold_snm (project, ground at 0.5 V) | at least 90 mV | 158.5 mV | sf, 3 sigma of 30 | met |
-| sleep_ground (project) | at most 0.5 V | 0.422 V | ff | met |
-| wake_time (project) | at most 5.0 ns | 0.195 ns | ff | met |
-| trim_cover_positive (project) | at least 0 | 0.283 | fs, 3 sigma of 20 | met |
-| trim_cover_negative (project) | at least 0 | 0.219 | fs, 3 sigma of 20 | met |
-| offset_residual (project, trim steps) | at most 1 | 0.846 | tt, sample 4 | met |
-| offset_search (project) | at most 0.25 | 0.099 | ss, sample 4 | met |
+| sleep_ground (project) | at most 0.5 V | 0.421 V | ff | met |
+| wake_time (project) | at most 5.0 ns | 0.181 ns | ff | met |
+| trim_cover_positive (project) | at least 0 | -0.059 | sf, 3 sigma of 20 | missed at tt, ss, sf and fs, pending |
+| trim_cover_negative (project) | at least 0 | -0.065 | sf, 3 sigma of 20 | missed at tt, sf and fs, pending |
+| trim_step_sigma (project, untrimmed sigma in steps) | at least 1.667 | 1.73 | ff, sigma of 20 | met |
+| offset_residual (project, trim steps) | at most 1 | 0.892 | sf, sample 16 | met |
+| offset_search (project) | at most 0.25 | 0.031 | sf, sample 18 | met |
+| search_offset_steps (project) | at most 1.25 | 1.300 | fs, sample 16 | missed at sf and fs (one sample each), pending |
 | search_sign (project) | 0 | 0 | all five corners | met |
 | array_search (project) | 0 | 0 | all five corners | met |
 | decoders (project) | 0 | 0 | all five corners | met |
 | break_before_make (project) | at least 0 ns | 0.110 ns | ff | met |
 | column_write, column_hold (project) | 1 | 1 | all five corners | met |
-| model_access_time (project, model) | at most 3.0 ns | 2.816 ns | ss | met |
-| replica_access (project, replica mode, schematic timing) | at most 3.0 ns | 2.911 ns | ss | met |
-| replica_margin (project, replica mode) | at least 23 mV | 25.8 mV | ff | met |
-| readpath_access (read path alone, extracted, signoff/readpath.toml) | at most 3.0 ns | 2.877 ns | ss | met |
+| model_access_time (project, model) | at most 3.0 ns | 2.225 ns | ss | met |
+| replica_access (project, replica mode, schematic timing) | at most 3.0 ns | 2.731 ns | ss | met |
+| replica_margin (project, replica mode) | at least 23 mV | 17.3 mV | ss | missed at ss, ff, sf and fs, pending |
+| readpath_access (read path alone, extracted, signoff/readpath.toml) | at most 3.0 ns | 2.280 ns | ss | met |
+| bitcell_write_read (drawn cell alone, signoff/bitcell.toml) | 1 | 1 | tt, ss and ff | met |
 
-DRC, LVS and extraction of the five drawn cells pass, and so does the project's own measurement of LU.b and the wide-metal spacing. Both configurations end in SIGNOFF PASS, and all five planted faults are caught. signoff/pending holds no row or part of the specification except the stretch goal on access at ss, which analysis and three recorded attempts show out of reach (design failures). It also lists the open items of the replica timing mode, which is later work.
+DRC, LVS and extraction of the five drawn cells of the read path and of the bit cell with its 3 x 3 tile pass, and so does the project's own measurement of LU.b and the wide-metal spacing. signoff/readpath.toml and signoff/bitcell.toml end in SIGNOFF PASS, and all five planted faults are caught. signoff/numsense.toml ends in SIGNOFF OPEN: the two trim cover rows and search_offset_steps, which the redrawn read path's larger untrimmed sigma took out of reach (design failures, finer trim), and the replica margin row, whose 23 mV was the old chain's own margin, stand in signoff/pending with their reasons, beside the stretch goal on access at ss and the review cases that are later work.
 
 Access at each corner, from the access testbench of that run (0.2 pF bitlines, extracted read path), with the model testbench's comparison from sense to dl:
 
 | Corner | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|
-| t_access_ns | 1.77 | 2.93 | 1.24 | 2.28 | 2.23 |
-| ab_peak_v | 0.110 | 0.073 | 0.150 | 0.113 | 0.089 |
+| t_access_ns | 1.379 | 2.333 | 0.965 | 1.786 | 1.723 |
+| t_access_heavy_ns (0.4 pF) | 1.285 | 2.413 | 0.879 | 1.672 | 1.658 |
+| ab_peak_v | 0.087 | 0.060 | 0.082 | 0.086 | 0.067 |
 | NMOS threshold (V) | 0.380 | 0.486 | 0.259 | 0.348 | 0.288 |
-| readpath_access, read path alone (ns) | 1.763 | 2.877 | 1.250 | | |
-| model testbench, transistors, sense to dl (ns) | 1.763 | 2.877 | 1.250 | 2.262 | 2.215 |
-| model testbench, model, sense to dl (ns) | 1.723 | 2.816 | 1.224 | 2.203 | 2.175 |
-| whole macro, worst timed read (ns) | 1.854 | 2.916 | 1.238 | 2.274 | 2.246 |
+| readpath_access, read path alone (ns) | 1.377 | 2.280 | 0.987 | | |
+| model testbench, transistors, sense to dl (ns) | 1.377 | 2.281 | 0.987 | 1.780 | 1.713 |
+| model testbench, model, sense to dl (ns) | 1.354 | 2.225 | 0.976 | 1.746 | 1.698 |
+| whole macro, worst timed read (ns) | 1.410 | 2.264 | 0.980 | 1.878 | 1.834 |
 
-The access at ss is 67 ps inside its limit. It was 2.53 ns on the first drawn read path (commit 0f42472), the new trim and the wider A and B hold devices took most of that margin (see the design failures), and the sleep footers take 9 ps. The model and readpath_access testbenches hold no footer, and their figures did not move. The offset testbench of that run gives an untrimmed offset of 0.046 of the minimum cell current (sigma over all 100 samples) and a trim step of 0.060. In the whole-macro testbench the calibration controller itself (RTL in Icarus through d_cosim) found code 0 on all four read paths at every corner, the same codes as the reference search on the same decisions. The datasheet in doc/ gives the figures per corner, the model's parameters and the calibration over 1,000 offsets on the model.
+The access at ss is 0.67 ns inside its limit (2.933 ns on the 25 um drawing). The read path alone at ss splits into 667 ps from sense to sae, 993 ps of regeneration, 221 ps of output latch and 398 ps of buffer (dl falling), against a budget of 600, 650, 200 and 400 ps; the design notes give the stage table and the wire table. At ff the change of access from 0.1 to 0.4 pF is 14.3 %, which no row holds (the specification takes that row at ss). In the whole-macro testbench the calibration controller (RTL in Icarus through d_cosim) found code 0 on all four read paths at every corner, the same codes as the reference search on the same decisions. The datasheet in doc/ gives the figures per corner and the model's parameters.
 
-CPU time of each testbench in that run, one thread a simulation, from `scripts/cpu_table.py` on its run folders. The Python testbenches report their own process time and that of their child tools; a deck is timed from its start to its last file, which is its CPU time while every run has a core of its own (nothing else ran on the machine). The fault runs took 94 s (signoff/numsense.toml) and 18 s (signoff/readpath.toml) of wall time, and their CPU time is in the total above only.
+CPU time of each testbench in that run, one thread a simulation, from `scripts/cpu_table.py` on its run folders. The Python testbenches report their own process time and that of their child tools; a deck is timed from its start to its last file, which is its CPU time while every run has a core of its own. The fault runs took FAULT_NUMSENSE s (signoff/numsense.toml) and FAULT_READPATH s (signoff/readpath.toml) of wall time, and their CPU time is in the total above only.
 
 | Testbench | Runs | CPU a run (s) | CPU in all (min) |
 |---|---|---|---|
-| array (whole macro: search run of 45.5 ns with the controller, then about 255 ns of writes and reads) | 5 corners | 662 to 743 | 59.4 |
-| offset | 100 samples | 15 to 53 | 48.3 |
-| access (three bitline loads) | 5 corners | 240 to 284 | 21.7 |
-| decoders | 5 corners | 67 to 81 | 6.3 |
-| snm (read margin and hold margin in sleep) | 150 samples | 1 to 2 | 4.5 |
-| power | tt | 217 | 3.6 |
-| search | 5 corners | 25 to 38 | 2.5 |
-| replica_access | 5 corners | 22 to 33 | 2.3 |
-| stability | 5 corners | 27 to 29 | 2.3 |
-| model | 5 corners | 24 to 34 | 2.2 |
-| flow (ORFS, one thread) | no corner | 95 | 1.6 |
-| column | 5 corners | 2 to 3 | 0.2 |
-| leakage (sleep over 20 us, then wake) | ff | 10 | 0.2 |
-| logic (Icarus) | no corner | 1 | 0.0 |
-| readpath_access (signoff/readpath.toml) | 3 corners | 12 to 15 | 0.7 |
+CPU_ROWS
 
-The whole-macro testbench alone runs at a relaxed setting: the trapezoidal rule, the default reltol (1e-3) and a 200 ps maximum step. One run at tt against the fine settings (gear, reltol 1e-4, `tran 50p`) on commit e312293, when the testbench was one run with the search emulated, gave the same figure for its only rows, 0 bit errors, and the same search codes (8 on all four read paths), with a worst access of 1.860 ns against 1.796 ns (no row takes it) in 548 CPU-s against 2,025 CPU-s. The access testbench stays at the fine settings, because the default reltol with a 50 ps step moved ab_margin_v at ff from 0.1077 V to 0.1216 V, more than 5% of its limit, and bl_change_pct at ss from 5.65% to 4.93% (access runs at ss and ff, commit 3580a66). The offset, search and decoders testbenches keep the fine settings, since rows with a limit of 0 on a continuous figure leave no room for a move. On a 2-core machine the 161 CPU-minutes of that run would take roughly 80 minutes of wall time, an estimate from the CPU time that was not run there.
+The whole-macro testbench alone runs at a relaxed setting: the trapezoidal rule, the default reltol (1e-3) and a 200 ps maximum step. One run at tt against the fine settings (gear, reltol 1e-4, `tran 50p`) on commit e312293, when the testbench was one run with the search emulated, gave the same figure for its only rows, 0 bit errors, and the same search codes (8 on all four read paths), with a worst access of 1.860 ns against 1.796 ns (no row takes it) in 548 CPU-s against 2,025 CPU-s. The access testbench stays at the fine settings, because the default reltol with a 50 ps step moved ab_margin_v at ff from 0.1077 V to 0.1216 V, more than 5% of its limit, and bl_change_pct at ss from 5.65% to 4.93% (access runs at ss and ff, commit 3580a66). The offset, search and decoders testbenches keep the fine settings, since rows with a limit of 0 on a continuous figure leave no room for a move. On a 2-core machine the CI_CPU CPU-minutes of that run would take roughly CI_HALF minutes of wall time, an estimate from the CPU time that was not run there.
 
 ## Commands
 
@@ -172,21 +163,27 @@ Each fault is a patch in tests/faults/ that signoff applies to a copy of the pro
 | Patch | Slip | Caught by |
 |---|---|---|
 | conveyor_equalizer_gate.patch | the NMOS bitline equalizer of the conveyor drawn with the gate net of the PMOS one (eqb for eq) | LVS of the conveyor and the read path (signoff/readpath.toml) |
-| chain_long_buildup.patch | the build-up inverters of the chain at 0.44 um instead of 0.22 um, in the schematic and the layout alike | readpath_access at ss (3.163 ns against 2.925 ns clean, sense to sae 1.305 ns against 1.040 ns, extracted, commit 29ff410), and in signoff/numsense.toml the model's access at ss (model_access_time 3.076 ns against 2.816 ns clean, with sense to sae 1.305 ns in the model's parameters; transistors of the model testbench 3.120 ns against 2.877 ns) |
-| colmux_narrow_write_select.patch | the write select of blb in column 0 typed at a tenth of its width | column_write at tt, ss, sf and fs (signoff/numsense.toml) |
+| chain_long_buildup.patch | the build-up inverters of the chain at 0.99 um instead of 0.22 um, in the schematic and the layout alike | readpath_access at ss (3.111 ns against 2.280 ns clean, sense to sae 1.518 ns against 0.667 ns, extracted), and in signoff/numsense.toml the model's access at ss (model_access_time 3.091 ns against 2.225 ns clean, with sense to sae 1.518 ns in the model's parameters; transistors of the model testbench 3.112 ns against 2.281 ns) |
+| colmux_narrow_write_select.patch | the write select of blb in column 0 typed at a tenth of its width | column_write (0 at tt, and at three more corners; signoff/numsense.toml) |
 | cal_trim_sign.patch | trim3 of the calibration search set to dl at code 0 in place of its inverse | logic_bench (2,940 failures against 0 clean) |
 
 The figures of the faults on signoff/numsense.toml are from the fault runs of the CI run named under Results.
 
 ## Not built or not met
 
-signoff/pending lists every row that is not met yet and every part of the specification that is not built yet, each with its reason. Every binding row and part of the specification is now built and met, and so is the stretch goal on leakage, in the sleep mode. The list holds the stretch goal on access at ss (2.0 ns), which three recorded attempts with a stage budget show out of reach on the drawn read path (design failures), and the open items of the replica-bitline timing mode, which is later work (its layout, its use in the macro, and a row with mismatch samples).
+signoff/pending lists every row that is not met yet and every part of the specification that is not built yet, each with its reason. Every binding row and part of the specification is built and met, and so is the stretch goal on leakage, in the sleep mode. The list holds:
+
+- the stretch goal on access at ss (2.0 ns), missed at 2.333 ns after three recorded attempts with the stage table on the redrawn read path (design failures), because A and B still carry 14.5 fF of wire each against the 5 fF planned;
+- the project rows trim_cover_positive and trim_cover_negative (missed at three and four corners, worst -0.065 Imin at sf) and search_offset_steps (1.30 steps in one sample at sf and fs): on the redrawn read path the untrimmed sigma grew to 1.6 to 3.0 uA, so the seven steps of the finer trim no longer cover three sigma, and the cause of the larger sigma is not found;
+- replica_margin, whose 23 mV was the old chain's own margin at sae, while on the redrawn read path the chain itself decides on less than the replica does;
+- the wire budget of the plan, which the redrawn read path misses on most nets, and the drawing script, which is not shorter;
+- the review cases that are later work (calibration timing, replica timed from column select, stability at the build-up level, the model's discrimination, the word-line gate in sleep, shared drivers in read power, the logic bench's bound), the model's trim steps, the crossings of the redrawn read path, and the open items of the replica-bitline timing mode.
 
 Other limits of what was run:
 
-- The thin margins stay: access at ss is 67 ps inside 3.0 ns and ab_margin at ff 8 mV above 0.1 V.
 - The access and power testbenches carry a 1e12 ohm shunt, because the PMOS stack nodes of the trim's enable gates carry only leakage at -40 C. The enable gates were not redesigned.
 - Read power and leakage are rows at one corner each (tt and ff). The datasheet's figures at the other corners come from single runs outside CI, which it names. The sleeping array ground settles within the leakage testbench's 20 us at ff only, so sleep_ground and wake_time are taken there alone, and the other corners' sleep levels are operating points outside CI (design notes).
 - The offset, search and model testbenches tie the cells' ground to vss, so they leave out the footer's 10 mV (about 4% of the cell current at ss).
+- The drawn read path has an offset of its own without mismatch (-1.10 uA at tt, +0.72 uA at ss, +0.41 uA at ff), from the switching nets coupling unequally into A and B.
 - The calibration over 1,000 offsets runs on the model with its typical timing at every corner, and the offsets of columns 1 to 3 of a group are covered on transistors only, by the offset testbench.
 - The controller's flow uses the platform's one set of extraction rules at both corners, so no RC corner is timed.
