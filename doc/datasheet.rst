@@ -418,10 +418,10 @@ timing at every corner. The note on calibration describes the run.
      - 74
 
 No search of the 5,000 leaves more than the 0.25 Imin of the offset row,
-and 250 leave more than one step. The offsets beyond the trim's range, which
-the larger untrimmed sigma of the redrawn read path makes more frequent,
-end at full scale, and a read so close to a decision boundary that the
-latch does not resolve it within the high phase ends one code away.
+and 250 leave more than one step. An offset beyond the trim's range ends
+at full scale with more than one step left, and a read so close to a
+decision boundary that the latch does not resolve it within the high phase
+ends one code away. The note on calibration gives each corner's figures.
 
 .. image:: datasheet_offset.png
    :alt: Column-0 offset before trim and at the searched code, 20 samples a corner
