@@ -506,6 +506,22 @@ with each trim drawn into it for the measurement.
 Read path at the group's width
 ------------------------------
 
+The stretch goal of 2.0 ns at ss was attempted three times in this stage,
+each with the stage table of the readpath_access testbench (design notes,
+Sign-off of the drawn read path). Figures are the read path alone, sense to
+dl, and the access testbench, column select to dl, both at ss and extracted.
+
+- The read path redrawn at the group's width (commit 8e2714e): 2.449 ns
+  and 2.477 ns, with 727 ps from sense to sae and 1.07 to 1.09 ns of
+  regeneration, because A and B still carried about 20 fF each.
+- Half-width hold devices and wider output inverters on that drawing:
+  2.359 ns alone, but ab_margin at ff fell under 0.1 V (below), so it was
+  dropped.
+- The second layout pass with the switched-capacitance trim (commit
+  02f1af6): 2.295 ns and 2.349 ns, with A and B at 14.5 fF. Balancing the
+  couplings into A and B then gave 2.280 ns and 2.333 ns (CI run of commit
+  9bf7bfd). Regeneration stays near 0.98 ns against its 0.65 ns budget.
+
 - Dummy fingers that closed the N1 and N2 diffusions were first drawn with
   their outer strip tied to the inner one (source and drain on A, gate on
   vss). netgen drops only a dummy whose every terminal is on one net, so LVS
