@@ -650,9 +650,11 @@ with their straps (2.9 fF of it to B, mostly P1's strips beside their own
 B gate poly and N2's gate poly), 3.3 fF on the hold, gating and equalizer
 devices, and the rest on the Metal3 and Metal4 columns, the trim's tracks
 and the buffer's gates. With these device sizes and the A B B A matching,
-5 fF on A and 1 fF between A and B are out of reach.
+5 fF on A and 1 fF between A and B are out of reach. The last pass, which
+balanced the couplings of eq and saeb into A and B, added 1.3 fF to eq and
+0.6 fF to saeb.
 
-.. list-table:: Extracted wire against the budget (fF, make wires on commit 02f1af6, and the 25 um drawing of commit 9df8e91)
+.. list-table:: Extracted wire against the budget (fF, make wires on commit 9bf7bfd, and the 25 um drawing of commit 9df8e91)
    :header-rows: 1
 
    * - Net
@@ -661,11 +663,11 @@ and the buffer's gates. With these device sizes and the A B B A matching,
      - 25 um drawing
    * - A, B
      - 5, 5
-     - 14.5, 14.5
+     - 14.5, 14.7
      - 19.8, 20.3
    * - between A and B
      - 1
-     - 3.6
+     - 3.5
      - 4.1
    * - chain h1, d1, u1, d2, sn
      - 0.5, 1.1, 0.8, 0.8, 0.9
@@ -681,15 +683,15 @@ and the buffer's gates. With these device sizes and the A B B A matching,
      - not measured
    * - sae, eq
      - 6.7, 4.3
-     - 7.7, 11.8
+     - 8.0, 13.1
      - 16.8, 10.7
    * - saeb, eqb, tail
      - 1.8, 2.0, 1.0
-     - 3.9, 1.7, 2.7
+     - 4.5, 1.6, 2.7
      - 4.6, 5.1, 2.4
    * - cbl, cblb, sense
      - 5, 4, 2
-     - 7.2, 8.0, 4.5
+     - 7.4, 8.1, 4.5
      - 9.7, 8.2, 3.9
 
 The offset testbench without mismatch (``signoff sim`` at each corner with
