@@ -24,7 +24,7 @@ Six documents sit in doc/. The datasheet gives the pins, the operating condition
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of commit 9bf7bfd, in a folder whose path has capital letters, beside the shared folder, so that the lock was compared and passed (2026-12-25, 8 cores, HOME empty). The bit cell and the read path (conveyor, trim, chain and output buffer) are drawn, and every testbench that uses them simulates their extracted netlists (C only); the decoders, footer, bitline loads, column mux and write driver are schematics with estimated wire loads. signoff marks the rows of those testbenches "on the schematic", because each also holds blocks that are not drawn. The model's figures come from Icarus, with parameters measured in the same run on the extracted read path. CI took CI_WALL s of wall time and CI_CPU CPU-minutes (user CI_USER s, system CI_SYS s, from `time -v` around it), and ended with SIGNOFF PASS for bitcell and readpath and SIGNOFF OPEN for numsense, whose failing rows all stand in signoff/pending. Worst means the worst corner, or mean minus three sigma where a row takes mismatch samples.
+Every figure below comes from one run of `.ci/run` on a clean clone of commit 9bf7bfd, in a folder whose path has capital letters, beside the shared folder, so that the lock was compared and passed (2026-12-25, 8 cores, HOME empty). The bit cell and the read path (conveyor, trim, chain and output buffer) are drawn, and every testbench that uses them simulates their extracted netlists (C only); the decoders, footer, bitline loads, column mux and write driver are schematics with estimated wire loads. signoff marks the rows of those testbenches "on the schematic", because each also holds blocks that are not drawn. The model's figures come from Icarus, with parameters measured in the same run on the extracted read path. CI took 1,685 s of wall time and 198.7 CPU-minutes (user 11,840 s, system 82 s, from `time -v` around it), while the tail of an earlier CI run shared the machine for its first minutes. That earlier run, on commit 09a649d, which differs only in signoff/pending, gave the same values.csv for every configuration in 1,419 s and 169.8 CPU-minutes (user 10,117 s, system 70 s), and ended in SIGNOFF FAIL because the missed trim rows were not yet pending, and ended with SIGNOFF PASS for bitcell and readpath and SIGNOFF OPEN for numsense, whose failing rows all stand in signoff/pending. Worst means the worst corner, or mean minus three sigma where a row takes mismatch samples.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
@@ -83,13 +83,28 @@ Access at each corner, from the access testbench of that run (0.2 pF bitlines, e
 
 The access at ss is 0.67 ns inside its limit (2.933 ns on the 25 um drawing). The read path alone at ss splits into 667 ps from sense to sae, 993 ps of regeneration, 221 ps of output latch and 398 ps of buffer (dl falling), against a budget of 600, 650, 200 and 400 ps; the design notes give the stage table and the wire table. At ff the change of access from 0.1 to 0.4 pF is 14.3 %, which no row holds (the specification takes that row at ss). In the whole-macro testbench the calibration controller (RTL in Icarus through d_cosim) found code 0 on all four read paths at every corner, the same codes as the reference search on the same decisions. The datasheet in doc/ gives the figures per corner and the model's parameters.
 
-CPU time of each testbench in that run, one thread a simulation, from `scripts/cpu_table.py` on its run folders. The Python testbenches report their own process time and that of their child tools; a deck is timed from its start to its last file, which is its CPU time while every run has a core of its own. The fault runs took FAULT_NUMSENSE s (signoff/numsense.toml) and FAULT_READPATH s (signoff/readpath.toml) of wall time, and their CPU time is in the total above only.
+CPU time of each testbench in that run, one thread a simulation, from `scripts/cpu_table.py` on its run folders. The Python testbenches report their own process time and that of their child tools; a deck is timed from its start to its last file, which is its CPU time while every run has a core of its own. The fault runs took 83 s (signoff/numsense.toml) and 12 s (signoff/readpath.toml) of wall time, and their CPU time is in the total above only.
 
 | Testbench | Runs | CPU a run (s) | CPU in all (min) |
 |---|---|---|---|
-CPU_ROWS
+| array (whole macro: search run of 45.5 ns with the controller, then about 255 ns of writes and reads) | 5 corners | 707 to 739 | 60.0 |
+| offset | 100 samples | 22 to 83 | 83.1 |
+| access (three bitline loads) | 5 corners | 271 to 442 | 26.3 |
+| decoders | 5 corners | 67 to 92 | 6.7 |
+| snm (read margin and hold margin in sleep) | 150 samples | 1 to 3 | 4.1 |
+| power | tt | 237 | 4.0 |
+| search | 5 corners | 27 to 44 | 3.3 |
+| replica_access | 5 corners | 25 to 32 | 2.3 |
+| model | 5 corners | 22 to 27 | 2.1 |
+| stability | 5 corners | 19 to 27 | 1.8 |
+| flow (ORFS, one thread) | no corner | 82 | 1.4 |
+| column | 5 corners | 2 to 3 | 0.2 |
+| leakage (sleep over 20 us, then wake) | ff | 8 | 0.1 |
+| logic (Icarus) | no corner | 1 | 0.0 |
+| readpath_access (signoff/readpath.toml) | 3 corners | 13 to 17 | 0.5 |
+| bitcell (signoff/bitcell.toml) | 3 corners | 2 to 3 | 0.1 |
 
-The whole-macro testbench alone runs at a relaxed setting: the trapezoidal rule, the default reltol (1e-3) and a 200 ps maximum step. One run at tt against the fine settings (gear, reltol 1e-4, `tran 50p`) on commit e312293, when the testbench was one run with the search emulated, gave the same figure for its only rows, 0 bit errors, and the same search codes (8 on all four read paths), with a worst access of 1.860 ns against 1.796 ns (no row takes it) in 548 CPU-s against 2,025 CPU-s. The access testbench stays at the fine settings, because the default reltol with a 50 ps step moved ab_margin_v at ff from 0.1077 V to 0.1216 V, more than 5% of its limit, and bl_change_pct at ss from 5.65% to 4.93% (access runs at ss and ff, commit 3580a66). The offset, search and decoders testbenches keep the fine settings, since rows with a limit of 0 on a continuous figure leave no room for a move. On a 2-core machine the CI_CPU CPU-minutes of that run would take roughly CI_HALF minutes of wall time, an estimate from the CPU time that was not run there.
+The whole-macro testbench alone runs at a relaxed setting: the trapezoidal rule, the default reltol (1e-3) and a 200 ps maximum step. One run at tt against the fine settings (gear, reltol 1e-4, `tran 50p`) on commit e312293, when the testbench was one run with the search emulated, gave the same figure for its only rows, 0 bit errors, and the same search codes (8 on all four read paths), with a worst access of 1.860 ns against 1.796 ns (no row takes it) in 548 CPU-s against 2,025 CPU-s. The access testbench stays at the fine settings, because the default reltol with a 50 ps step moved ab_margin_v at ff from 0.1077 V to 0.1216 V, more than 5% of its limit, and bl_change_pct at ss from 5.65% to 4.93% (access runs at ss and ff, commit 3580a66). The offset, search and decoders testbenches keep the fine settings, since rows with a limit of 0 on a continuous figure leave no room for a move. On a 2-core machine the 170 to 199 CPU-minutes of these runs would take roughly 85 to 100 minutes of wall time, an estimate from the CPU time that was not run there. The offset testbench grew from 48 to 72 to 83 CPU-minutes, because switching points are now bracketed to a tenth of a step a third the size of the old one.
 
 ## Commands
 
