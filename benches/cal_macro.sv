@@ -19,7 +19,7 @@ module cal_macro #(
     parameter real STEP_A = 2.4e-6,    // trim unit on A, A
     parameter real STEP_B = 2.2e-6,    // trim unit on B, A
     parameter real CELL = 45.0e-6,     // read current of a stored 1, A
-    // Within the 2.5 ns high phase the model resolves about 33 nA at its typical parameters, and a read
+    // Within the 2.5 ns high phase the model resolves about 33 nA at its default parameters, and a read
     // it cannot resolve leaves dl as it was, so offsets this close to a boundary may end on either side.
     parameter real TOLERANCE = 0.1e-6, // A
     parameter int  BOUND = 12          // cycles that a search may take from cal_busy to cal_done

@@ -9,8 +9,9 @@ drawn with a fixed seed (20261224 plus the place of the corner in the list tt,
 ss, ff, sf, fs) from a normal distribution with the mean and the sigma of the
 untrimmed offset that the offset testbench measured at that corner. The unit
 steps are the mean trim ranges of A and B over seven. The figures come from
-the offset testbench of the CI run of commit 9bf7bfd, 20 mismatch samples a
-corner.
+the offset testbench of the CI run of commit 9bf7bfd (20 mismatch samples a
+corner, precharge off), so they are not those of the macro's reads, which
+start from precharged bitlines.
 
 The residual is the offset left at the code that the search ends on, given as
 a share of the smallest minimum cell current (Imin) among the samples of the
@@ -18,7 +19,7 @@ corner. Its limit is the specification's offset row (0.25 Imin). A search
 inside the trim range leaves less than one step of the side that it loads,
 unless one of its reads lies so close to a decision boundary that the latch
 does not resolve it within the 2.5 ns high phase (about 33 nA at the model's
-typical parameters). Such a read leaves dl as it was, and the search can end
+default parameters). Such a read leaves dl as it was, and the search can end
 one code away, a little over one step from balance. A residual well above one
 step marks an offset beyond the range.
 
@@ -92,8 +93,8 @@ which are codes that differ from the ideal search and errors of the read
 timing or the handshake.
 
 The mean of the measured untrimmed offset lies between -0.73 uA and 0.41 uA at
-the five corners. The model keeps its typical timing parameters at every
-corner, so the window of unresolved reads is the typical one. It has one step
+the five corners. The model keeps its default timing parameters at every
+corner, so the window of unresolved reads is the same at each. It has one step
 a side, so a spread of the trim units within a read path is not covered here.
 The other three columns of a group are covered on transistors by the offset
 testbench only.

@@ -183,69 +183,71 @@ Characteristics
      - 23.97
      - 31.85
    * - untrimmed offset, sigma (uA)
-     - extracted, CI run
+     - extracted, CI run, precharge off (not the macro's read timing)
      - 2.699
      - 1.610
      - 2.994
      - 2.418
      - 2.101
    * - untrimmed offset, sigma (Imin)
-     - extracted, CI run
+     - extracted, CI run, precharge off (not the macro's read timing)
      - 0.062
      - 0.071
      - 0.048
      - 0.096
      - 0.063
    * - trim range on A, mean (uA)
-     - extracted, CI run
+     - extracted, CI run, precharge off (not the macro's read timing)
      - 5.54
      - 5.03
      - 12.70
      - 4.10
      - 3.98
    * - trim range on B, mean (uA)
-     - extracted, CI run
+     - extracted, CI run, precharge off (not the macro's read timing)
      - 6.80
      - 4.63
      - 11.83
      - 5.19
      - 4.58
    * - trim step, mean (uA)
-     - extracted, CI run
+     - extracted, CI run, precharge off (not the macro's read timing)
      - 0.881
      - 0.690
      - 1.752
      - 0.664
      - 0.611
    * - trim step, mean (Imin)
-     - extracted, CI run
+     - extracted, CI run, precharge off (not the macro's read timing)
      - 0.020
      - 0.030
      - 0.028
      - 0.026
      - 0.018
    * - offset at the best code, worst column and sample (Imin)
-     - extracted, CI run
+     - extracted, CI run, precharge off (not the macro's read timing)
      - 0.036
      - 0.053
      - 0.090
      - 0.089
      - 0.046
    * - offset at the searched code, column 0, worst sample (Imin)
-     - extracted, CI run
+     - extracted, CI run, precharge off (not the macro's read timing)
      - 0.019
      - 0.029
      - 0.028
      - 0.031
      - 0.025
-   * - read power at 200 MHz (mW)
+   * - read power at 200 MHz, read path and its four bitline loads; the
+       shared decoders and drivers are not counted (mW)
      - extracted, CI run at tt; elsewhere the 25 um drawing, not rerun
      - 0.423
      - 0.328
      - 0.568
      - 0.330
      - 0.338
-   * - read energy (pJ)
+   * - read energy, read path and its four bitline loads; the shared
+       decoders and drivers are not counted (pJ)
      - extracted, as read power
      - 2.113
      - 1.640
@@ -379,9 +381,10 @@ the reference search gives on the same decisions.
 
 The search was also run on the model over 1,000 offsets at each corner,
 drawn from the mean and sigma of the untrimmed offset that the offset
-testbench measured (``make calibration`` on the offset runs of the CI
-run), with the mean trim step of each side. The model keeps its typical
-timing at every corner. The note on calibration describes the run.
+testbench measured with precharge off (``make calibration`` on the offset
+runs of the CI run), with the mean trim step of each side. The model
+keeps its default timing at every corner. The note on calibration
+describes the run.
 
 .. list-table:: Search over 1,000 offsets a corner (model)
    :header-rows: 1
@@ -457,12 +460,12 @@ decoders are schematics with estimated wire loads.
 Known limits
 ------------
 
-- The 2.0 ns stretch goal for access at ss is missed (ACCESS_SS ns in the
-  CI run). The drawn wire on A and B (14.5 fF each against 5 fF planned)
+- The 2.0 ns stretch goal for access at ss is missed (2.333 ns in the CI
+  run). The drawn wire on A and B (14.5 fF each against 5 fF planned)
   keeps the regeneration at about 0.98 ns.
-- The drawn read path adds an offset of its own, without mismatch -1.10 uA
-  at tt, +0.72 uA at ss and +0.41 uA at ff (design notes), which the trim
-  must cover on one side.
+- The drawn read path adds an offset of its own, without mismatch and with
+  precharge off -1.10 uA at tt, +0.72 uA at ss and +0.41 uA at ff (design
+  notes).
 - The offset testbench measures Imin with the cells' ground at vss, so it
   leaves out the footer's 10 mV, which lowers the cell current by about 4%
   at ss.

@@ -113,8 +113,11 @@ Trim measurement
 
 The offset testbench finds every switching point from transient reads of
 one read path with the bitline loads and column mux of its group and no
-cells. A read injects a current on the bitline of one column, positive when
-it is sunk from bl as a stored 0 does, and stops once one of the output
+cells. Precharge is held off, so the bitlines sit at the clamp level with
+the current flowing before each read. The macro's reads start from
+precharged bitlines, and their trim step and offset are not those of this
+testbench. A read injects a current on the bitline of one column, positive
+when it is sunk from bl as a stored 0 does, and stops once one of the output
 inverters has switched, which is the decision that the output latch keeps.
 The switching point is the injected current at which the decision goes from
 A (dl = 1) to B. It is bracketed by two reads a tenth of the measured trim
@@ -240,7 +243,7 @@ these failures:
   or that adds to the offset. Code 8 counts as code 0. Either neighbour is
   accepted within 0.1 uA of a decision boundary, because the model does not
   resolve an input of less than about 33 nA within the 2.5 ns high phase
-  (typical parameters), and such a read leaves dl as it was.
+  (default parameters), and such a read leaves dl as it was.
 - wloff low in a search read, a read in the cycle that samples dl, or a read
   outside a search
 - a change of cal_code, cal_re or wloff away from a falling edge, other than
@@ -341,8 +344,8 @@ current has built between A and B.
 
 A read that has not regenerated when sense falls is lost, since the chain
 resets the latch, and dl keeps its value. An exact tie resolves to 0. The
-parameters are given at elaboration, and the defaults are the typical
-corner's fit.
+parameters are given at elaboration. The model testbench passes the fit of
+its corner, and the datasheet lists each corner's fit.
 
 The difference at sae does not depend on the bitline load, because the
 conveyor holds both bitlines at one level and the cell current flows into
@@ -694,12 +697,12 @@ balanced the couplings of eq and saeb into A and B, added 1.3 fF to eq and
      - 7.4, 8.1, 4.5
      - 9.7, 8.2, 3.9
 
-The offset testbench without mismatch (``signoff sim`` at each corner with
-``--samples 0``, commit 9e4db9c) shows what the drawing itself adds to the
-latch's offset on the extracted read path. The schematic gives about
-+0.2 uA at tt.
+The offset testbench without mismatch and with precharge off (``signoff
+sim`` at each corner with ``--samples 0``, commit 9e4db9c) shows what the
+drawing itself adds to the latch's offset on the extracted read path. The
+schematic gives about +0.2 uA at tt.
 
-.. list-table:: Untrimmed offset without mismatch, extracted read path
+.. list-table:: Untrimmed offset without mismatch, with precharge off, extracted read path
    :header-rows: 1
 
    * - Figure
@@ -726,7 +729,7 @@ and saeb within 0.03 fF halved it at ss and ff. The part at tt is not
 explained, and a few hundredths of a femtofarad between A and the output
 latch's q moved it by several microamperes in netlist trials. The offset
 also makes the two trim ranges unequal at tt. The mean of the mismatch
-samples is this offset, so it eats into the trim's cover on one side.
+samples is this offset.
 
 Every terminal of a dummy that closes a diffusion cannot be on its rail,
 because one strip is A or B, so those dummies are off devices (gate and

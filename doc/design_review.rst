@@ -7,7 +7,7 @@ the plan was fixed for each. A second review of the plan added the cases R1
 to R5. A review of the first macro, which read every block and ran its
 testbenches again at single corners, added RV1 to RV4. A review of the
 built specification, which ran CI on a clean clone, the main job in a fresh
-folder and single testbenches at corners outside CI, added RB1 to RB13, and
+folder and single testbenches at corners outside CI, added RB1 to RB14, and
 a review of the plan for the stage after it added TR1 to TR5. The last
 column names the testbench or test that covers each case, and the figures
 it gives are in the results table of the numsense front page.
@@ -312,6 +312,12 @@ it gives are in the results table of the numsense front page.
        mended. Read power and the logic testbench's bound are open.
      - this table and the design failures; read power and the logic bound
        are listed in signoff/pending
+   * - RB14
+     - Offset and trim figures taken with precharge off read as the
+       macro's; read power's scope and the model's defaults were misstated.
+     - minor
+     - Each document says what its figures hold for.
+     - datasheet, design notes, README, calibration note
    * - TR1
      - The first draft of the stage added the whole macro in replica mode,
        twenty replica mismatch samples and the group's configuration on the

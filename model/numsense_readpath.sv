@@ -2,7 +2,7 @@
 `timescale 1ps / 1fs
 
 module numsense_readpath #(
-    // Defaults are the typical corner's fit of the model testbench on the extracted read path.
+    // The defaults fit the drawn read path at no corner; the datasheet (Characteristics) lists each corner's fit.
     parameter real T_SAE       = 0.674e-9, // sense to sae, s
     parameter real R_GATE      = 666.0,    // V(A) - V(B) at sae per input current, ohm
     parameter real TAU_0       = 0.192e-9, // latch regeneration with no bitline load, s

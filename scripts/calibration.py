@@ -137,18 +137,19 @@ def note(rows, source, misses, means):
         f"the place of the corner in the list tt, ss, ff, sf, fs) from a normal distribution with the mean and "
         f"the sigma of the untrimmed offset that the offset testbench measured at that corner. The unit steps "
         f"are the mean trim ranges of A and B over seven. The figures come from the offset testbench of "
-        f"{source}, 20 mismatch samples a corner.",
+        f"{source} (20 mismatch samples a corner, precharge off), so they are not those of the macro's reads, "
+        f"which start from precharged bitlines.",
         f"The residual is the offset left at the code that the search ends on, given as a share of the "
         f"smallest minimum cell current (Imin) among the samples of the corner. Its limit is the "
         f"specification's offset row (0.25 Imin). A search inside the trim range leaves less than one step of "
         f"the side that it loads, unless one of its reads lies so close to a decision boundary that the latch "
-        f"does not resolve it within the 2.5 ns high phase (about 33 nA at the model's typical parameters). "
+        f"does not resolve it within the 2.5 ns high phase (about 33 nA at the model's default parameters). "
         f"Such a read leaves dl as it was, and the search can end one code away, a little over one step from "
         f"balance. A residual well above one step marks an offset beyond the range.",
         misses,
         f"The mean of the measured untrimmed offset lies between {min(means):.2f} uA and {max(means):.2f} uA "
-        f"at the five corners. The model keeps its typical timing parameters at every corner, so the window of "
-        f"unresolved reads is the typical one. It has one step a side, so "
+        f"at the five corners. The model keeps its default timing parameters at every corner, so the window of "
+        f"unresolved reads is the same at each. It has one step a side, so "
         f"a spread of the trim units within a read path is not covered here. The other three columns of a "
         f"group are covered on transistors by the offset testbench only.",
     ]

@@ -33,9 +33,9 @@ Every figure below comes from one run of `.ci/run` on a clean clone of commit 9b
 | bitline_sensitivity (0.1 to 0.4 pF) | at most 10 % | 5.76 % | ss | met |
 | function_tt (checkerboard and inverse, rows 0, 7, 8, 15) | 0 bit errors | 0 | tt | met |
 | function | 0 bit errors | 0 | all five corners | met |
-| offset (after trim, share of minimum cell current) | at most 0.25 | 0.090 | ff, sample 14 of 20 | met |
+| offset (after trim, share of minimum cell current; offset testbench, precharge off) | at most 0.25 | 0.090 | ff, sample 14 of 20 | met |
 | read_snm (schematic) | at least 90 mV | 135.5 mV | fs, 3 sigma of 30 | met (design target 110 mV) |
-| read_power (200 MHz, extracted read path) | at most 0.6 mW | 0.423 mW | tt | met |
+| read_power (200 MHz, extracted read path and its four bitline loads; the shared decoders and drivers are not counted) | at most 0.6 mW | 0.423 mW | tt | met |
 | leakage_stretch (schematic cells, in sleep) | at most 1 nA a bit | 0.886 nA | ff | met (stretch) |
 | sense_stability (hysteresis, share of cell current) | at most 0.05 | 8.5e-9 | ss | met |
 | model_access (model against the extracted read path) | at most 10 % | 2.45 % | ss | met |
@@ -49,12 +49,12 @@ Every figure below comes from one run of `.ci/run` on a clean clone of commit 9b
 | sleep_hold_snm (project, ground at 0.5 V) | at least 90 mV | 158.5 mV | sf, 3 sigma of 30 | met |
 | sleep_ground (project) | at most 0.5 V | 0.421 V | ff | met |
 | wake_time (project) | at most 5.0 ns | 0.181 ns | ff | met |
-| trim_cover_positive (project) | at least 0 | -0.059 | sf, 3 sigma of 20 | missed at tt, ss, sf and fs, pending |
-| trim_cover_negative (project) | at least 0 | -0.065 | sf, 3 sigma of 20 | missed at tt, sf and fs, pending |
-| trim_step_sigma (project, untrimmed sigma in steps) | at least 1.667 | 1.73 | ff, sigma of 20 | met |
-| offset_residual (project, trim steps) | at most 1 | 0.892 | sf, sample 16 | met |
-| offset_search (project) | at most 0.25 | 0.031 | sf, sample 18 | met |
-| search_offset_steps (project) | at most 1.25 | 1.300 | fs, sample 16 | missed at sf and fs (one sample each), pending |
+| trim_cover_positive (project; offset testbench, precharge off) | at least 0 | -0.059 | sf, 3 sigma of 20 | missed at tt, ss, sf and fs, pending |
+| trim_cover_negative (project; offset testbench, precharge off) | at least 0 | -0.065 | sf, 3 sigma of 20 | missed at tt, sf and fs, pending |
+| trim_step_sigma (project, untrimmed sigma in steps; offset testbench, precharge off) | at least 1.667 | 1.73 | ff, sigma of 20 | met |
+| offset_residual (project, trim steps; offset testbench, precharge off) | at most 1 | 0.892 | sf, sample 16 | met |
+| offset_search (project; offset testbench, precharge off) | at most 0.25 | 0.031 | sf, sample 18 | met |
+| search_offset_steps (project; offset testbench, precharge off) | at most 1.25 | 1.300 | fs, sample 16 | missed at sf and fs (one sample each), pending |
 | search_sign (project) | 0 | 0 | all five corners | met |
 | array_search (project) | 0 | 0 | all five corners | met |
 | decoders (project) | 0 | 0 | all five corners | met |
@@ -189,7 +189,7 @@ The figures of the faults on signoff/numsense.toml are from the fault runs of th
 signoff/pending lists every row that is not met yet and every part of the specification that is not built yet, each with its reason. Every binding row and part of the specification is built and met, and so is the stretch goal on leakage, in the sleep mode. The list holds:
 
 - the stretch goal on access at ss (2.0 ns), missed at 2.333 ns after three recorded attempts with the stage table on the redrawn read path (design failures), because A and B still carry 14.5 fF of wire each against the 5 fF planned;
-- the project rows trim_cover_positive and trim_cover_negative (missed at three and four corners, worst -0.065 Imin at sf) and search_offset_steps (1.30 steps in one sample at sf and fs): on the redrawn read path the untrimmed sigma grew to 1.6 to 3.0 uA, so the seven steps of the finer trim no longer cover three sigma, and the cause of the larger sigma is not found;
+- the project rows trim_cover_positive and trim_cover_negative (missed at three and four corners, worst -0.065 Imin at sf) and search_offset_steps (1.30 steps in one sample at sf and fs; offset testbench, precharge off): on the redrawn read path the untrimmed sigma grew to 1.6 to 3.0 uA, so the seven steps of the finer trim no longer cover three sigma, and the cause of the larger sigma is not found;
 - replica_margin, whose 23 mV was the old chain's own margin at sae, while on the redrawn read path the chain itself decides on less than the replica does;
 - the wire budget of the plan, which the redrawn read path misses on most nets, and the drawing script, which is not shorter;
 - the review cases that are later work (calibration timing, replica timed from column select, stability at the build-up level, the model's discrimination, the word-line gate in sleep, shared drivers in read power, the logic bench's bound), the model's trim steps, the crossings of the redrawn read path, and the open items of the replica-bitline timing mode.
@@ -199,6 +199,6 @@ Other limits of what was run:
 - The access and power testbenches carry a 1e12 ohm shunt, because the PMOS stack nodes of the trim's enable gates carry only leakage at -40 C. The enable gates were not redesigned.
 - Read power and leakage are rows at one corner each (tt and ff). The datasheet's figures at the other corners come from single runs outside CI, which it names. The sleeping array ground settles within the leakage testbench's 20 us at ff only, so sleep_ground and wake_time are taken there alone, and the other corners' sleep levels are operating points outside CI (design notes).
 - The offset, search and model testbenches tie the cells' ground to vss, so they leave out the footer's 10 mV (about 4% of the cell current at ss).
-- The drawn read path has an offset of its own without mismatch (-1.10 uA at tt, +0.72 uA at ss, +0.41 uA at ff), from the switching nets coupling unequally into A and B.
-- The calibration over 1,000 offsets runs on the model with its typical timing at every corner, and the offsets of columns 1 to 3 of a group are covered on transistors only, by the offset testbench.
+- The drawn read path has an offset of its own without mismatch and with precharge off (-1.10 uA at tt, +0.72 uA at ss, +0.41 uA at ff), from the switching nets coupling unequally into A and B.
+- The calibration over 1,000 offsets runs on the model with its default timing at every corner, and the offsets of columns 1 to 3 of a group are covered on transistors only, by the offset testbench.
 - The controller's flow uses the platform's one set of extraction rules at both corners, so no RC corner is timed.
