@@ -24,7 +24,7 @@ Six documents sit in doc/. The datasheet gives the pins, the operating condition
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of commit 9bf7bfd, in a folder whose path has capital letters, beside the shared folder, so that the lock was compared and passed (2026-12-25, 8 cores, HOME empty). The bit cell and the read path (conveyor, trim, chain and output buffer) are drawn, and every testbench that uses them simulates their extracted netlists (C only); the decoders, footer, bitline loads, column mux and write driver are schematics with estimated wire loads. signoff marks the rows of those testbenches "on the schematic", because each also holds blocks that are not drawn. The model's figures come from Icarus, with parameters measured in the same run on the extracted read path. CI took 1,685 s of wall time and 198.7 CPU-minutes (user 11,840 s, system 82 s, from `time -v` around it), while the tail of an earlier CI run shared the machine for its first minutes. A last clean-clone run of commit 92d66bc (README only since 9bf7bfd), alone on the machine, gave the same values.csv, exit status 0 and the same verdicts in 1,704 s and 208.4 CPU-minutes (user 12,415 s, system 89 s). These runs are over the project's budget of 180 CPU-minutes (signoff/pending). That earlier run, on commit 09a649d, which differs only in signoff/pending, gave the same values.csv for every configuration in 1,419 s and 169.8 CPU-minutes (user 10,117 s, system 70 s), and ended in SIGNOFF FAIL because the missed trim rows were not yet pending, and ended with SIGNOFF PASS for bitcell and readpath and SIGNOFF OPEN for numsense, whose failing rows all stand in signoff/pending. Worst means the worst corner, or mean minus three sigma where a row takes mismatch samples.
+Every figure below comes from one run of `.ci/run` on a clean clone of commit 9bf7bfd, in a folder whose path has capital letters, beside the shared folder, so that the lock was compared and passed (2026-12-25, 8 cores, HOME empty). The bit cell and the read path (conveyor, trim, chain and output buffer) are drawn, and every testbench that uses them simulates their extracted netlists (C only); the decoders, footer, bitline loads, column mux and write driver are schematics with estimated wire loads. signoff marks the rows of those testbenches "on the schematic", because each also holds blocks that are not drawn. The model's figures come from Icarus, with parameters measured in the same run on the extracted read path. CI took 1,685 s of wall time and 198.7 CPU-minutes (user 11,840 s, system 82 s, from `time -v` around it), while the tail of an earlier CI run shared the machine for its first minutes. A last clean-clone run of commit 92d66bc (README only since 9bf7bfd), alone on the machine, gave the same values.csv, exit status 0 and the same verdicts in 1,704 s and 208.4 CPU-minutes (user 12,415 s, system 89 s). These runs are over the project's budget of 180 CPU-minutes (signoff/pending). A clean-clone run of commit 12a85bf (documents and comments only since 92d66bc) gave the same verdicts and the same figures of the failing rows in 1,193 s and 145.6 CPU-minutes (user 8,671 s, system 62 s), under the budget, so the CPU time of the same design moves by up to 63 CPU-minutes between runs. That earlier run, on commit 09a649d, which differs only in signoff/pending, gave the same values.csv for every configuration in 1,419 s and 169.8 CPU-minutes (user 10,117 s, system 70 s), and ended in SIGNOFF FAIL because the missed trim rows were not yet pending, and ended with SIGNOFF PASS for bitcell and readpath and SIGNOFF OPEN for numsense, whose failing rows all stand in signoff/pending. Worst means the worst corner, or mean minus three sigma where a row takes mismatch samples.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
